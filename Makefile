@@ -1,0 +1,30 @@
+# Dual-rate delta-sigma modulator
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: test sim check crossings
+
+# unit tests of the measurements
+test:
+	$(PYTHON) -m pytest -q tests
+
+# transistor modulator at the typical corner
+sim:
+	signoff sim signoff/sdm.toml modulator --corner tt
+	signoff sim signoff/sdm.toml sine --corner tt
+
+# unit tests, then every sign-off configuration; OPEN and PASS pass, FAIL and ERROR fail
+check: test
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "failed: $$verdict"; exit 1;; esac; \
+	done
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py

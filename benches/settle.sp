@@ -1,0 +1,55 @@
+First integrator settling, 200 mV differential step
+* The loop is released from power-down and held in reset through the bias start-up; the first
+* phase 1 after that samples u = +0.4 V differential, and the clock then stays low for 450 ns,
+* so one phase-2 transfer at DAC code 0 steps x1 by 200 mV from zero. Comparators are replaced by
+* their held decisions (code 0) and a done flag that follows the latch clock through a kit buffer.
+
+vdd vdd 0 {vdd}
+vcm vcm0 0 0.9
+rcm vcm0 vcm 50
+vrp vrefp0 0 1.3
+rrp vrefp0 vrefp 50
+vrn vrefn0 0 0.5
+rrn vrefn0 vrefn 50
+ib vdd ibias 10u
+vinp inp0 0 1.1
+rinp inp0 inp 100
+vinn inn0 0 0.7
+rinn inn0 inn 100
+
+* clock: 10 MHz until 1.8 us, then low for 450 ns
+vclk clk0 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 20)
+vlong clk1 0 pwl(0 {vdd} 1.8u {vdd} 1.801u 0 2.25u 0 2.251u {vdd})
+vsel sel 0 pwl(0 0 1.775u 0 1.776u {vdd})
+xmux clk0 clk1 sel 0 0 vdd vdd clkm sky130_fd_sc_hd__mux2_1
+rclk clkm clk 50
+vpd pd 0 pwl(0 {vdd} 0.95u {vdd} 0.951u 0)
+vosr osr32 0 0
+
+* comparators held at code 0, done follows the latch clock
+vqhi qhi 0 0
+vqlo qlo 0 {vdd}
+xdone lat 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
+
+xbias ibias awake sleep boost nbias pbias ncas pcas vdd 0 sdm_bias
+xphases clk pd osr32 qhi qlo done done p1 p1b p1d p1db p2 p2b p2d p2db lat
++ dhi dhib dlo dlob dmid dmidb p1g p1gb sleep awake boost reset resetb vdd 0 sdm_phases
+xdut inp inn x2p x2n x1p x1n vcm vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
++ dhi dhib dlo dlob dmid dmidb p1g p1gb reset resetb awake nbias pbias ncas pcas vdd 0 sdm_integ1
+xinteg2 x1p x1n x2p x2n vcm p1 p1b p1d p1db p2 p2b p2d p2db reset resetb awake
++ nbias pbias ncas pcas vdd 0 sdm_integ2
+xsummer inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db hp hn lp ln vdd 0 sdm_summer
+chp hp 0 20f
+chn hn 0 20f
+clp lp 0 20f
+cln ln 0 20f
+
+* KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
+.options klu
+.tran 0.1n 2.35u 1.7u 0.1n
+.control
+run
+let x1 = v(x1p) - v(x1n)
+wrdata settle.txt x1 v(p2d) v(p2)
+.endc
+.end

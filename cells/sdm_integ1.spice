@@ -1,0 +1,117 @@
+* First integrator
+
+* folded-cascode core
+.subckt sdm_ota1 vip vin vop von cmc nbias pbias ncas pcas awake vdd vss
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ 30 units, 300 uA for slew and gm at ss_hot
+xenable common awake tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ drain-side switch keeps nbias undisturbed
+xinp foldn vip common vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.75 nf=8 ad=23.2 as=29.0 pd=2.32 ps=42.9 $ gm 3 mS, offset sigma under 1 mV
+xinn foldp vin common vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.75 nf=8 ad=23.2 as=29.0 pd=2.32 ps=42.9
+xsourcen foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=4 nf=33 ad=98.6 as=98.6 pd=29.86 ps=29.86 $ 33 units, above the tail so the folding node never collapses
+xsourcep foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=4 nf=33 ad=98.6 as=98.6 pd=29.86 ps=29.86
+xpcascn von pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=52.2 as=58.0 pd=5.22 ps=45.8 $ L = 1 for 60 dB gain
+xpcascp vop pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=52.2 as=58.0 pd=5.22 ps=45.8
+xncascn von ncas sinkn vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8 $ 18 units, 180 uA, slew current 150 uA
+xncascp vop ncas sinkp vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8
+xsinkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8 $ common-mode control, nominal gate = nbias
+xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8
+.ends
+
+* switched-capacitor common-mode feedback
+.subckt sdm_cmfb1 vop von cmc vcm nbias p1 p1b p2 p2b reset vdd vss
+xcontrolp vop cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF, 4x the switched caps
+xcontroln von cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* refresh caps, charged to vcm - nbias in phase 1
+xsharep topp botp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
+xsharen topn botn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xvcmpn topp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum transmission gates
+xvcmpp topp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcmnn topn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcmnp topn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefp botp p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefn botn p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* refresh caps across the control caps in phase 2
+xoutpn topp p2 vop vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutpp topp p2b vop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutnn topn p2 von vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutnp topn p2b von vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmcp botp p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmcn botn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preset during power-down, so the output starts at vcm
+xpreset cmc reset nbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt sdm_integ1 inp inn x2p x2n x1p x1n vcm vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
++ dhi dhib dlo dlob dmid dmidb p1g p1gb reset resetb awake nbias pbias ncas pcas vdd vss
+xota sump sumn x1p x1n cmc nbias pbias ncas pcas awake vdd vss sdm_ota1
+xcmfb x1p x1n cmc vcm nbias p1 p1b p2 p2b reset vdd vss sdm_cmfb1
+
+* sampling and integrating capacitors
+xsamplep topp botp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ Cs1 5 pF, kT/C for 86 dB at OSR 128
+xsamplen topn botn sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xintegp sumn x1p sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ Ci1 10 pF, a1 = 1/2
+xintegn sump x1n sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+cbotp botp vss 90f $ wire estimate, Cs1 bottom plate to substrate
+cbotn botn vss 90f $ wire estimate
+cx1p x1p vss 180f $ wire estimate, Ci1 bottom plate and routing
+cx1n x1n vss 180f $ wire estimate
+
+* input sampling on p1d
+xinpn botp p1d inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41 $ 200 ohm, 2 ns with Cs1
+xinpp botp p1db inp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xinnn botn p1d inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
+xinnp botn p1db inn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* top plates to vcm on p1
+xtopcmpn topp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41 $ gate pairs because vcm is below an lvt threshold plus body effect at ss_cold
+xtopcmpp topp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xtopcmnn topn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
+xtopcmnp topn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* top plates to the summing nodes on p2
+xtopsumpn topp p2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xtopsumpp topp p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xtopsumnn topn p2 sump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xtopsumnp topn p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* three-level DAC on the bottom plates
+xdachip botp dhib vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vrefp 1.3 V needs a PMOS
+xdachin botn dhi vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
+xdaclop botp dlo vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
+xdaclon botn dlob vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xdacmidpn botp dmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xdacmidpp botp dmidb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xdacmidnn botn dmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xdacmidnp botn dmidb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* resonator for the OSR 32 mode, -x2 into the p-side summing node
+xresp topp leftp sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59 $ Cg 28 fF, g = 2.8e-3
+xresn topn leftn sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
+xresx2pn leftp p1g x2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled: leftp samples x2n
+xresx2pp leftp p1gb x2n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xresx2nn leftn p1g x2p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresx2np leftn p1gb x2p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrescmpn leftp p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrescmpp leftp p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrescmnn leftn p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrescmnp leftn p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold-phase load: without it the light phase-1 network leaves under 60 degrees of margin
+xholdcap holdp holdn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF across the outputs
+xholdpn holdp p1 x1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdpp holdp p1b x1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xholdnn holdn p1 x1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdnp holdn p1b x1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reset to vcm during power-down and the bias start-up
+xrstsumpn sump reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears Ci1 within 1 us at ss_cold
+xrstsumpp sump resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrstsumnn sumn reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstsumnp sumn resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrstoutpn x1p reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrstoutpp x1p resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrstoutnn x1n reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrstoutnp x1n resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.ends
