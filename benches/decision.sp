@@ -12,7 +12,7 @@ vcm cm 0 0.9
 
 * Bias it from a master diode
 ibias vdd nbias 10u
-xmaster nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nbias unit
+xmaster nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nbias unit
 
 * Build phase 1 and hold it high in power-down
 vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n {period})

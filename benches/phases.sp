@@ -5,7 +5,7 @@ sdm_phases clock phase bench
 vsup vdd 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clksrc clk 50
-vpd pd 0 pwl(0 {vdd} 222n {vdd} 223n 0 1130n 0 1131n {vdd} 1370n {vdd} 1371n 0)
+vpd pd 0 pwl(0 {vdd} 222n {vdd} 223n 0 1930n 0 1931n {vdd} 2170n {vdd} 2171n 0)
 vosr osr32 0 {vdd}
 
 * walk the held decisions through +1, 0 (neither), 0 (both), 0, +1, -1
@@ -16,7 +16,7 @@ vqlo qlo 0 pulse({vdd} 0 302.3n 0.2n 0.2n 99.8n 300n)
 blatcopy latcopy 0 v = v(lat)
 rlatdelay latcopy latdelay 2.164k $ RC ln2 = 1.5 ns
 clatdelay latdelay 0 1p
-vskip keeplo 0 pwl(0 {vdd} 760n {vdd} 761n 0 870n 0 871n {vdd})
+vskip keeplo 0 pwl(0 {vdd} 1560n {vdd} 1561n 0 1670n 0 1671n {vdd})
 bdonehi donehiraw 0 v = {vdd} * u(v(latdelay) - {vdd/2}) * u(v(lat) - {vdd/2})
 bdonelo doneloraw 0 v = {vdd} * u(v(latdelay) - {vdd/2}) * u(v(lat) - {vdd/2}) * u(v(keeplo) - {vdd/2})
 rdonehi donehiraw donehi 1k
@@ -26,13 +26,13 @@ cdonelo donelo 0 50f
 
 xdut clk pd osr32 qhi qlo donehi donelo p1 p1b p1d p1db p2 p2b p2d p2db lat dhi dhib dlo dlob dmid dmidb p1g p1gb sleep awake boost reset resetb vdd 0 sdm_phases
 
-* load the lines with their switch gates
+* load the lines with their switch gates, as estimated from the gate areas in the modulator
 cp1 p1 0 0.3p
-cp1b p1b 0 0.3p
+cp1b p1b 0 0.6p
 cp1d p1d 0 0.3p
-cp1db p1db 0 0.3p
+cp1db p1db 0 0.35p
 cp2 p2 0 0.3p
-cp2b p2b 0 0.3p
+cp2b p2b 0 1.2p
 cp2d p2d 0 0.3p
 cp2db p2db 0 0.3p
 cdhi dhi 0 0.2p
@@ -40,13 +40,13 @@ cdhib dhib 0 0.2p
 cdlo dlo 0 0.2p
 cdlob dlob 0 0.2p
 cdmid dmid 0 0.2p
-cdmidb dmidb 0 0.2p
+cdmidb dmidb 0 0.35p
 clat lat 0 50f
 cpwrdn sleep 0 0.3p
 cpwrup awake 0 0.3p
 cboost boost 0 50f
-creset reset 0 0.3p
-cresetb resetb 0 0.3p
+creset reset 0 0.15p
+cresetb resetb 0 0.45p
 cp1g p1g 0 30f
 cp1gb p1gb 0 30f
 
@@ -57,21 +57,21 @@ boverlap overlap 0 v = u(v(p1d) - {vdd/2}) * u(v(p2) - {vdd/2})
 + + u(v(dlo) - {vdd/2}) * u(v(dmid) - {vdd/2})
 
 .control
-echo "running 2.4 us transient"
-tran 0.2n 2400n
+echo "running 3.6 us transient"
+tran 0.2n 3600n
 let failed = 0
 let vsup = v(vdd)[0]
 let vh = vsup / 2
 let vlo = 0.1 * vsup
 let vhi = 0.9 * vsup
 
-* list the running cycles, 8 after the first release and 5 after the second
+* list the running cycles, 8 after the first reset window and 5 after the second
 let starts = vector(13)
 let k = 0
 while k < 13
-  let starts[k] = 250.5e-9 + k * 100e-9
+  let starts[k] = 1050.5e-9 + k * 100e-9
   if k > 7
-    let starts[k] = 1450.5e-9 + (k - 8) * 100e-9
+    let starts[k] = 3050.5e-9 + (k - 8) * 100e-9
   end
   let k = k + 1
 end
@@ -134,7 +134,7 @@ end
 echo "checking overlaps"
 let overlaps = 0
 let k = 0
-while k < 19
+while k < 35
   let t0 = 50e-9 + k * 100e-9
   let tend = t0 + 100e-9
   let ovmax = -1
@@ -155,10 +155,10 @@ let releaseok = 1
 let boostperiods = 0
 let releases = vector(2)
 let releases[0] = 222e-9
-let releases[1] = 1370e-9
+let releases[1] = 2170e-9
 let edges = vector(2)
 let edges[0] = 250.5e-9
-let edges[1] = 1450.5e-9
+let edges[1] = 2250.5e-9
 let k = 0
 while k < 2
   let tr = releases[k]
@@ -190,28 +190,29 @@ while k < 2
   let k = k + 1
 end
 
-* check the held state inside the second power-down
+* check the held state inside the second power-down and the reset window after it
 let stateok = 1
-meas tran p1low min v(p1) from=1150n to=1440n
-meas tran p1dlow min v(p1d) from=1150n to=1440n
-meas tran p2high max v(p2) from=1150n to=1440n
-meas tran p2dhigh max v(p2d) from=1150n to=1440n
-meas tran lathigh max v(lat) from=1150n to=1440n
-meas tran dhihigh max v(dhi) from=1150n to=1440n
-meas tran dlohigh max v(dlo) from=1150n to=1440n
-meas tran dmidhigh max v(dmid) from=1150n to=1440n
-meas tran boosthigh max v(boost) from=1150n to=1440n
+meas tran p1low min v(p1) from=1950n to=3040n
+meas tran p1dlow min v(p1d) from=1950n to=3040n
+meas tran p2high max v(p2) from=1950n to=3040n
+meas tran p2dhigh max v(p2d) from=1950n to=3040n
+meas tran lathigh max v(lat) from=1950n to=3040n
+meas tran dhihigh max v(dhi) from=1950n to=3040n
+meas tran dlohigh max v(dlo) from=1950n to=3040n
+meas tran dmidhigh max v(dmid) from=1950n to=3040n
+meas tran boosthigh max v(boost) from=1950n to=2240n
+meas tran resetlow min v(reset) from=1950n to=3040n
 if (p1low < vhi) | (p1dlow < vhi) | (p2high > vlo) | (p2dhigh > vlo) | (lathigh > vlo)
   let stateok = 0
 end
-if (dhihigh > vlo) | (dlohigh > vlo) | (dmidhigh > vlo) | (boosthigh > vlo)
+if (dhihigh > vlo) | (dlohigh > vlo) | (dmidhigh > vlo) | (boosthigh > vlo) | (resetlow < vhi)
   let stateok = 0
 end
 
 * find the slowest 10-90 edge of every loaded output
 echo "measuring edges"
 let edgemax = 0
-foreach line p1 p1b p1d p1db p2 p2b p2d p2db dhi dhib dlo dlob dmid dmidb lat p1g p1gb sleep awake boost
+foreach line p1 p1b p1d p1db p2 p2b p2d p2db dhi dhib dlo dlob dmid dmidb lat p1g p1gb sleep awake boost reset resetb
   let trise = -1
   let tfall = -1
   meas tran trise trig v($line) val=$&vlo rise=1 from=240n targ v($line) val=$&vhi rise=1 from=240n
@@ -227,8 +228,8 @@ foreach line p1 p1b p1d p1db p2 p2b p2d p2db dhi dhib dlo dlob dmid dmidb lat p1
   let edgemax = vecmax(edgeset)
 end
 
-* average the supply current over four whole cycles after the boost
-meas tran isupply avg i(vsup) from=675n to=1075n
+* average the supply current over four whole cycles after the reset window
+meas tran isupply avg i(vsup) from=1350.5n to=1750.5n
 
 if failed > 0
   echo "ERROR: $&failed measurements could not be made"

@@ -3,7 +3,7 @@
 .subckt sdm_comparator inp inn lat pwrup nbias q qb done vdd vss
 
 * Mirror the tail
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one nbias unit, 10 uA
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=0.58 ps=41.16 $ two nbias units for 20 uA
 
 * Amplify the input
 xinp drainn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2 for a 2.5 mV pair sigma
@@ -15,7 +15,7 @@ xcascoden pren pwrup drainn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xcascodep prep pwrup drainp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS leaves the pair in saturation at 1.62 V
 
 * Load with poly resistors
-xloadp vdd prep vss sky130_fd_pr__res_high_po w=0.5 l=90 $ 60 kohm, 0.3 V drop at 5 uA; the 2 kohm/sq poly loses its tempco in ngspice
+xloadp vdd prep vss sky130_fd_pr__res_high_po w=0.5 l=90 $ 60 kohm, 0.6 V drop and a gain near 11; the 2 kohm/sq poly loses its tempco in ngspice
 xloadn vdd pren vss sky130_fd_pr__res_high_po w=0.5 l=90
 
 * Clamp the preamplifier swing

@@ -18,12 +18,12 @@ xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=18 ad=26.1 as=29.0
 
 * switched-capacitor common-mode feedback
 .subckt sdm_cmfb1 vop von cmc vcm nbias p1 p1b p2 p2b reset vdd vss
-xcontrolp vop cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF, 4x the switched caps
+xcontrolp vop cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF
 xcontroln von cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * refresh caps, charged to vcm - nbias in phase 1
-xsharep topp botp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
-xsharen topn botn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xsharep topp botp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, refreshes 29% of a common-mode error each cycle
+xsharen topn botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xvcmpn topp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum transmission gates
 xvcmpp topp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcmnn topn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,20 +71,22 @@ xtopcmnn topn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 p
 xtopcmnp topn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * top plates to the summing nodes on p2
-xtopsumpn topp p2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xtopsumpp topp p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xtopsumnn topn p2 sump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xtopsumnp topn p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xtopsumpn topp p2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 100 ohm at ss_cold, the top plate is in series with the transfer
+xtopsumpp topp p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xtopsumnn topn p2 sump vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xtopsumnp topn p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * three-level DAC on the bottom plates
 xdachip botp dhib vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ vrefp 1.3 V needs a PMOS
 xdachin botn dhi vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
 xdaclop botp dlo vrefn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
 xdaclon botn dlob vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xdacmidpn botp dmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xdacmidpp botp dmidb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xdacmidnn botn dmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xdacmidnp botn dmidb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xdacmidshortn botp dmid botn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ code 0 shorts the bottom plates: half the series resistance of two switches to vcm
+xdacmidshortp botp dmidb botn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xdacmidpn botp dmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only holds the common mode
+xdacmidpp botp dmidb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdacmidnn botn dmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdacmidnp botn dmidb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * resonator for the OSR 32 mode, -x2 into the p-side summing node
 xresp topp leftp sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59 $ Cg 28 fF, g = 2.8e-3

@@ -18,12 +18,12 @@ xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=3 ad=5.8 as=5.8 pd=
 
 * switched-capacitor common-mode feedback
 .subckt sdm_cmfb2 vop von cmc vcm nbias p1 p1b p2 p2b reset vdd vss
-xcontrolp vop cmc sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
-xcontroln von cmc sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcontrolp vop cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, large enough that switch charge moves the common mode by a few mV
+xcontroln von cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * refresh caps, charged to vcm - nbias in phase 1
-xsharep topp botp sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 $ 25 fF
-xsharen topn botn sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xsharep topp botp sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62 $ 66 fF
+xsharen topn botn sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 xvcmpn topp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcmpp topp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcmnn topn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,8 +92,8 @@ xrstsumpn sump reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0
 xrstsumpp sump resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrstsumnn sumn reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrstsumnp sumn resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrstoutpn x2p reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrstoutpp x2p resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrstoutnn x2n reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrstoutnp x2n resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrstoutpn x2p reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrstoutpp x2p resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrstoutnn x2n reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrstoutnp x2n resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends

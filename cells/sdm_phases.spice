@@ -14,13 +14,13 @@ xpwrdnn sleep running vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 xpwrupp awake running_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
 xpwrupn awake running_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* raise p1 with clk once p2d has fallen, and hold it high in power-down
-xp1gate clk sleep p2d_fb vss vss vdd vdd p1_n sky130_fd_sc_hd__o21bai_1 $ full-width output for a sharp driver input
+* raise p1 with clk once p2d has fallen, and hold it high in power-down and reset
+xp1gate clk reset p2d_fb vss vss vdd vdd p1_n sky130_fd_sc_hd__o21bai_1 $ full-width output for a sharp driver input
 xp1inv p1_n vss vss vdd vdd p1_pre sky130_fd_sc_hd__inv_1 $ one driver input and the lat inverter
 xp1drvp p1 p1_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
 xp1drvn p1 p1_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp1bdrvp p1b p1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
-xp1bdrvn p1b p1_pre vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp1bdrvp p1b p1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.6 pF line
+xp1bdrvn p1b p1_pre vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlatdrv p1_pre vss vss vdd vdd lat sky130_fd_sc_hd__inv_2 $ 50 fF latch clock
 
 * delay p1 by about 1 ns
@@ -29,8 +29,8 @@ xp1dly2 p1_late1 vss vss vdd vdd p1_late sky130_fd_sc_hd__dlygate4sd3_1 $ longes
 xp1dinv p1_late vss vss vdd vdd p1_late_n sky130_fd_sc_hd__inv_1 $ one driver input
 xp1ddrvp p1d p1_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
 xp1ddrvn p1d p1_late_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp1dbdrvp p1db p1_late vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
-xp1dbdrvn p1db p1_late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp1dbdrvp p1db p1_late vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.35 pF line
+xp1dbdrvn p1db p1_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate the resonator sampling phase
 xp1gnand p1d osr32 vss vss vdd vdd p1gb sky130_fd_sc_hd__nand2_1 $ 30 fF line
@@ -41,14 +41,14 @@ xp1dfb1 p1d vss vss vdd vdd p1d_late1 sky130_fd_sc_hd__dlygate4sd3_1 $ longest d
 xp1dfb2 p1d_late1 vss vss vdd vdd p1d_late2 sky130_fd_sc_hd__dlygate4sd3_1 $ longest delay cell
 xp1dfb3 p1d_late2 vss vss vdd vdd p1d_fb sky130_fd_sc_hd__dlygate4sd3_1 $ longest delay cell
 
-* raise p2 with clk low, and hold it low in power-down
-xp2gate clk sleep p1d_fb vss vss vdd vdd p2_pre sky130_fd_sc_hd__nor3_1 $ drives one small inverter
+* raise p2 with clk low, and hold it low in power-down and reset
+xp2gate clk reset p1d_fb vss vss vdd vdd p2_pre sky130_fd_sc_hd__nor3_1 $ drives one small inverter
 xp2inv p2_pre vss vss vdd vdd p2_n sky130_fd_sc_hd__inv_1 $ one driver input and one inverter
 xp2drvp p2 p2_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
 xp2drvn p2 p2_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2binv p2_n vss vss vdd vdd p2_pre2 sky130_fd_sc_hd__inv_1 $ one driver input
-xp2bdrvp p2b p2_pre2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
-xp2bdrvn p2b p2_pre2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2bdrvp p2b p2_pre2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.2 pF of transmission-gate PMOS
+xp2bdrvn p2b p2_pre2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * delay p2 by about 1 ns on both edges
 xp2dly1 p2b vss vss vdd vdd p2_late1 sky130_fd_sc_hd__dlygate4sd3_1 $ longest delay cell
@@ -97,8 +97,8 @@ xdmidgate low p2d_pre high_n vss vss vdd vdd dmid_n sky130_fd_sc_hd__nand3b_1 $ 
 xdmidinv dmid_n vss vss vdd vdd dmid_pre sky130_fd_sc_hd__inv_1 $ one driver input
 xdmiddrvp dmid dmid_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 pF select
 xdmiddrvn dmid dmid_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdmidbdrvp dmidb dmid_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 pF select
-xdmidbdrvn dmidb dmid_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdmidbdrvp dmidb dmid_pre vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.35 pF select
+xdmidbdrvn dmidb dmid_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * divide clk by two, cleared in power-down
 * The flop has no reset pin because the rising edge that releases sleep still samples
@@ -132,12 +132,14 @@ xboostdrv boost_n vss vss vdd vdd boost sky130_fd_sc_hd__inv_2 $ 50 fF line
 
 * hold the integrators in reset through power-down and boost
 * The OTA tails come up at once while the large PMOS lines are still settling, and would drag
-* the summing nodes down, so the integrator outputs stay clamped to vcm until boost ends.
+* the summing nodes down, so the integrator outputs stay clamped to vcm until boost ends. The
+* phases stay frozen in phase 1 meanwhile, because the clamps are too weak at ss_cold to absorb
+* a transfer from Cs1.
 xresetnand count8 awake vss vss vdd vdd reset_n sky130_fd_sc_hd__nand2_1 $ one inverter and two drivers
 xresetinv reset_n vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1 $ two driver inputs
 xresetdrvp reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
 xresetdrvn reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xresetbdrvp resetb reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
-xresetbdrvn resetb reset_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xresetbdrvp resetb reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.4 pF line
+xresetbdrvn resetb reset_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends sdm_phases

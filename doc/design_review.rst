@@ -23,9 +23,11 @@ here.
      - The sine bench runs the transistor modulator in the OSR 32 mode at -6 dBFS at every
        corner and prints the rms tracking error of the sinc3-filtered bitstream against the
        filtered input.
-     - ``sine`` bench, rows ``sine_track`` and ``sine_track_tt``. A summer with the lower
-       threshold of the wrong polarity was run once through the sine bench at tt; the result
-       is in the design notes.
+     - ``sine`` bench, rows ``sine_track`` and ``sine_track_tt``. The slip in
+       tests/faults/summer_lower_threshold.patch (lower threshold of the wrong polarity) was
+       run once through the sine bench at tt, outside CI: 0.113% FS against 0.025% without it,
+       so it fails ``sine_track_tt`` (0.05%) and ``sine_track`` (0.1%); the fitted lower
+       threshold reads +0.40 V and fails ``threshold_lower`` too.
    * - DR2
      - Stability judged in the transfer phase only misses the hold phase, where the feedback
        factor is near 1 and the load is light, so the crossover is about twice as high.

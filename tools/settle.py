@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 import sdm_measure as measure
 
 BAND = 0.2e-3
-LONG_PHASE = (1.8e-6, 2.3e-6)
+LONG_PHASE = (4.6e-6, 5.1e-6)
 
 
 def settle(folder):

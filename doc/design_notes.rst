@@ -1,0 +1,156 @@
+Design notes
+============
+
+Each entry is a design failure met while building the blocks, with its cause and the fix. Figures
+are from schematic simulations unless an entry says otherwise.
+
+First OTA and integrator
+------------------------
+
+PMOS source unit in triode
+   The first bias unit, pfet_01v8_lvt W=5 L=4 at 10 uA, needs about 0.45 V across it, and a
+   folded cascode that keeps 0.35 V for it at 1.62 V left it in triode with a fifth of its
+   output resistance. The PMOS unit is now W=20 L=4 (saturation near 0.25 V) and the NMOS unit
+   W=10 L=4 (0.17 V), which costs gate area on the bias lines.
+
+Folding node collapse while slewing
+   With 220 uA in the tail and 160 uA in each PMOS source, a large step drew the whole tail from
+   one folding node, which fell to 0.2 V and took 26 ns to recover. Each source now carries
+   330 uA against a 300 uA tail, so the folding node never empties.
+
+Settling too slow at ss_hot
+   The first sizes settled in 50 ns at ss_hot. Wider vcm transmission gates alone gave little
+   (48.5 ns with 400 um switches), so the OTA was the limit. A 300 uA tail and 180 uA cascode
+   branches bring the settle bench to 36 ns at ss_hot on the schematic.
+
+Transfers during the reset window
+   With the phases running during the reset window, each transfer from Cs1 pushed charge into
+   the clamped summing nodes, and at ss_cold the clamps left x1 at 0.1 V when the window ended,
+   so the settle bench saw a 300 mV step. The phases are now frozen in phase 1 until reset
+   falls, as in power-down.
+
+Switch resistance at ss_cold
+   With the phases frozen, the settle bench gave 39.3 ns at ss_cold, because the vcm switches in
+   series with Cs1 are slow at 1.62 V. Code 0 now shorts the two bottom plates (one switch in
+   series instead of two, with small gates to vcm for the common mode) and the top-plate
+   switches are 80/160 um. The figure is 32 ns at ss_cold and 36.4 ns at ss_hot, which leaves
+   little room for the extracted layout. The p2b line carries 1.2 pF of gates as a result, and
+   its driver was resized from the gate areas.
+
+Hold-phase margin
+   In phase 1 the feedback factor is near 1 and the load light, and the first OTA had 56 degrees
+   there. A 0.5 pF capacitor switched across the outputs in phase 1 only (0.1 pF for the second
+   OTA) gives 68 degrees or more at every corner without loading the transfer phase.
+
+Common mode dragged down at release
+   The OTA tails mirror nbias, which stays up in power-down, so they draw current at once while
+   the 50 pF PMOS line is still settling. The folding and summing nodes were pulled towards
+   ground and the output common mode fell by 0.7 V. The integrators are now held in reset
+   (outputs and summing nodes clamped to vcm, CMFB preset) until the bias boost ends, eight
+   clock periods after release.
+
+Slow common-mode refresh
+   After the reset window the first OTA's common mode jumped by about 40 mV and was still 20.8 mV
+   off at the wake bench's 2 us instant at ss_hot, because the refresh capacitors were a fifth of
+   the control capacitors. They are now 200 fF against 500 fF, and the error is 9.3 mV. The
+   second OTA kept a steady 14 mV offset from switch charge on its 100 fF and 25 fF capacitors;
+   they are now 200 and 66 fF, with stronger output clamps.
+
+Weak output clamps
+   Transmission gates of 4 and 8 um could not hold the outputs at vcm against the OTA's current
+   imbalance during reset, so the CMFB capacitors were preset 80 mV off. The output clamps are
+   now 20 and 40 um.
+
+Wide single devices do not scale like units
+   A single wide finger carries up to 5% more or less than the same width of unit devices
+   (narrow-width effect in the kit's models). Every mirror device is now drawn with fingers of
+   the unit width.
+
+Noise estimate at the wrong node
+   Taken at the summing node, the OTA noise integrated to 10 GHz came out at 300% of kT/C,
+   70% of it above 100 MHz. That noise does not reach the charge on Cs1, because the top-plate
+   switch and Cs1 filter it. The noise bench now takes the noise across the Cs1 top plates. The
+   estimate is 214% of kT/C at tt and 223% at ss_hot, against the budget's 120%; the NMOS sinks
+   (thermal and flicker), the input pair and the NMOS cascodes dominate. This stays open.
+
+Bias generator
+--------------
+
+Boost transfer switch too small
+   The boost diodes reach the 50 pF pbias line through a transfer switch, which was a minimum
+   NMOS and so limited the line's whole charging current. pbias was still 64% off at 0.8 us. The
+   switch is now a transmission gate with a 40 um PMOS.
+
+Boost gate line pulled nbias down
+   The 32 boost sinks have 11 pF of gates on their own line, which was joined to nbias at
+   release and halved it. The line is now joined to nbias during power-down as well, so it is
+   charged before release.
+
+Kicks and steps found while the bias block was built
+   Boost sinks on nbias kicked it when their drains moved, so they have their own gate line.
+   Single wide boost fingers gave 4.6% more current than units and stepped the lines when boost
+   ended, so every copy has unit fingers. Boost diodes tied straight to the lines kicked them
+   when cut, so each copy is its own diode behind a switch. A regular-Vt switch could not pass
+   0.8 V at ss_cold, so the boost gate switch is low-Vt. Feeding ncas from pbias made it late,
+   so ncas has a light PMOS line of its own.
+
+Phase generator
+---------------
+
+Kit cell drivers
+   The switch lines need edges under 1 ns into 0.3 pF, which took a clkinv_4 and a clkinv_2 in
+   parallel (15 devices) for each line. The 288-cycle modulator run spent most of its time there.
+   Each line is now driven by one inverter of regular-Vt devices, and the block went from 580
+   to 368 devices.
+
+Kit flop lost its state in the modulator run at ff_cold
+   Twice in one 288-cycle run at ff_cold, the power-down flop's output fell at a falling clock
+   edge with pd low, which restarted the reset window and zeroed both integrators; the sine
+   bench printed 0.37% FS. The same block alone held its state for 30 us with the same step
+   settings, so the flip is taken for a step across the clock edge that the default tolerance
+   accepts. The modulator decks now run with reltol=1e-4, which doubles their CPU time.
+
+Gaps and time-out
+   Delay cells alone gave a comparator time-out of 0.3 to 0.4 ns each, so the time-out is a
+   chain of stacked gates that resets at once. Gaps of 0.8 ns at ff_cold needed a third delay
+   cell in each feedback path, and feeding p1 back from p2db made the gap depend on the DAC
+   code, so it is taken from the p2d line itself.
+
+Comparator
+----------
+
+SR latch on the StrongARM nodes
+   A NAND latch loads its two inputs differently in its two states, and with 1 mV inputs the
+   comparator repeated its last decision. Equal-load inverters now sit between the StrongARM
+   and a NOR latch.
+
+Offset
+   The first cut had a sigma of about 10 mV, because minimum cross-coupled devices mismatch by
+   about 20 mV and the preamp gain was 7. A 60 kohm load and 2/0.3 cross-coupled pairs bring
+   the sigma to 3.2 mV over 30 samples at tt.
+
+Bench bias at the old unit
+   The offset and decision benches made nbias with their own master diode at the first unit size
+   (W=5), so the comparator was characterised with a 20 uA tail while the modulator's bias gave
+   it 10 uA. The benches now use the W=10 unit and the tail is two units, 20 uA, in both.
+
+Extra-high-resistance poly
+   The preamp loads were first res_xhigh_po, which loses its temperature coefficient in
+   ngspice. They are res_high_po now.
+
+Benches
+-------
+
+Settle bench timing
+   The long transfer phase must step x1 from zero. The post checks that x1 stepped by about
+   200 mV; a window shifted by one cycle gave 402 mV and failed the run rather than passing a
+   settled waveform.
+
+Settling measured on drifting bias lines
+   With the transfer placed right after the reset window, the settled value still drifted by
+   about 0.1 mV over 300 ns, because nbias, ncas and pcas were still recovering from start-up at
+   ss_hot (ncas moved by 40 mV over 400 ns). That tail alone cost 3 ns at ss_hot, and raising
+   the OTA current made it worse (61 and 131 ns). The bench now runs the integrator with u = 0
+   and code 0 until 4.55 us and steps the input for the transfer then; the figure is 34.8 ns at
+   ss_hot. The slow recovery of the bias lines (pbias about 500 ns, from its 50 pF on a 20 uA
+   diode) stays a weakness of the wake-up; the wake rows are met.
