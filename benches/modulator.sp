@@ -28,9 +28,7 @@ cdn dn 0 20f
 .save v(clk) v(up) v(dn) i(vdd) i(vrp) i(vrn) i(vcm) v(vrefp) v(vrefn) v(vcm) v(ibias) v(inp) v(inn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.highp) v(xdut.highn) v(xdut.lowp) v(xdut.lown)
 * KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
-* With the default reltol, steps across a clock edge at ff_cold could flip a kit flop's stored
-* state and restart the power-down sequence mid-run, so the tolerance is tightened.
-.options klu reltol=1e-4
+.options klu
 .tran 0.5n 29.9u 0 0.5n
 .control
 run

@@ -149,7 +149,8 @@ while k < 35
   let k = k + 1
 end
 
-* check that each release starts with a whole phase 1, and time the boost
+* check that each release ends the reset on a rising edge, starts with a whole phase 1, and
+* counts eight rising edges from the first one after pd falls
 echo "checking releases"
 let releaseok = 1
 let boostperiods = 0
@@ -163,45 +164,45 @@ let k = 0
 while k < 2
   let tr = releases[k]
   let te = edges[k]
-  let tpwrdnfall = -1
+  let tresetfall = -1
   let tfirstp1 = -1
   let tfirstp2 = -1
   let tfirstp2d = -1
   let tboostfall = -1
-  meas tran tpwrdnfall when v(sleep)=$&vh fall=1 from=$&tr
+  meas tran tresetfall when v(reset)=$&vh fall=1 from=$&tr
   meas tran tfirstp1 when v(p1)=$&vh fall=1 from=$&tr
   meas tran tfirstp2 when v(p2)=$&vh rise=1 from=$&tr
   meas tran tfirstp2d when v(p2d)=$&vh rise=1 from=$&tr
   meas tran tboostfall when v(boost)=$&vh fall=1 from=$&tr
-  if (tpwrdnfall < 0) | (tfirstp1 < 0) | (tfirstp2 < 0) | (tfirstp2d < 0) | (tboostfall < 0)
+  if (tresetfall < 0) | (tfirstp1 < 0) | (tfirstp2 < 0) | (tfirstp2d < 0) | (tboostfall < 0)
     echo "ERROR: missing edge after release $&k"
     let failed = failed + 1
   end
-  if (tpwrdnfall < te) | (tpwrdnfall > te + 3e-9)
+  if (tresetfall < te + 700e-9) | (tresetfall > te + 703e-9)
     let releaseok = 0
   end
-  if tfirstp1 - tpwrdnfall < 45e-9
+  if tfirstp1 - tresetfall < 45e-9
     let releaseok = 0
   end
   if (tfirstp2 < tfirstp1) | (tfirstp2d < tfirstp1)
     let releaseok = 0
   end
-  let boostperiods = (tboostfall - tpwrdnfall) / 100e-9
+  let boostperiods = (tboostfall - te) / 100e-9 + 1
   let k = k + 1
 end
 
 * check the held state inside the second power-down and the reset window after it
 let stateok = 1
-meas tran p1low min v(p1) from=1950n to=3040n
-meas tran p1dlow min v(p1d) from=1950n to=3040n
-meas tran p2high max v(p2) from=1950n to=3040n
-meas tran p2dhigh max v(p2d) from=1950n to=3040n
-meas tran lathigh max v(lat) from=1950n to=3040n
-meas tran dhihigh max v(dhi) from=1950n to=3040n
-meas tran dlohigh max v(dlo) from=1950n to=3040n
-meas tran dmidhigh max v(dmid) from=1950n to=3040n
-meas tran boosthigh max v(boost) from=1950n to=2240n
-meas tran resetlow min v(reset) from=1950n to=3040n
+meas tran p1low min v(p1) from=1950n to=2940n
+meas tran p1dlow min v(p1d) from=1950n to=2940n
+meas tran p2high max v(p2) from=1950n to=2940n
+meas tran p2dhigh max v(p2d) from=1950n to=2940n
+meas tran lathigh max v(lat) from=1950n to=2940n
+meas tran dhihigh max v(dhi) from=1950n to=2940n
+meas tran dlohigh max v(dlo) from=1950n to=2940n
+meas tran dmidhigh max v(dmid) from=1950n to=2940n
+meas tran boosthigh max v(boost) from=1950n to=2160n
+meas tran resetlow min v(reset) from=1950n to=2940n
 if (p1low < vhi) | (p1dlow < vhi) | (p2high > vlo) | (p2dhigh > vlo) | (lathigh > vlo)
   let stateok = 0
 end

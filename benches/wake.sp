@@ -26,9 +26,7 @@ cup up 0 20f
 cdn dn 0 20f
 
 * KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
-* With the default reltol, steps across a clock edge at ff_cold could flip a kit flop's stored
-* state and restart the power-down sequence mid-run, so the tolerance is tightened.
-.options klu reltol=1e-4
+.options klu
 .tran 0.5n 16.1u 0 0.5n
 .control
 run

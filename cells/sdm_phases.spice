@@ -5,14 +5,15 @@
 * Each switch line is driven by one inverter of regular-Vt devices rather than by kit cells,
 * whose 1 um high-Vt fingers need 15 devices per 0.3 pF line and slow the modulator run.
 
-* hold power-down until the first rising clk edge after pd falls
-xpdinv pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_1 $ one reset pin
-xwake clk vdd pd_n vss vss vdd vdd running sky130_fd_sc_hd__dfrtp_1 $ smallest flop with asynchronous reset
-xawakeinv running vss vss vdd vdd running_n sky130_fd_sc_hd__inv_1 $ one driver input
-xpwrdnp sleep running vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
-xpwrdnn sleep running vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpwrupp awake running_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
-xpwrupn awake running_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* follow pd for the bias and the OTA tails
+* The bias starts at once when pd falls; the reset counter below gives the loop its release on a
+* rising clk edge. A flop here would only add a stored state that the whole sequence hangs on.
+xpdinv pd vss vss vdd vdd pd_n sky130_fd_sc_hd__inv_1 $ one driver input and one inverter
+xpdbuf pd_n vss vss vdd vdd pd_late sky130_fd_sc_hd__inv_1 $ one driver input
+xpwrdnp sleep pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
+xpwrdnn sleep pd_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpwrupp awake pd_late vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
+xpwrupn awake pd_late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * raise p1 with clk once p2d has fallen, and hold it high in power-down and reset
 xp1gate clk reset p2d_fb vss vss vdd vdd p1_n sky130_fd_sc_hd__o21bai_1 $ full-width output for a sharp driver input
@@ -101,8 +102,8 @@ xdmidbdrvp dmidb dmid_pre vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=
 xdmidbdrvn dmidb dmid_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * divide clk by two, cleared in power-down
-* The flop has no reset pin because the rising edge that releases sleep still samples
-* a cleared input, so the count always starts from the release edge.
+* The flop needs no reset pin, because it samples a cleared input at every rising edge until pd
+* falls, so the count starts from the first rising edge after release.
 xtoggle clk toggle_next vss vss vdd vdd toggle sky130_fd_sc_hd__dfxtp_1 $ smallest flop
 xtogglenext toggle sleep vss vss vdd vdd toggle_next sky130_fd_sc_hd__nor2_1 $ flop input and two gates
 

@@ -108,7 +108,9 @@ Kit flop lost its state in the modulator run at ff_cold
    edge with pd low, which restarted the reset window and zeroed both integrators; the sine
    bench printed 0.37% FS. The same block alone held its state for 30 us with the same step
    settings, so the flip is taken for a step across the clock edge that the default tolerance
-   accepts. The modulator decks now run with reltol=1e-4, which doubles their CPU time.
+   accepts. A tighter reltol (1e-4) doubled the CPU time and the long benches then ran out of
+   their 30 minutes in a whole sign-off run. The flop is gone instead: sleep follows pd, and the
+   reset counter, which clocks at every edge, ends the reset window on a rising clock edge.
 
 Gaps and time-out
    Delay cells alone gave a comparator time-out of 0.3 to 0.4 ns each, so the time-out is a
