@@ -8,11 +8,12 @@ ibias vdd ibias 10u
 
 * drive power-down and boost
 * The first release starts from the operating point in power-down.
-* Releases fall on rising clock edges (1.0 us and 16.1 us), and power-down rises at 6.05 us.
+* Releases come at 1.0 us and 16.1 us, and power-down rises at 6.05 us. Boost then lasts until
+* the eighth rising clock edge, 0.75 us later, when the integrators leave reset.
 * The .control section indexes these instants in ns and must be kept in step.
 vpwrdn pwrdn 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 6.05u 0 6.051u {vdd} 16.1u {vdd} 16.101u 0)
 vpwrup pwrup 0 pwl(0 0 1u 0 1.001u {vdd} 6.05u {vdd} 6.051u 0 16.1u 0 16.101u {vdd})
-vboost boost 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 16.1u 0 16.101u {vdd} 17.1u {vdd} 17.101u 0)
+vboost boost 0 pwl(0 0 1u 0 1.001u {vdd} 1.75u {vdd} 1.751u 0 16.1u 0 16.101u {vdd} 16.85u {vdd} 16.851u 0)
 
 xdut ibias pwrup pwrdn boost nbias pbias ncas pcas vdd 0 sdm_bias
 
@@ -83,10 +84,10 @@ while release < 2
   let last = -1
   let last = vecmax(outside*steps) + 1
   let errors = vector(4)
-  let errors[0] = errn[1000]
-  let errors[1] = errp[1000]
-  let errors[2] = errc[1000]
-  let errors[3] = errpc[1000]
+  let errors[0] = errn[750]
+  let errors[1] = errp[750]
+  let errors[2] = errc[750]
+  let errors[3] = errpc[750]
   let error = -1
   let error = vecmax(errors)
   if last < 0 or error < 0
@@ -97,7 +98,7 @@ while release < 2
   let atp = errors[1]
   let atc = errors[2]
   let atpc = errors[3]
-  echo "release $&number: within 1 % after $&last ns, at 1 us nbias $&atn %, pbias $&atp %, ncas $&atc mV, pcas $&atpc mV"
+  echo "release $&number: within 1 % after $&last ns, at 0.75 us nbias $&atn %, pbias $&atp %, ncas $&atc mV, pcas $&atpc mV"
 
   let settle = (settle + last + abs(settle - last))/2
   let worst = (worst + error + abs(worst - error))/2

@@ -70,8 +70,10 @@ Noise estimate at the wrong node
    Taken at the summing node, the OTA noise integrated to 10 GHz came out at 300% of kT/C,
    70% of it above 100 MHz. That noise does not reach the charge on Cs1, because the top-plate
    switch and Cs1 filter it. The noise bench now takes the noise across the Cs1 top plates. The
-   estimate is 214% of kT/C at tt and 223% at ss_hot, against the budget's 120%; the NMOS sinks
-   (thermal and flicker), the input pair and the NMOS cascodes dominate. This stays open.
+   estimate is 192% to 206% of kT/C over the corners at OSR 128, against the budget's 120%; the
+   NMOS sinks (thermal and flicker), the input pair and the NMOS cascodes dominate. With kT/C
+   the thermal floor is 89.4 dB below a -6 dBFS tone at ss_hot, which leaves about 1.4 dB over
+   the 86 dB row once quantization noise is added. This stays open.
 
 Bias generator
 --------------
@@ -85,6 +87,13 @@ Boost gate line pulled nbias down
    The 32 boost sinks have 11 pF of gates on their own line, which was joined to nbias at
    release and halved it. The line is now joined to nbias during power-down as well, so it is
    charged before release.
+
+Bias start-up slower than its budget
+   The wake budget asks for every line within 1% 0.5 us after release. With the 50 pF pbias line
+   and 32 boost units, the bias bench reaches 1% at 1.18 us at ss_hot, and a cascode line is
+   still 22 mV off when the integrators leave reset at 0.75 us. The wake rows are met (9.5 mV
+   and 11.7 mV against 20 mV), and conversions count from cycle 32, but the bias is the slowest
+   part of the wake-up and the first place to look for a faster one.
 
 Kicks and steps found while the bias block was built
    Boost sinks on nbias kicked it when their drains moved, so they have their own gate line.

@@ -35,7 +35,7 @@ here.
      - Both OTAs are measured in frozen hold and transfer networks with the loads of that
        phase, differential and common-mode loops, and the lower margin is printed. A switched
        capacitor across each integrator output in phase 1 brings the hold margin of the first
-       OTA from 56 to over 68 degrees.
+       OTA from 56 to over 70 degrees.
      - ``stability`` bench (double injection at each cut); tests of the loop-gain measurement
        on a known two-pole loop simulated in ngspice, and of the worse margin in both orders.
    * - DR3
@@ -79,8 +79,10 @@ here.
    * - DR9
      - About 560 transistors make a 288-cycle run too long for CI.
      - minor
-     - The transistor count and the CPU time of the 288-cycle run at ss_cold are recorded in
-       the README.
+     - The phase lines are driven by single inverters instead of kit cells with 15 fingers,
+       and the power-down flop was dropped. The count is 630 against the budget of 500, but the
+       288-cycle run takes 616 s of CPU at ss_cold, within the 12 minutes; both are in the
+       README.
      - ``modulator`` bench prints ``modulator_cpu_s``.
    * - DR10
      - A regular-Vt NMOS passing vcm at ss_cold and 1.62 V does not conduct.

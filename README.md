@@ -4,7 +4,7 @@ This IP digitises the baseband of a stepped-frequency microwave breast-imaging r
 differential, second-order switched-capacitor delta-sigma modulator with input feed-forward into a
 passive charge-sharing summer, a 3-level quantizer and a 3-level DAC, clocked at 10 MHz. Full scale
 is +-0.8 V differential around a common mode of 0.9 V, and the references come from the bench. The
-loop has STF = 1 and NTF = (1 - z^-1)^2; in the OSR 32 mode a small capacitor closes a resonator
+loop has STF = 1 and NTF = (1 - z^-1)^2. In the OSR 32 mode a small capacitor closes a resonator
 that moves the NTF zeros to about 84 kHz. The radar powers the modulator down between frequency
 steps, so the bias lines have a start-up boost and the common-mode feedback is preset during
 power-down. Every block is a hand-written SPICE subcircuit on the kit's devices.
@@ -24,13 +24,68 @@ power-down. Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives each row's figure at each corner from `signoff run signoff/sdm.toml` on
+commit 4001fe0 (2026-12-23). The figures are from schematic netlists with estimated wire loads,
+because no layout is extracted yet. tools/results_table.py generated the table from that run's
+spec/values.csv. The run ended in SIGNOFF OPEN. Every row of the specification that runs on
+transistors is met at every corner, and the project's own noise rows and the rows of the parts
+not built yet stand in signoff/pending.
+Offsets are sigmas of 30 fixed-seed mismatch samples at tt. The SNDR rows need the real-number
+model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| ota1_settle | <= 40 ns | 25.15 | 33.61 | 34.77 | 21.25 |
+| ota1_cm_wake | <= 20 mV | 6.674 | 6.535 | 9.534 | 6.582 |
+| ota2_cm_wake | <= 20 mV | 9.881 | 11.29 | 11.73 | 9.958 |
+| ota1_pm | >= 60 deg | 78.17 | 75.56 | 80.62 | 70.65 |
+| ota1_cm_pm | >= 45 deg | 95.68 | 100.6 | 102.5 | 93.96 |
+| ota2_pm | >= 60 deg | 79.35 | 89.16 | 85.35 | 75.36 |
+| ota2_cm_pm | >= 45 deg | 83.45 | 84.89 | 84.65 | 83.03 |
+| comparator_offset | <= 8 mV | 2.911 |  |  |  |
+| dc_mean | <= 1 % FS | 0.0182 | 0.0121 | 0.0121 | 0.0545 |
+| power | <= 2.8 mW | 1.607 |  |  |  |
+| sine_track | <= 0.1 % FS | 0.01063 | 0.04097 | 0.02643 | 0.05913 |
+| sine_track_tt | <= 0.05 % FS | 0.01063 |  |  |  |
+| sndr_osr128 | >= 86 dB | not measured |  |  |  |
+| sndr_osr32 | >= 64 dB | not measured |  |  |  |
+| sndr_osr128_stretch (stretch) | >= 92 dB | not measured |  |  |  |
+| model_agreement | <= 0.5 % FS | not measured |  |  |  |
+| cic_bench | <= 0 | not measured |  |  |  |
+| cic_reset | <= 0 | not measured |  |  |  |
+| cic_setup_slack | >= 0 ns | not measured |  |  |  |
+| cic_hold_slack | >= 0 ns | not measured |  |  |  |
+| cic_route | <= 0 | not measured |  |  |  |
+| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002767 | 0.003044 | 0.002946 | 0.002673 |
+| resonator_osr128 | >= -0.0002 and <= 0.0002 | 1.493e-05 | 5.025e-06 | 9.121e-05 | 1.331e-05 |
+| integrator1_gain | >= 0.475 and <= 0.525 | 0.4992 | 0.4999 | 0.4996 | 0.4986 |
+| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.499 | 0.4997 | 0.4994 | 0.4976 |
+| integrator2_gain | >= 0.95 and <= 1.05 | 0.9974 | 0.9981 | 0.9968 | 0.9976 |
+| summer_x1_weight | >= 3.8 and <= 4.2 | 3.999 | 3.916 | 3.922 | 4.077 |
+| summer_x2_weight | >= 1.9 and <= 2.1 | 1.998 | 1.967 | 1.975 | 2.021 |
+| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 4 | 3.917 | 3.925 | 4.076 |
+| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 1.999 | 1.969 | 1.978 | 2.021 |
+| threshold_upper | >= 0.34 and <= 0.46 V | 0.4008 | 0.4069 | 0.4066 | 0.3945 |
+| threshold_lower | >= -0.46 and <= -0.34 V | -0.401 | -0.4071 | -0.407 | -0.3944 |
+| ota1_noise_osr128 | <= 120 % | 196 | 192.2 | 197.7 | 205.9 |
+| ota1_noise_osr32 | <= 120 % | 163.3 | 157.9 | 166.9 | 171.3 |
+| ota1_offset | <= 2 mV | 0.7604 |  |  |  |
+| phase_gap_min | >= 1 ns | 1.735 | 2.088 | 2.084 | 1.22 |
+| phase_gap_max | <= 3 ns | 1.9 | 2.18 | 2.242 | 1.337 |
+| phase_overlap | <= 0 | 0 | 0 | 0 | 0 |
+| phase_release | >= 1 | 1 | 1 | 1 | 1 |
+| comparator_decision | <= 3 ns | 0.7189 | 1.269 | 1.25 | 0.4929 |
+
+The first OTA's noise is an estimate from .noise and kT/C (benches/noise.sp and tools/noise.py):
+OTA, CMFB and bias noise across the Cs1 top plates, folded over the OSR and added to the in-band
+part. With kT/C and without quantization noise, it puts the thermal floor 89.4 dB below a -6 dBFS
+tone at OSR 128 and 83.9 dB at OSR 32 at ss_hot (90.2 and 84.7 dB at tt).
 
 ## Use
 
 `make sim` runs the transistor modulator at the typical corner (quarter-scale DC in the OSR 128
 mode, then a -6 dBFS sine in the OSR 32 mode) and prints its figures. `make check` runs the unit
-tests of the measurements and then `signoff run` on every configuration in signoff/; it fails on
+tests of the measurements and then `signoff run` on every configuration in signoff/, and fails on
 SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Ports of sdm_modulator
@@ -43,11 +98,12 @@ SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what is missing and cal
 | ibias | current in | 10 uA into the pin from a bench current source |
 | clk | digital in | 10 MHz, 50% duty |
 | pd | digital in | high powers down and resets the loop |
-| osr32 | digital in | high selects the OSR 32 mode (resonator on); change it only while pd is high |
-| up, dn | digital out | code +1 (up), -1 (dn) or 0 (neither; both also count as 0), stable from 5 ns after the falling clock edge to the next one |
+| osr32 | digital in | high selects the OSR 32 mode (resonator on), changed only while pd is high |
+| up, dn | digital out | code +1 (up), -1 (dn) or 0 (neither, and both count as 0 too), stable from 5 ns after the falling clock edge to the next one |
 
-After pd falls, the bias starts at the next rising clock edge and the integrators are held in
-reset for eight clock periods while the bias lines settle. Take conversions from cycle 32 on.
+When pd falls, the bias starts at once, and the integrators stay in reset, with the phases frozen
+in phase 1, until the eighth rising clock edge while the bias lines settle. The first decision
+after that is the first valid code. Take conversions from cycle 32 after pd falls.
 
 ## Blocks
 
@@ -61,13 +117,26 @@ reset for eight clock periods while the bias lines settle. Take conversions from
 | sdm_phases | non-overlapping phases, latch clock, DAC decode, power-down and reset timing |
 | sdm_modulator | wiring only |
 
-TRANSISTOR_TABLE
+The modulator has 630 MOS devices, counted by tools/count_transistors.py with each kit standard
+cell expanded from the kit's netlist, against a budget of 500. The phase generator's kit cells
+account for most of it. The 288-cycle transistor run took 616 s of CPU at ss_cold (575 to 692 s
+over the corners) while eight such runs shared eight cores.
+
+| Block | Instances | MOS devices |
+|---|---|---|
+| sdm_integ1 | 1 | 67 |
+| sdm_integ2 | 1 | 53 |
+| sdm_summer | 1 | 56 |
+| sdm_comparator | 2 | 80 |
+| sdm_bias | 1 | 30 |
+| sdm_phases | 1 | 344 |
+| total | | 630 |
 
 ## Tools
 
 The project needs ngspice (45 was used), Python 3 with NumPy and pytest, GNU make, the SKY130 PDK
 under $PDK_ROOT, and `signoff`, the project's sign-off command. `signoff run signoff/sdm.toml`
-judges every row of the specification at the four corners; its last line decides, and only
+judges every row of the specification at the four corners. Its last line decides, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending with
 its reason.
 
