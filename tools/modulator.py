@@ -45,10 +45,8 @@ def evaluate(folder, supply):
     times, columns = measure.read_columns(folder / "modulator.txt", 16)
     clock, up, dn, i_vdd, i_refp, i_refn, i_cm, v_refp, v_refn, v_cm, v_bias = columns[:11]
     differential, x1, x2, upper, lower = columns[11:]
-    codes, edges = measure.decisions(times, clock, up, dn, supply, RELEASE, DECISIONS)
-    inputs = np.interp(edges, times, differential)
-    states = measure.cycle_states(times, edges, (x1, x2, upper, lower))
-    coefficients = measure.loop_coefficients(inputs, codes, *states)
+    codes, edges, _, coefficients = measure.converter_run(
+        times, clock, up, dn, differential, x1, x2, upper, lower, supply, RELEASE, DECISIONS)
     mean = measure.triangular_mean(codes)
     start, end = edges[32], edges[-1] + 100e-9
     if end > times[-1]:

@@ -271,3 +271,12 @@ def cycle_states(times, edges, series, lead=3e-9):
     if instants[0] < times[0]:
         raise MeasurementError("the waveform starts after the first decision")
     return [np.interp(instants, times, _array(values, "state", 2)) for values in series]
+
+
+def converter_run(times, clock, up, dn, differential, x1, x2, upper, lower, supply, after, count):
+    """Codes, decision edges, inputs at the edges and fitted loop coefficients of a modulator run."""
+    codes, edges = decisions(times, clock, up, dn, supply, after, count)
+    # Cs1 and the summer take u as phase 1 ends, within a nanosecond of the falling clock edge
+    inputs = np.interp(edges, times, _array(differential, "input", 2))
+    states = cycle_states(times, edges, (x1, x2, upper, lower))
+    return codes, edges, inputs, loop_coefficients(inputs, codes, *states)

@@ -17,11 +17,8 @@ DECISIONS = 288
 
 def track(folder, supply):
     times, (clock, up, dn, differential, x1, x2, upper, lower) = measure.read_columns(folder / "sine.txt", 8)
-    codes, edges = measure.decisions(times, clock, up, dn, supply, RELEASE, DECISIONS)
-    # Cs1 and the summer take u as phase 1 ends, within a nanosecond of the falling clock edge
-    inputs = np.interp(edges, times, differential)
-    states = measure.cycle_states(times, edges, (x1, x2, upper, lower))
-    coefficients = measure.loop_coefficients(inputs, codes, *states)
+    codes, _, inputs, coefficients = measure.converter_run(
+        times, clock, up, dn, differential, x1, x2, upper, lower, supply, RELEASE, DECISIONS)
     return measure.tracking_error(codes, inputs), codes, coefficients
 
 
