@@ -4,6 +4,11 @@ First integrator settling, 200 mV differential step
 * phase 1, and the clock then stays low for 450 ns, so one transfer steps x1 by 200 mV from zero.
 * The comparators are replaced by their held decisions (code 0) and a done flag that follows the
 * latch clock through a kit buffer.
+.include cells/sdm_bias.spice
+.include cells/sdm_phases.spice
+.include cells/sdm_integ1.spice
+.include cells/sdm_integ2.spice
+.include cells/sdm_summer.spice
 
 vdd vdd 0 {vdd}
 vcm vcm0 0 0.9
