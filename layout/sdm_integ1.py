@@ -1,0 +1,824 @@
+# First integrator layout
+
+import os
+import re
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    sys.exit("sdm_integ1.py: the klayout Python module is missing (pip install klayout)")
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A")
+LAYER_TABLE = os.path.join(KIT, "libs.tech", "klayout", "tech", "sky130A.lyp")
+GRID = 5
+
+
+def um(value):
+    """Micrometres to database units on the 5 nm grid."""
+    return int(round(value * 1000 / GRID)) * GRID
+
+
+# Layer table
+def read_layers():
+    if not os.path.isfile(LAYER_TABLE):
+        sys.exit(f"sdm_integ1.py: the SKY130 kit is missing (no {LAYER_TABLE}); set PDK_ROOT")
+    with open(LAYER_TABLE) as table:
+        found = re.findall(r"<name>(\w+)\.(\w+) - (\d+)/(\d+)</name>", table.read())
+    layers = {}
+    for name, purpose, number, datatype in found:
+        key = name if purpose == "drawing" else f"{name}.{purpose}"
+        layers.setdefault(key, (int(number), int(datatype)))
+    return layers
+
+
+LAYERS = read_layers()
+
+# Cut sizes, spacings and enclosures (min, and on one of two adjacent sides)
+CUTS = {
+    "licon1": (170, 170),
+    "mcon": (170, 190),
+    "via": (150, 170),
+    "via2": (200, 200),
+    "via3": (200, 200),
+}
+LEVELS = ["li1", "met1", "met2", "met3", "met4"]
+BETWEEN = {("li1", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+ENCLOSURE = {
+    "mcon": (30, 60),
+    "via": (55, 85),
+    "via2": (65, 85),
+    "via3": (65, 90),
+}
+MIN_WIDTH = {"li1": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}
+
+
+class Box:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.y1, self.x2, self.y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def overlap(self, other):
+        box = Box(max(self.x1, other.x1), max(self.y1, other.y1), min(self.x2, other.x2), min(self.y2, other.y2))
+        return box if box.x1 < box.x2 and box.y1 < box.y2 and self.x1 < other.x2 and other.x1 < self.x2 \
+            and self.y1 < other.y2 and other.y1 < self.y2 else None
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) // 2 // GRID * GRID
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) // 2 // GRID * GRID
+
+
+def row_of_cuts(length, size, space, margin):
+    """Offsets of the cuts that fit in length with margin at both ends, centred on the grid."""
+    count = (length - 2 * margin + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    start = (length - used) // 2 // GRID * GRID
+    return [start + index * (size + space) for index in range(count)]
+
+
+class Drawing:
+    """A flat cell with net-tagged wires; vias are placed where like-named wires overlap."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.wires = {level: [] for level in LEVELS}
+        self.shapes = {level: [] for level in LEVELS}
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, box, cell=None, net=None):
+        (cell or self.cell).shapes(self.layer(name)).insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+        if name in self.shapes and cell is None:
+            self.shapes[name].append((net, box))
+        return box
+
+    def wire(self, level, net, box):
+        """A conductor that joins like-named conductors on the levels above and below."""
+        self.box(level, box, net=net)
+        self.wires[level].append((net, box))
+        return box
+
+    def clear(self, level, net, box, space):
+        """True when box keeps space from every shape of another net on level (unnamed shapes count as other)."""
+        grown, plate = box.grown(space), box.grown(1300)
+        return not any(other != net and (plate if other is None else grown).overlap(shape)
+                       for other, shape in self.shapes[level])
+
+    def stack(self):
+        """Join like-named wires two or more levels apart with patches on the levels between, where those are free."""
+        blocked = []
+        for low, high in ((1, 3), (2, 4), (1, 4)):
+            upper = {}
+            for net, box in self.wires[LEVELS[high]]:
+                upper.setdefault(net, []).append(box)
+            for net, box in list(self.wires[LEVELS[low]]):
+                for other in upper.get(net, []):
+                    common = box.overlap(other)
+                    if not common:
+                        continue
+                    between = LEVELS[low + 1:high]
+                    if any(any(o == net and shape.overlap(common) for o, shape in self.wires[level]) for level in between):
+                        continue
+                    if all(self.clear(level, net, common, 300) for level in between):
+                        for level in between:
+                            self.wire(level, net, common)
+                    else:
+                        blocked.append((net, LEVELS[low], LEVELS[high], common))
+        return blocked
+
+    def cuts(self, name, box, margin_x, margin_y, cell=None):
+        size, space = CUTS[name]
+        xs = row_of_cuts(box.width, size, space, margin_x)
+        ys = row_of_cuts(box.height, size, space, margin_y)
+        for x in xs:
+            for y in ys:
+                self.box(name, Box(box.x1 + x, box.y1 + y, box.x1 + x + size, box.y1 + y + size), cell)
+        return len(xs) * len(ys)
+
+    def via_array(self, name, box, cell=None):
+        """Cuts in an overlap, with the larger enclosure on the longer side."""
+        least, adjacent = ENCLOSURE[name]
+        size = CUTS[name][0]
+        if box.width >= size + 2 * adjacent and box.height >= size + 2 * adjacent:
+            return self.cuts(name, box, adjacent, adjacent, cell)
+        if box.width >= box.height:
+            return self.cuts(name, box, adjacent, least, cell)
+        return self.cuts(name, box, least, adjacent, cell)
+
+    def label(self, level, net, x, y):
+        number, _ = LAYERS[level]
+        self.cell.shapes(self.layout.layer(number, 5)).insert(db.Text(net, x, y))
+
+    def connect(self):
+        """Place the vias where wires of one net overlap on adjacent levels."""
+        missed = []
+        for lower, upper in zip(LEVELS, LEVELS[1:]):
+            name = BETWEEN[(lower, upper)]
+            for net in {net for net, _ in self.wires[lower]} & {net for net, _ in self.wires[upper]}:
+                regions = []
+                for level in (lower, upper):
+                    region = db.Region()
+                    for other, box in self.wires[level]:
+                        if other == net:
+                            region.insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+                    regions.append(region.merged())
+                common = regions[0] & regions[1]
+                for polygon in common.each_merged():
+                    for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                        box = part.bbox()
+                        box = Box(box.left, box.bottom, box.right, box.top)
+                        if self.via_array(name, box) == 0:
+                            missed.append((net, lower, box))
+        return missed
+
+
+# Devices
+KINDS = {
+    "nfet": ("nsdm", False),
+    "nfet_lvt": ("nsdm", True),
+    "pfet_lvt": ("psdm", True),
+}
+SOURCE_DRAIN = 290
+BAR = 550
+ENDCAP = 150
+
+
+class Row:
+    def __init__(self):
+        self.stripes = []
+        self.bars = []
+        self.diffusion = []
+
+    def of(self, net):
+        return [box for name, box in self.stripes if name == net]
+
+    def bar(self, net):
+        return [box for name, _, box in self.bars if name == net]
+
+    @property
+    def bbox(self):
+        boxes = self.diffusion + [box for _, _, box in self.bars]
+        return Box(min(b.x1 for b in boxes), min(b.y1 for b in boxes), max(b.x2 for b in boxes), max(b.y2 for b in boxes))
+
+
+def contact_column(drawing, region, net, low=None, high=None):
+    """Licons, li1, mcons and a registered met1 stripe down a source or drain."""
+    drawing.cuts("licon1", region, (region.width - 170) // 2 // GRID * GRID, 60)
+    count = len(row_of_cuts(region.height, 170, 170, 60))
+    first = region.y1 + row_of_cuts(region.height, 170, 170, 60)[0]
+    top = first + count * 340 - 170
+    li = Box(region.cx - 85, first - 80, region.cx + 85, top + 80)
+    drawing.box("li1", li)
+    drawing.cuts("mcon", Box(region.cx - 130, li.y1, region.cx + 130, li.y2), 45, 60)
+    low = region.y1 if low is None else low
+    high = region.y2 if high is None else high
+    metal = Box(region.cx - 130, min(li.y1, low - 20), region.cx + 130, max(li.y2, high + 20))
+    return drawing.wire("met1", net, metal)
+
+
+def gate_bar(drawing, x1, x2, yc, net, side):
+    """Poly bar with contacts, li1 and a registered met1 bar, centred at yc."""
+    if x2 - x1 < 330:
+        middle = (x1 + x2) // 2
+        x1, x2 = middle - 165, middle + 165
+    poly = drawing.box("poly", Box(x1, yc - 165, x2, yc + 165))
+    xs = row_of_cuts(poly.width, 170, 170, 80)
+    first, last = x1 + xs[0], x1 + xs[-1] + 170
+    for x in xs:
+        drawing.box("licon1", Box(x1 + x, yc - 85, x1 + x + 170, yc + 85))
+    drawing.box("npc", Box(first - 100, yc - 185, last + 100, yc + 185))
+    li = drawing.box("li1", Box(first - 100, yc - 85, last + 100, yc + 85))
+    metal = Box(li.x1 - 60, yc - 145, li.x2 + 60, yc + 145)
+    drawing.cuts("mcon", Box(li.x1, yc - 85, li.x2, yc + 85), 0, 0)
+    return drawing.wire("met1", net, metal)
+
+
+def row_width(length, islands, gap=600, sd=SOURCE_DRAIN):
+    length = um(length)
+    return sum(len(island["gates"]) * (length + sd) + sd + island.get("gap", gap) for island in islands) - \
+        islands[0].get("gap", gap)
+
+
+def mos(drawing, kind, x0, y0, length, islands, gap=600, sd=SOURCE_DRAIN, reach=0):
+    """A row of diffusion islands on one baseline, each a list of source/drain nets and gate nets.
+
+    A finger whose gate is the island's 'top' net joins a poly bar above the diffusion; every
+    other finger joins a bar below, one bar for each net. An island may set its own kind of the
+    same polarity and its own gap before it."""
+    row = Row()
+    length = um(length)
+    x = um(x0)
+    band = max([um(reach)] + [um(island["w"]) for island in islands])
+    base = um(y0)
+    runs = []
+    for number, island in enumerate(islands):
+        if number:
+            x += island.get("gap", gap)
+        width = um(island["w"])
+        y0 = base + band - width if "top" in island else base
+        nets, gates = island["nets"], island["gates"]
+        assert len(nets) == len(gates) + 1
+        pitch = length + sd
+        end = x + len(gates) * pitch + sd
+        diffusion = drawing.box("diff", Box(x, y0, end, y0 + width))
+        row.diffusion.append(diffusion)
+        low_vt = KINDS[island.get("kind", kind)][1]
+        if low_vt and runs and runs[-1][0] == number - 1:
+            runs[-1] = (number, Box(runs[-1][1].x1, min(runs[-1][1].y1, y0), end, max(runs[-1][1].y2, y0 + width)))
+        elif low_vt:
+            runs.append((number, diffusion))
+        for index, net in enumerate(nets):
+            region = Box(x + index * pitch, y0, x + index * pitch + sd, y0 + width)
+            row.stripes.append((net, contact_column(drawing, region, net, base, base + band)))
+        spans = {}
+        for index, gate in enumerate(gates):
+            side = "top" if gate == island.get("top") else "bottom"
+            left = x + sd + index * pitch
+            low = y0 - BAR if side == "bottom" else y0 - ENDCAP
+            high = y0 + width + BAR if side == "top" else y0 + width + ENDCAP
+            drawing.box("poly", Box(left, low, left + length, high))
+            spans.setdefault((side, gate), []).append(left)
+        for (side, gate), lefts in spans.items():
+            yc = y0 - BAR if side == "bottom" else y0 + width + BAR
+            row.bars.append((gate, side, gate_bar(drawing, min(lefts), max(lefts) + length, yc, gate, side)))
+        x = end
+    box = Box(row.diffusion[0].x1, min(d.y1 for d in row.diffusion), row.diffusion[-1].x2, max(d.y2 for d in row.diffusion))
+    drawing.box(KINDS[kind][0], box.grown(125))
+    for _, run in runs:
+        drawing.box("lvtn", run.grown(180))
+    return row
+
+
+def tap(drawing, box, kind, net):
+    """Substrate (p) or well (n) tap with contacts up to a registered met1 strip."""
+    drawing.box("tap", box)
+    drawing.box("psdm" if kind == "p" else "nsdm", box.grown(125))
+    margin_x, margin_y = (120, 60) if box.width >= box.height else (60, 120)
+    drawing.cuts("licon1", box, margin_x, margin_y)
+    xs = row_of_cuts(box.width, 170, 170, margin_x)
+    ys = row_of_cuts(box.height, 170, 170, margin_y)
+    li = Box(box.x1 + xs[0] - 80, box.y1 + ys[0] - 80, box.x1 + xs[-1] + 250, box.y1 + ys[-1] + 250)
+    drawing.box("li1", li)
+    metal = li.grown(-20) if min(li.width, li.height) > 330 else li
+    drawing.cuts("mcon", metal, 60, 60)
+    return drawing.wire("met1", net, metal)
+
+
+# Capacitors
+def mim_cell(drawing, size):
+    """A sky130_fd_pr__cap_mim_m3_1 of size x size um: capm on a met3 plate, via3 to met4.
+
+    The top plate is contacted along two sides only, because Magic counts met4 over capm as
+    met4-to-met3 overlap and fringe, which adds about 4% to a unit under a full met4 sheet."""
+    name = f"mim_{size:.3f}".replace(".", "p")
+    found = drawing.layout.cell(name)
+    if found:
+        return found
+    cell = drawing.layout.create_cell(name)
+    side = um(size)
+    capm = drawing.box("capm", Box(0, 0, side, side), cell)
+    drawing.box("met3", capm.grown(140), cell)
+    for x in (140, side - 340):
+        drawing.box("met4", Box(x - 65, 75, x + 265, side - 75), cell)
+        drawing.cuts("via3", Box(x, 140, x + 200, side - 140), 0, 0, cell)
+    return cell
+
+
+def place(drawing, cell, x, y):
+    drawing.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+    for level in ("met3", "met4"):
+        for box in db.Region(cell.begin_shapes_rec(drawing.layer(level))).each_merged():
+            box = box.bbox()
+            drawing.shapes[level].append((None, Box(box.left + x, box.bottom + y, box.right + x, box.top + y)))
+
+
+# Capacitor array
+UNIT = 24.925
+PITCH = 29.6
+PATTERN = ["CDABCD", "DCBADC", "CDABCD", "DCBADC"]
+PLATES = {"A": ("topp", "botp"), "B": ("topn", "botn"), "C": ("sumn", "x1p"), "D": ("sump", "x1n")}
+SIDES = ["CL DR", "DL CR", "AL BR", "AL BR", "DL CR", "CL DR"]
+RING_GAP = 1300
+RING = 1500
+BUS = 1000
+BUS_PITCH = 1600
+
+
+class Array:
+    pass
+
+
+def capacitor_array(drawing, x0, y0, top_buses, bottom_buses):
+    """Cs1 and Ci1 of both sides as one common-centroid array of equal units inside a ring of dummies.
+
+    Each unit brings its bottom plate out on a met3 tab to a met2 line and its top plate on a met4
+    tab to a met4 line, both in the channel on its own side; the lines end on met3 buses above and
+    below the array."""
+    unit = mim_cell(drawing, UNIT)
+    plate = um(UNIT) + 280
+    pitch = um(PITCH)
+    channel = pitch - plate
+    columns, rows = len(PATTERN[0]) + 2, len(PATTERN) + 2
+    x0, y0 = um(x0), um(y0)
+    array = Array()
+    array.box = Box(x0, y0, x0 + (columns - 1) * pitch + plate, y0 + (rows - 1) * pitch + plate)
+    inner = array.box.grown(RING_GAP)
+    outer = inner.grown(RING)
+    for box in (Box(outer.x1, outer.y1, outer.x2, inner.y1), Box(outer.x1, inner.y2, outer.x2, outer.y2),
+                Box(outer.x1, outer.y1, inner.x1, outer.y2), Box(inner.x2, outer.y1, outer.x2, outer.y2)):
+        drawing.wire("met3", "vss", box)
+    array.ring = outer
+
+    # top and bottom bus stacks
+    array.buses = {}
+    for index, net in enumerate(top_buses):
+        y = outer.y2 + 500 + index * BUS_PITCH
+        array.buses[net] = Box(outer.x1, y, outer.x2, y + BUS)
+    for index, net in enumerate(bottom_buses):
+        y = outer.y1 - 500 - index * BUS_PITCH
+        array.buses[net] = Box(outer.x1, y - BUS, outer.x2, y)
+    spans = {}
+
+    for row in range(rows):
+        for column in range(columns):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            place(drawing, unit, x + 140, y + 140)
+            if 0 < row < rows - 1 and 0 < column < columns - 1:
+                letter = PATTERN[row - 1][column - 1]
+                top, bottom = PLATES[letter]
+                side = dict((entry[0], entry[1]) for entry in SIDES[column - 1].split())[letter]
+                edge = x if side == "L" else x + plate
+                outward = -1 if side == "L" else 1
+                line2 = Box(edge, 0, edge + outward * 500, 1)
+                line4 = Box(edge + outward * 800, 0, edge + outward * 1800, 1)
+                drawing.wire("met3", bottom, Box(edge - outward * 140, y + 2000, line2.x2 if side == "R" else line2.x1, y + 5000))
+                drawing.wire("met4", top, Box(edge - outward * 1000, y + plate - 5000, line4.x2 if side == "R" else line4.x1, y + plate - 2000))
+                _, low, high = spans.get((column, side), (letter, y, y))
+                spans[(column, side)] = (letter, min(low, y), max(high, y))
+            else:
+                dummy(drawing, x, y, plate, row, column, rows, columns, inner, outer)
+
+    # channel lines to the buses
+    array.lines = []
+    for (column, side), (letter, low, high) in spans.items():
+        top, bottom = PLATES[letter]
+        x = x0 + column * pitch
+        edge = x if side == "L" else x + plate
+        outward = -1 if side == "L" else 1
+        xs2 = sorted((edge, edge + outward * 500))
+        xs4 = sorted((edge + outward * 800, edge + outward * 1800))
+        drawing.wire("met4", top, Box(xs4[0], low + plate - 5000, xs4[1], array.buses[top].y2))
+        array.lines.append((top, "met4", xs4))
+        if array.buses[bottom].y1 > array.box.y2:
+            drawing.wire("met2", bottom, Box(xs2[0], low + 2000, xs2[1], array.buses[bottom].y2))
+        else:
+            drawing.wire("met2", bottom, Box(xs2[0], array.buses[bottom].y1, xs2[1], high + 5000))
+        array.lines.append((bottom, "met2", xs2))
+
+    # trim the buses to their lines
+    for net, box in array.buses.items():
+        xs = [x for name, _, pair in array.lines if name == net for x in pair]
+        array.buses[net] = drawing.wire("met3", net, Box(min(xs) - 500, box.y1, max(xs) + 500, box.y2))
+    return array
+
+
+def dummy(drawing, x, y, plate, row, column, rows, columns, inner, outer):
+    """Tie a dummy unit's plates together and to the vss ring."""
+    if row in (0, rows - 1):
+        upward = row == rows - 1
+        plate_edge = y + plate if upward else y
+        tab3 = Box(x + 8000, plate_edge, x + plate - 8000, inner.y2 if upward else inner.y1)
+        tab4 = Box(x + 140, plate_edge - (2000 if upward else -2000), x + plate - 140, outer.y2 if upward else outer.y1)
+    else:
+        rightward = column == columns - 1
+        plate_edge = x + plate if rightward else x
+        tab3 = Box(plate_edge, y + 8000, inner.x2 if rightward else inner.x1, y + plate - 8000)
+        tab4 = Box(plate_edge - (2000 if rightward else -2000), y + 8000, outer.x2 if rightward else outer.x1, y + plate - 8000)
+    drawing.box("met3", tab3, net="vss")
+    drawing.wire("met4", "vss", tab4)
+
+
+# Switch rows
+SWAP = {}
+for pair in ("topp topn", "sumn sump", "x1p x1n", "leftp leftn", "x2n x2p", "botp botn", "inp inn",
+             "dhi dlo", "dhib dlob", "holdp holdn"):
+    first, second = pair.split()
+    SWAP[first], SWAP[second] = second, first
+
+
+def mirror(islands):
+    """The other half of a differential row: islands in reverse order, nets swapped and reversed."""
+    flipped = []
+    for island in reversed(islands):
+        copy = dict(island, nets=[SWAP.get(net, net) for net in reversed(island["nets"])],
+                    gates=[SWAP.get(gate, gate) for gate in reversed(island["gates"])])
+        if "top" in island:
+            copy["top"] = SWAP.get(island["top"], island["top"])
+        copy.pop("gap", None)
+        flipped.append(copy)
+    return flipped
+
+
+def on_top(islands):
+    return [dict(island, top=island["gates"][0]) for island in islands]
+
+
+def extent(row, net, extra=(), window=None):
+    """x range over the stripes of net in row (inside window) and the extra x values."""
+    xs = [x for box in row.of(net) for x in (box.x1, box.x2)
+          if window is None or window[0] <= box.cx <= window[1]] + [um(x) if isinstance(x, float) else x for x in extra]
+    return min(xs), max(xs)
+
+
+def hline(drawing, net, xs, y, height, level="met2"):
+    return drawing.wire(level, net, Box(xs[0], y, xs[1], y + height))
+
+
+def trunk(drawing, net, x, y1, y2, width=1000, level="met4"):
+    return drawing.wire(level, net, Box(x - width // 2, y1, x + width // 2, y2))
+
+
+def gate_tracks(drawing, row, nets, y, step, xs):
+    """Clock tracks beside a row (below for step < 0, above for step > 0), with a met1 jog from each bar."""
+    tracks = {}
+    for index, net in enumerate(nets):
+        near = y + step * index
+        box = Box(xs[0], near, xs[1], near + (500 if step > 0 else -500))
+        tracks[net] = drawing.wire("met2", net, box)
+    for net, side, bar in row.bars:
+        track = tracks[net]
+        if step < 0:
+            drawing.wire("met1", net, Box(bar.cx - 130, track.y1, bar.cx + 130, bar.y1 + 10))
+        else:
+            drawing.wire("met1", net, Box(bar.cx - 130, bar.y2 - 10, bar.cx + 130, track.y2))
+    return tracks
+
+
+N_LEVEL = [200 + 900 * k for k in range(11)]
+P_LEVEL = [400 + 1800 * k for k in range(11)]
+N_GATES = ["p2", "p1", "reset", "p1g", "p2d"]
+P_GATES = ["p2b", "p1b", "resetb", "p1gb", "p2db"]
+CENTER_GAP = 9000
+
+
+def top_switch_rows():
+    """Top-plate, summing-node, reset and resonator switches, and the CMFB switches."""
+    topsum = ["topp", "sumn"] * 4 + ["topp"]
+    n_half = [
+        dict(w=1, nets=["leftn", "x2p"], gates=["p1g"]),
+        dict(w=1, nets=["vcm", "leftn"], gates=["p2d"]),
+        dict(w=1, nets=["x2n", "leftp"], gates=["p1g"]),
+        dict(w=1, nets=["leftp", "vcm"], gates=["p2d"]),
+        dict(w=10, nets=["vcm", "x1p", "vcm"], gates=["reset"] * 2, gap=3000),
+        dict(w=10, nets=["vcm", "topp", "vcm"], gates=["p1"] * 2),
+        dict(w=4, nets=["vcm", "sumn"], gates=["reset"]),
+        dict(w=10, nets=topsum, gates=["p2"] * 8),
+    ]
+    p_half = [
+        dict(w=2, nets=["leftn", "x2p"], gates=["p1gb"]),
+        dict(w=2, nets=["vcm", "leftn"], gates=["p2db"]),
+        dict(w=2, nets=["x2n", "leftp"], gates=["p1gb"]),
+        dict(w=2, nets=["leftp", "vcm"], gates=["p2db"]),
+        dict(w=20, nets=["vcm", "x1p", "vcm"], gates=["resetb"] * 2, gap=3000),
+        dict(w=20, nets=["vcm", "topp", "vcm"], gates=["p1b"] * 2),
+        dict(w=8, nets=["vcm", "sumn"], gates=["resetb"]),
+        dict(w=20, nets=topsum, gates=["p2b"] * 8),
+    ]
+    n_cmfb = [
+        dict(w=4, nets=["x1p", "holdp"], gates=["p1"]),
+        dict(w=4, nets=["holdn", "x1n"], gates=["p1"]),
+        dict(w=1, nets=["vcm", "ctp"], gates=["p1"]),
+        dict(w=1, nets=["ctp", "x1p"], gates=["p2"]),
+        dict(w=1, nets=["nbias", "cbp"], gates=["p1"]),
+        dict(w=1, nets=["cbp", "cmc"], gates=["p2"]),
+        dict(w=2, nets=["nbias", "cmc"], gates=["reset"]),
+        dict(w=1, nets=["cmc", "cbn"], gates=["p2"]),
+        dict(w=1, nets=["cbn", "nbias"], gates=["p1"]),
+        dict(w=1, nets=["x1n", "ctn"], gates=["p2"]),
+        dict(w=1, nets=["ctn", "vcm"], gates=["p1"]),
+    ]
+    p_cmfb = [
+        dict(w=8, nets=["x1p", "holdp"], gates=["p1b"]),
+        dict(w=8, nets=["holdn", "x1n"], gates=["p1b"]),
+        dict(w=2, nets=["vcm", "ctp"], gates=["p1b"]),
+        dict(w=2, nets=["ctp", "x1p"], gates=["p2b"]),
+        dict(w=2, nets=["x1n", "ctn"], gates=["p2b"]),
+        dict(w=2, nets=["ctn", "vcm"], gates=["p1b"]),
+    ]
+    n_right = mirror(n_half[4:])
+    p_right = mirror(p_half[4:])
+    n_right[0]["gap"] = CENTER_GAP
+    p_right[0]["gap"] = CENTER_GAP
+    return n_half, n_right, n_cmfb, p_half, p_right, p_cmfb
+
+
+def wells(drawing, n_rows, p_rows, y_ptap, y_ntap, y_ntap2):
+    """A substrate tap above the n-rows, and one n-well with taps under and over the p-rows."""
+    nb = [row.bbox for row in n_rows]
+    pb = [row.bbox for row in p_rows]
+    ptap = tap(drawing, Box(min(b.x1 for b in nb), y_ptap, max(b.x2 for b in nb), y_ptap + 500), "p", "vss")
+    ntap = tap(drawing, Box(min(b.x1 for b in pb), y_ntap, max(b.x2 for b in pb), y_ntap + 500), "n", "vdd")
+    tap(drawing, Box(min(b.x1 for b in pb), y_ntap2, max(b.x2 for b in pb), y_ntap2 + 500), "n", "vdd")
+    drawing.box("nwell", Box(min(b.x1 for b in pb + nb) - 400, y_ntap - 400, max(b.x2 for b in pb + nb) + 400, y_ntap2 + 900))
+    return ptap, ntap
+
+
+def cap_band(drawing, x, y_top, items, step=1):
+    """Trunks and capacitors in a line from x (to the right for step 1, left for -1), tops at y_top.
+
+    An item is a trunk net, or (size, top net, bottom net) for a capacitor whose plates take the
+    trunks on either side; returns the x of every trunk."""
+    trunks = {}
+    for item in items:
+        if isinstance(item, str):
+            x += step * 500
+            trunks[item] = x
+            x += step * 1500
+            continue
+        size, top, bottom = item
+        cell = mim_cell(drawing, size)
+        plate = um(size) + 280
+        x += step * 700
+        x1 = x if step > 0 else x - plate
+        y1 = y_top - plate
+        place(drawing, cell, x1 + 140, y1 + 140)
+        x += step * (plate + 1200)
+        trunks[(top, bottom)] = Box(x1, y1, x1 + plate, y_top)
+    return trunks
+
+
+def join_cap(drawing, plate, trunks, top, bottom, top_trunk, bottom_trunk):
+    """Tabs from a capacitor's plates to the trunks beside it: met4 from the top plate, met3 from the bottom."""
+    middle = plate.cy
+    for net, trunk_net, level in ((top, top_trunk, "met4"), (bottom, bottom_trunk, "met3")):
+        x = trunks[trunk_net]
+        if x < plate.x1:
+            box = Box(x - 500, middle - 1000, plate.x1 + (500 if level == "met4" else 140), middle + 1000)
+        else:
+            box = Box(plate.x2 - (500 if level == "met4" else 140), middle - 1000, x + 500, middle + 1000)
+        drawing.wire(level, net, box)
+
+
+def top_block(drawing, xc, y0):
+    """Switch rows above the array, the CMFB and the capacitors beside them."""
+    n_half, n_right, n_cmfb, p_half, p_right, p_cmfb = top_switch_rows()
+    xc, y0 = um(xc), um(y0)
+    yp = y0 + 13000
+    n_start = xc - row_width(0.15, n_half) - CENTER_GAP // 2
+    p_start = xc - row_width(0.35, p_half) - CENTER_GAP // 2
+    n_row = mos(drawing, "nfet_lvt", n_start / 1000, y0 / 1000, 0.15, n_half + n_right, reach=10)
+    p_row = mos(drawing, "pfet_lvt", p_start / 1000, yp / 1000, 0.35, on_top(p_half + p_right), reach=20)
+    right = max(n_row.bbox.x2, p_row.bbox.x2)
+    left = min(n_row.bbox.x1, p_row.bbox.x1)
+    cmfb_x = right + 6000
+    n_cmfb = mos(drawing, "nfet_lvt", cmfb_x / 1000, y0 / 1000, 0.15, n_cmfb, reach=10)
+    p_cmfb = mos(drawing, "pfet_lvt", cmfb_x / 1000, yp / 1000, 0.35, on_top(p_cmfb), reach=20)
+    far_right = max(n_cmfb.bbox.x2, p_cmfb.bbox.x2)
+
+    # trunks and capacitors
+    cap_top = y0 - 7600
+    x = {"sumn": xc - 1500, "sump": xc + 1500, "topp": xc - 3300, "topn": xc + 3300,
+         "vcm": left - 1500, "x1p": left - 3500, "vcm_r": right + 1500, "x1n": right + 3500}
+    x.update(cap_band(drawing, left - 4500, cap_top, [
+        "leftp", (3.59, "topp", "leftp"), "topp_l", "leftn", (3.59, "topn", "leftn"), "topn_l", "x2n", "x2p"], -1))
+    x.update(cap_band(drawing, right + 4500, cap_top, [
+        "holdp", (15.66, "holdp", "holdn"), "holdn", "x1p_r", (15.66, "x1p", "cmc"), "cmc",
+        (15.66, "x1n", "cmc"), "x1n_r", "ctp", (9.85, "ctp", "cbp"), "cbp", "cbn", (9.85, "ctn", "cbn"), "ctn"]))
+    join_cap(drawing, x[("topp", "leftp")], x, "topp", "leftp", "topp_l", "leftp")
+    join_cap(drawing, x[("topn", "leftn")], x, "topn", "leftn", "topn_l", "leftn")
+    join_cap(drawing, x[("holdp", "holdn")], x, "holdp", "holdn", "holdp", "holdn")
+    join_cap(drawing, x[("x1p", "cmc")], x, "x1p", "cmc", "x1p_r", "cmc")
+    join_cap(drawing, x[("x1n", "cmc")], x, "x1n", "cmc", "x1n_r", "cmc")
+    join_cap(drawing, x[("ctp", "cbp")], x, "ctp", "cbp", "ctp", "cbp")
+    join_cap(drawing, x[("ctn", "cbn")], x, "ctn", "cbn", "ctn", "cbn")
+    cap_bottom = min(box.y1 for key, box in x.items() if isinstance(key, tuple))
+    band_top = yp + 20000
+    for name, position in list(x.items()):
+        if isinstance(name, str):
+            net = name.split("_")[0]
+            trunk(drawing, net, position, cap_bottom, band_top)
+
+    # source and drain tracks
+    def tracks(row, levels, base, height, entries):
+        for level, net, reach, window in entries:
+            ends = [x.get(name, name) for name in reach]
+            hline(drawing, net, extent(row, net, ends, window), base + levels[level], height)
+
+    middle = (xc - 100, xc + 100)
+    left_half, right_half = (left - 30000, xc), (xc, right)
+    symmetric = [
+        (0, "sumn", ["sumn"], left_half), (0, "sump", ["sump"], right_half),
+        (1, "topp", ["topp", "topp_l"], left_half), (1, "topn", ["topn"], right_half),
+        (2, "vcm", ["vcm", "vcm_r"], None),
+        (3, "x1p", ["x1p"], left_half), (3, "x1n", ["x1n"], right_half),
+        (4, "leftp", ["leftp"], None), (5, "leftn", ["leftn"], None),
+        (6, "x2n", ["x2n"], None), (7, "x2p", ["x2p"], None)]
+    tracks(n_row, N_LEVEL, y0, 500, symmetric + [(8, "topn", ["topn", "topn_l"], None)])
+    tracks(p_row, P_LEVEL, yp, 800, symmetric)
+    cmfb = [(0, "ctp", ["ctp"], None), (1, "cbp", ["cbp"], None), (2, "vcm", ["vcm_r"], None),
+            (3, "x1p", ["x1p_r"], None), (4, "x1n", ["x1n_r"], None), (5, "holdp", ["holdp"], None),
+            (6, "holdn", ["holdn"], None), (7, "ctn", ["ctn"], None), (8, "cbn", ["cbn"], None),
+            (9, "nbias", [far_right + 3000], None), (10, "cmc", ["cmc"], None)]
+    tracks(n_cmfb, N_LEVEL, y0, 500, cmfb)
+    tracks(p_cmfb, P_LEVEL, yp, 800, [entry for entry in cmfb if p_cmfb.of(entry[1])])
+
+    # taps, wells and clock tracks
+    gate_left = x["x2p"] - 3000
+    gate_right = far_right + 1000
+    ptap, ntap = wells(drawing, [n_row, n_cmfb], [p_row, p_cmfb], y0 + 10600, y0 + 11900, yp + 26100)
+    clocks = {}
+    for row, nets, base, step in ((n_row, N_GATES, y0 - 1100, -1000), (n_cmfb, N_GATES[:3], y0 - 1100, -1000),
+                                  (p_row, P_GATES, yp + 21100, 1000), (p_cmfb, P_GATES[:2], yp + 21100, 1000)):
+        clocks.update(gate_tracks(drawing, row, nets, base, step, (gate_left, gate_right)))
+    return dict(trunks=x, clocks=clocks, left=gate_left, right=gate_right, top=yp + 27000, bottom=cap_bottom,
+                nbias=(far_right + 3000, y0 + N_LEVEL[9]), ptap=ptap, ntap=ntap, band_top=band_top, x=xc)
+
+
+def bottom_block(drawing, xc, y_top):
+    """Input sampling and DAC switches on the bottom plates of Cs1, below the array."""
+    n_half = [
+        dict(w=10, nets=["vrefn", "botp", "vrefn"], gates=["dlo"] * 2, kind="nfet"),
+        dict(w=10, nets=["inp", "botp", "inp"], gates=["p1d"] * 2, gap=1200),
+        dict(w=4, nets=["vcm", "botp"], gates=["dmid"]),
+        dict(w=10, nets=["botp", "botn", "botp"], gates=["dmid"] * 2),
+    ]
+    p_half = [
+        dict(w=20, nets=["vrefp", "botp", "vrefp"], gates=["dhib"] * 2),
+        dict(w=20, nets=["inp", "botp", "inp"], gates=["p1db"] * 2),
+        dict(w=8, nets=["vcm", "botp"], gates=["dmidb"]),
+        dict(w=20, nets=["botp", "botn", "botp"], gates=["dmidb"] * 2),
+    ]
+    n_right, p_right = mirror(n_half), mirror(p_half)
+    n_right[0]["gap"] = p_right[0]["gap"] = CENTER_GAP
+    n_right[-1]["gap"] = 1200
+    xc = um(xc)
+    y0 = um(y_top) - 39000
+    yp = y0 + 13000
+    n_row = mos(drawing, "nfet_lvt", (xc - row_width(0.15, n_half) - CENTER_GAP // 2) / 1000, y0 / 1000, 0.15,
+                n_half + n_right, reach=10)
+    p_row = mos(drawing, "pfet_lvt", (xc - row_width(0.35, p_half) - CENTER_GAP // 2) / 1000, yp / 1000, 0.35,
+                on_top(p_half + p_right), reach=20)
+    left = min(n_row.bbox.x1, p_row.bbox.x1)
+    right = max(n_row.bbox.x2, p_row.bbox.x2)
+    x = {"botp": xc - 1500, "botn": xc + 1500, "vcm": left - 1500, "inp": left - 3500,
+         "vcm_r": right + 1500, "inn": right + 3500}
+    for name, position in x.items():
+        trunk(drawing, name.split("_")[0], position, y0, yp + 20000)
+    for row, levels, base, height in ((n_row, N_LEVEL, y0, 500), (p_row, P_LEVEL, yp, 800)):
+        reference = "vrefn" if row is n_row else "vrefp"
+        entries = [(0, "botp", ["botp"], None), (1, "botn", ["botn"], None), (2, "vcm", ["vcm", "vcm_r"], None),
+                   (3, "inp", ["inp"], (left - 30000, xc)), (3, "inn", ["inn"], (xc, right + 30000)),
+                   (4, reference, [left - 6000, right + 6000], None)]
+        for level, net, reach, window in entries:
+            hline(drawing, net, extent(row, net, [x[name] if name in x else name for name in reach], window),
+                  base + levels[level], height)
+    ptap, ntap = wells(drawing, [n_row], [p_row], y0 + 10600, y0 + 11900, yp + 25100)
+    clocks = {}
+    xs = (left - 6000, right + 6000)
+    clocks.update(gate_tracks(drawing, n_row, ["p1d", "dmid", "dlo", "dhi"], y0 - 1100, -1000, xs))
+    clocks.update(gate_tracks(drawing, p_row, ["p1db", "dmidb", "dhib", "dlob"], yp + 21100, 1000, xs))
+    return dict(trunks=x, clocks=clocks, left=xs[0], right=xs[1], bottom=y0 - 5100, top=yp + 26000, ptap=ptap, ntap=ntap, x=xc,
+                references={"vrefn": (xs[0], y0 + N_LEVEL[4]), "vrefp": (xs[0], yp + P_LEVEL[4])})
+
+
+TOP_BUSES = ["sumn", "topp", "topn", "sump", "x1p", "x1n"]
+BOTTOM_BUSES = ["botp", "botn"]
+
+
+def draw(drawing):
+    array = capacitor_array(drawing, 0, 0, TOP_BUSES, BOTTOM_BUSES)
+    pitch, plate = um(PITCH), um(UNIT) + 280
+
+    ring = array.ring
+
+    # top block over the third column, so its trunks cross the bus stack clear of the channel lines
+    top_x = 3 * pitch + plate // 2
+    bus_top = max(box.y2 for net, box in array.buses.items() if net in TOP_BUSES)
+    top = top_block(drawing, top_x / 1000, (bus_top + 32000) / 1000)
+    for name in ("sumn", "sump", "topp", "topn", "x1p", "x1n", "x1p_r", "x1n_r"):
+        net, x = name.split("_")[0], top["trunks"][name]
+        bus = array.buses[net]
+        trunk(drawing, net, x, bus.y1, top["bottom"] + 1000)
+        hline(drawing, net, (min(bus.x1, x - 500), max(bus.x2, x + 500)), bus.y1, bus.height, "met3")
+
+    # bottom block under the middle of the array
+    bus_bottom = min(box.y1 for net, box in array.buses.items() if net in BOTTOM_BUSES)
+    bottom = bottom_block(drawing, array.box.cx / 1000, (bus_bottom - 8000) / 1000)
+    for net in ("botp", "botn"):
+        trunk(drawing, net, bottom["trunks"][net], bottom["bottom"] + 5000, array.buses[net].y2)
+
+    # supply and vcm lanes above and below the array, joined down the left side
+    upper = {net: bus_top + 1500 + index * 1500 for index, net in enumerate(("vss", "vdd", "vcm"))}
+    lower = {net: bus_bottom - 2300 - index * 1500 for index, net in enumerate(("vdd", "vcm"))}
+    side = {"vss": ring.x1 + 750, "vdd": ring.x1 - 2000, "vcm": ring.x1 - 4000}
+    trunk(drawing, "vss", side["vss"], ring.y1, upper["vss"] + 800)
+    for net in ("vdd", "vcm"):
+        trunk(drawing, net, side[net], lower[net], upper[net] + 800)
+    top_supply = {"vss": top["x"] - 8000, "vdd": top["x"] + 8000, "vcm": top["trunks"]["vcm"]}
+    for net, y in upper.items():
+        hline(drawing, net, (side[net] - 500, top_supply[net] + 500), y, 800, "met3")
+        trunk(drawing, net, top_supply[net], y, top["band_top"])
+    bottom_supply = {"vdd": bottom["x"] + 8000, "vcm": bottom["trunks"]["vcm"]}
+    for net, y in lower.items():
+        hline(drawing, net, (side[net] - 500, bottom_supply[net] + 500), y, 800, "met3")
+        trunk(drawing, net, bottom_supply[net], bottom["bottom"], y + 800)
+    trunk(drawing, "vss", bottom["x"] - 8000, bottom["bottom"], ring.y1 + 1000)
+
+    # ports
+    for block in (top, bottom):
+        for net, track in block["clocks"].items():
+            drawing.label("met2", net, track.x1 + 200, track.cy)
+    for net in ("x2n", "x2p"):
+        drawing.label("met4", net, top["trunks"][net], top["ntap"].y1)
+    drawing.label("met4", "x1p", top["trunks"]["x1p"], top["ntap"].y1)
+    drawing.label("met4", "x1n", top["trunks"]["x1n"], top["ntap"].y1)
+    drawing.label("met2", "nbias", top["nbias"][0] - 200, top["nbias"][1] + 250)
+    for net in ("inp", "inn"):
+        drawing.label("met4", net, bottom["trunks"][net], bottom["ntap"].y1)
+    for net, (x, y) in bottom["references"].items():
+        drawing.label("met2", net, x + 200, y + 250)
+    for net in ("vss", "vdd", "vcm"):
+        drawing.label("met4", net, side[net], upper[net] + 400)
+    return dict(array=array, top=top, bottom=bottom)
+
+
+def main(argv):
+    output = argv[1] if len(argv) > 1 else os.path.join("build", "gds", "sdm_integ1.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawing = Drawing(layout, "sdm_integ1")
+    parts = draw(drawing)
+    blocked = drawing.stack()
+    missed = drawing.connect()
+    for net, low, high, box in blocked:
+        print(f"sdm_integ1.py: no room for a via stack of {net} ({low} to {high}) at {box.x1 / 1000:.3f}, {box.y1 / 1000:.3f}")
+    for net, level, box in missed:
+        print(f"sdm_integ1.py: no via fits on {net} ({level}) at {box.x1 / 1000:.3f}, {box.y1 / 1000:.3f}")
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    layout.write(output)
+    print(f"sdm_integ1.py: wrote {output}")
+    return parts
+
+
+if __name__ == "__main__":
+    main(sys.argv)
