@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: test sim check crossings
+.PHONY: test sim check crossings layout
 
 # unit tests of the measurements
 test:
@@ -15,8 +15,12 @@ sim:
 	signoff sim signoff/sdm.toml modulator --corner tt
 	signoff sim signoff/sdm.toml sine --corner tt
 
+# first-integrator layout, drawn from its script
+layout:
+	$(PYTHON) layout/sdm_integ1.py build/gds/sdm_integ1.gds
+
 # unit tests, then every sign-off configuration; OPEN and PASS pass, FAIL and ERROR fail
-check: test
+check: test layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

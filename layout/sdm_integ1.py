@@ -9,7 +9,7 @@ try:
 except ImportError:
     sys.exit("sdm_integ1.py: the klayout Python module is missing (pip install klayout)")
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "(PDK_ROOT unset)"), "sky130A")
 LAYER_TABLE = os.path.join(KIT, "libs.tech", "klayout", "tech", "sky130A.lyp")
 GRID = 5
 
