@@ -53,10 +53,6 @@ xsamplep topp botp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ Cs1 5 pF, kT/C f
 xsamplen topn botn sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xintegp sumn x1p sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ Ci1 10 pF, a1 = 1/2
 xintegn sump x1n sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-cbotp botp vss 90f $ wire estimate, Cs1 bottom plate to substrate
-cbotn botn vss 90f $ wire estimate
-cx1p x1p vss 180f $ wire estimate, Ci1 bottom plate and routing
-cx1n x1n vss 180f $ wire estimate
 
 * input sampling on p1d
 xinpn botp p1d inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41 $ 200 ohm, 2 ns with Cs1
