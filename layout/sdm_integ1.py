@@ -124,26 +124,33 @@ class Drawing:
         return not any(other != net and (plate if other is None else grown).overlap(shape)
                        for other, shape in self.shapes[level])
 
+    def region(self, level, net):
+        region = db.Region()
+        for other, box in self.wires[level]:
+            if other == net:
+                region.insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+        return region.merged()
+
     def stack(self):
         """Join like-named wires two or more levels apart with patches on the levels between, where those are free."""
         blocked = []
         for low, high in ((1, 3), (2, 4), (1, 4)):
-            upper = {}
-            for net, box in self.wires[LEVELS[high]]:
-                upper.setdefault(net, []).append(box)
-            for net, box in list(self.wires[LEVELS[low]]):
-                for other in upper.get(net, []):
-                    common = box.overlap(other)
-                    if not common:
+            nets = {net for net, _ in self.wires[LEVELS[low]]} & {net for net, _ in self.wires[LEVELS[high]]}
+            between = LEVELS[low + 1:high]
+            for net in sorted(nets):
+                common = self.region(LEVELS[low], net) & self.region(LEVELS[high], net)
+                for level in between:
+                    common -= self.region(level, net)
+                for polygon in common.each_merged():
+                    box = polygon.bbox()
+                    box = Box(box.left, box.bottom, box.right, box.top)
+                    if min(box.width, box.height) < 330:
                         continue
-                    between = LEVELS[low + 1:high]
-                    if any(any(o == net and shape.overlap(common) for o, shape in self.wires[level]) for level in between):
-                        continue
-                    if all(self.clear(level, net, common, 300) for level in between):
+                    if all(self.clear(level, net, box, 300) for level in between):
                         for level in between:
-                            self.wire(level, net, common)
+                            self.wire(level, net, box)
                     else:
-                        blocked.append((net, LEVELS[low], LEVELS[high], common))
+                        blocked.append((net, LEVELS[low], LEVELS[high], box))
         return blocked
 
     def cuts(self, name, box, margin_x, margin_y, cell=None):
@@ -290,17 +297,21 @@ def mos(drawing, kind, x0, y0, length, islands, gap=600, sd=SOURCE_DRAIN, reach=
         for index, net in enumerate(nets):
             region = Box(x + index * pitch, y0, x + index * pitch + sd, y0 + width)
             row.stripes.append((net, contact_column(drawing, region, net, base, base + band)))
-        spans = {}
+        runs_of = {"top": [], "bottom": []}
         for index, gate in enumerate(gates):
             side = "top" if gate == island.get("top") else "bottom"
             left = x + sd + index * pitch
             low = y0 - BAR if side == "bottom" else y0 - ENDCAP
             high = y0 + width + BAR if side == "top" else y0 + width + ENDCAP
             drawing.box("poly", Box(left, low, left + length, high))
-            spans.setdefault((side, gate), []).append(left)
-        for (side, gate), lefts in spans.items():
+            if runs_of[side] and runs_of[side][-1][0] == gate:
+                runs_of[side][-1][2] = left
+            else:
+                runs_of[side].append([gate, left, left])
+        for side, spans in runs_of.items():
             yc = y0 - BAR if side == "bottom" else y0 + width + BAR
-            row.bars.append((gate, side, gate_bar(drawing, min(lefts), max(lefts) + length, yc, gate, side)))
+            for gate, first, last in spans:
+                row.bars.append((gate, side, gate_bar(drawing, first, last + length, yc, gate, side)))
         x = end
     box = Box(row.diffusion[0].x1, min(d.y1 for d in row.diffusion), row.diffusion[-1].x2, max(d.y2 for d in row.diffusion))
     drawing.box(KINDS[kind][0], box.grown(125))
@@ -309,7 +320,7 @@ def mos(drawing, kind, x0, y0, length, islands, gap=600, sd=SOURCE_DRAIN, reach=
     return row
 
 
-def tap(drawing, box, kind, net):
+def tap(drawing, box, kind, net, full=False):
     """Substrate (p) or well (n) tap with contacts up to a registered met1 strip."""
     drawing.box("tap", box)
     drawing.box("psdm" if kind == "p" else "nsdm", box.grown(125))
@@ -318,10 +329,49 @@ def tap(drawing, box, kind, net):
     xs = row_of_cuts(box.width, 170, 170, margin_x)
     ys = row_of_cuts(box.height, 170, 170, margin_y)
     li = Box(box.x1 + xs[0] - 80, box.y1 + ys[0] - 80, box.x1 + xs[-1] + 250, box.y1 + ys[-1] + 250)
+    li = box if full else li
     drawing.box("li1", li)
-    metal = li.grown(-20) if min(li.width, li.height) > 330 else li
-    drawing.cuts("mcon", metal, 60, 60)
+    metal = li.grown(-20) if min(li.width, li.height) > 330 and not full else li
+    if full:
+        drawing.cuts("mcon", metal, *((150, 60) if box.width >= box.height else (60, 150)))
+    else:
+        drawing.cuts("mcon", metal, 60, 60)
     return drawing.wire("met1", net, metal)
+
+
+def ring(drawing, box, kind, net, width=500):
+    """Guard ring of taps just inside box."""
+    sides = [Box(box.x1, box.y1, box.x2, box.y1 + width), Box(box.x1, box.y2 - width, box.x2, box.y2),
+             Box(box.x1, box.y1 + width, box.x1 + width, box.y2 - width),
+             Box(box.x2 - width, box.y1 + width, box.x2, box.y2 - width)]
+    return [tap(drawing, side, kind, net, full=True) for side in sides]
+
+
+def poly_resistor(drawing, x, y, width, length, low, high):
+    """sky130_fd_pr__res_high_po running up from (x, y): body of width x length um between two
+    contact heads; returns the met1 pads of its low and high ends."""
+    x, y, width, length = um(x), um(y), um(width), um(length)
+    head = 2080
+    poly = drawing.box("poly", Box(x, y - head, x + width, y + length + head))
+    drawing.box("poly.res", Box(x, y, x + width, y + length))
+    marker = poly.grown(200)
+    if marker.width < 1270:
+        marker = marker.grown((1270 - marker.width + 2 * GRID) // 2 // GRID * GRID, 0)
+    drawing.box("rpm", marker)
+    drawing.box("psdm", marker)
+    drawing.box("npc", poly.grown(100))
+    count = max((width - 330 + 180) // 360, 1)
+    span = count * 190 + (count - 1) * 170
+    start = x + (width - span) // 2 // GRID * GRID
+    pads = []
+    for y1, y2, net in ((y - 2000, y, low), (y + length, y + length + 2000, high)):
+        for index in range(count):
+            drawing.box("licon1", Box(start + index * 360, y1, start + index * 360 + 190, y2))
+        li = drawing.box("li1", Box(start - 80, y1 - 80, start + span + 80, y2 + 80))
+        metal = Box(li.x1 - 30, li.y1, li.x2 + 30, li.y2)
+        drawing.cuts("mcon", Box(li.x1, li.y1, li.x2, li.y2), 30, 60)
+        pads.append(drawing.wire("met1", net, metal))
+    return pads
 
 
 # Capacitors
@@ -670,7 +720,7 @@ def top_block(drawing, xc, y0):
         (0, "sumn", ["sumn"], left_half), (0, "sump", ["sump"], right_half),
         (1, "topp", ["topp", "topp_l"], left_half), (1, "topn", ["topn"], right_half),
         (2, "vcm", ["vcm", "vcm_r"], None),
-        (3, "x1p", ["x1p"], left_half), (3, "x1n", ["x1n"], right_half),
+        (3, "x1p", ["x1p", xc - 12000], left_half), (3, "x1n", ["x1n", xc + 12000], right_half),
         (4, "leftp", ["leftp"], None), (5, "leftn", ["leftn"], None),
         (6, "x2n", ["x2n"], None), (7, "x2p", ["x2p"], None)]
     tracks(n_row, N_LEVEL, y0, 500, symmetric + [(8, "topn", ["topn", "topn_l"], None)])
@@ -691,7 +741,7 @@ def top_block(drawing, xc, y0):
                                   (p_row, P_GATES, yp + 21100, 1000), (p_cmfb, P_GATES[:2], yp + 21100, 1000)):
         clocks.update(gate_tracks(drawing, row, nets, base, step, (gate_left, gate_right)))
     return dict(trunks=x, clocks=clocks, left=gate_left, right=gate_right, top=yp + 27000, bottom=cap_bottom,
-                nbias=(far_right + 3000, y0 + N_LEVEL[9]), ptap=ptap, ntap=ntap, band_top=band_top, x=xc)
+                nbias=(far_right + 3000, y0 + N_LEVEL[9]), ptap=ptap, ntap=ntap, band_top=band_top, x=xc, y0=y0)
 
 
 def bottom_block(drawing, xc, y_top):
@@ -741,6 +791,122 @@ def bottom_block(drawing, xc, y_top):
                 references={"vrefn": (xs[0], y0 + N_LEVEL[4]), "vrefp": (xs[0], yp + P_LEVEL[4])})
 
 
+def interleaved(first, second, shared, count):
+    """Regions of a row whose drains alternate first, second around shared sources, two fingers each."""
+    nets = [shared]
+    for index in range(count):
+        nets += [first if index % 2 == 0 else second, shared]
+    return nets
+
+
+def pairs(sources, drains, count):
+    """Islands of two fingers, source-drain-source, alternating between two devices."""
+    return [dict(nets=[sources[index % 2], drains[index % 2], sources[index % 2]]) for index in range(count)]
+
+
+def ota_block(drawing, xc, y0, supply_x):
+    """Folded-cascode OTA: input pair in its guard ring with the tail, sinks, cascodes and sources above."""
+    xc, y0 = um(xc), um(y0)
+    x = {"sumn": xc - 1500, "sump": xc + 1500, "x1p": xc - 12000, "x1n": xc + 12000, "foldn": xc - 14000,
+         "foldp": xc + 14000, "sinkn": xc - 16000, "sinkp": xc + 16000}
+    x.update(supply_x)
+
+    # input pair: drains A B B A A B B A around the common source, a dummy finger at each end
+    nets, gates = ["common"], []
+    for letter in "ABBAABBA":
+        nets += ["foldn" if letter == "A" else "foldp", "common"]
+        gates += ["sump" if letter == "A" else "sumn"] * 2
+    dummy = dict(w=20, nets=["vss", "vss"], gates=["vss"])
+    pair_island = [dummy, dict(w=20, nets=nets, gates=gates, top="sumn", gap=300), dict(dummy, gap=300)]
+    pair = mos(drawing, "nfet_lvt", (xc - row_width(0.75, pair_island) // 2) / 1000, y0 / 1000, 0.75, pair_island)
+    guard = pair.bbox.grown(1100)
+    ring(drawing, guard, "p", "vss")
+    pads = {}
+    for net, side, bar in pair.bars:
+        if net == "vss":
+            drawing.wire("met1", "vss", Box(bar.cx - 130, guard.y1, bar.cx + 130, bar.y2))
+        elif net == "sump":
+            pads[net] = drawing.wire("met1", "sump", Box(x["sump"] - 500, bar.y1 - 400, x["sump"] + 500, bar.y2))
+        else:
+            pads[net] = drawing.wire("met1", "sumn", Box(x["sumn"] - 500, bar.y1, x["sumn"] + 500, bar.y2 + 400))
+
+    # tail halves and enable switch beside the guard ring
+    tail = [dict(w=10, nets=["vss", "tail"] * 7 + ["vss", "tail"], gates=["nbias"] * 15)]
+    enable = [dict(w=10, nets=["tail", "common", "tail", "common", "tail"], gates=["awake"] * 4)]
+    tail_width = row_width(4, tail)
+    right_tail = mos(drawing, "nfet", (xc + 23000) / 1000, y0 / 1000, 4, tail)
+    left_tail = mos(drawing, "nfet", (xc - 20000 - tail_width) / 1000, y0 / 1000, 4, tail)
+    switch = mos(drawing, "nfet", (xc + 20000) / 1000, y0 / 1000, 0.15, enable, reach=20)
+    for row in (left_tail, right_tail):
+        tap(drawing, Box(row.bbox.x1, y0 + 10600, row.bbox.x2, y0 + 11100), "p", "vss")
+    span = (left_tail.bbox.x1, right_tail.bbox.x2)
+    for net, level, reach in (("tail", 1000, span), ("vss", 4000, span + (x["vss"],)),
+                              ("foldn", 8000, (x["foldn"],)), ("foldp", 12000, (x["foldp"],)),
+                              ("common", 16000, ())):
+        rows = [pair, switch] + ([left_tail, right_tail] if net in ("tail", "vss") else [])
+        xs = [edge for row in rows for box in row.of(net) for edge in (box.x1, box.x2)] + list(reach)
+        hline(drawing, net, (min(xs) - 500, max(xs) + 500), y0 + level, 1000)
+    low = {}
+    low.update(gate_tracks(drawing, left_tail, ["nbias"], y0 - 2600, -1000, (span[0] - 3000, span[1])))
+    low.update(gate_tracks(drawing, right_tail, ["nbias"], y0 - 2600, -1000, (span[0] - 3000, span[1])))
+    low.update(gate_tracks(drawing, switch, ["awake"], y0 - 3600, -1000, (span[0] - 3000, switch.bbox.x2)))
+    top = guard.y2
+
+    # sinks, interleaved around shared vss sources
+    y = top + 2600
+    sinks = [dict(w=10, nets=interleaved("sinkn", "sinkp", "vss", 18), gates=["cmc"] * 36)]
+    sink_row = mos(drawing, "nfet", (xc - row_width(4, sinks) // 2) / 1000, y / 1000, 4, sinks)
+    tap(drawing, Box(sink_row.bbox.x1, y + 10600, sink_row.bbox.x2, y + 11100), "p", "vss")
+    low.update(gate_tracks(drawing, sink_row, ["cmc"], y - 1100, -1000, (sink_row.bbox.x1 - 3000, x["cmc"] + 500)))
+    for net, level in (("sinkn", 1000), ("sinkp", 4000), ("vss", 7000)):
+        hline(drawing, net, extent(sink_row, net, [x[net] if net in x else x["vss"]]), y + level, 1000)
+
+    # NMOS cascodes
+    y += 14200
+    islands = [dict(island, w=10, gates=["ncas"] * 2) for island in
+               pairs(("sinkn", "sinkp"), ("x1n", "x1p"), 18)]
+    cascodes = mos(drawing, "nfet", (xc - row_width(1, islands) // 2) / 1000, y / 1000, 1, islands)
+    tap(drawing, Box(cascodes.bbox.x1, y + 10600, cascodes.bbox.x2, y + 11100), "p", "vss")
+    low.update(gate_tracks(drawing, cascodes, ["ncas"], y - 1100, -1000, (cascodes.bbox.x1 - 3000, cascodes.bbox.x2)))
+    for net, level in (("sinkn", 1000), ("sinkp", 3400), ("x1n", 5800), ("x1p", 8200)):
+        hline(drawing, net, extent(cascodes, net, [x[net]]), y + level, 1000)
+    top_nmos = y + 11100
+
+    # PMOS cascodes and sources in one well
+    y = top_nmos + 2200
+    islands = on_top([dict(island, w=20, gates=["pcas"] * 2) for island in
+                      pairs(("foldn", "foldp"), ("x1n", "x1p"), 18)])
+    pcascodes = mos(drawing, "pfet_lvt", (xc - row_width(1, islands) // 2) / 1000, y / 1000, 1, islands)
+    for net, level in (("foldn", 1500), ("foldp", 6000), ("x1n", 10500), ("x1p", 15000)):
+        hline(drawing, net, extent(pcascodes, net, [x[net]]), y + level, 1000)
+    high = gate_tracks(drawing, pcascodes, ["pcas"], y + 21100, 1000, (pcascodes.bbox.x1 - 3000, pcascodes.bbox.x2))
+    y_tap = y + 22100
+    y += 23300
+    nets = ["foldn"]
+    for index in range(33):
+        nets += ["vdd", "foldp" if index % 2 == 0 else "foldn"]
+    sources = on_top([dict(w=20, nets=nets, gates=["pbias"] * 66)])
+    source_row = mos(drawing, "pfet_lvt", (xc - row_width(4, sources) // 2) / 1000, y / 1000, 4, sources)
+    for net, level in (("foldn", 2000), ("foldp", 8000), ("vdd", 14000)):
+        hline(drawing, net, extent(source_row, net, [x[net] if net in x else x["vdd"]]), y + level, 1000)
+    high.update(gate_tracks(drawing, source_row, ["pbias"], y + 21100, 1000,
+                            (source_row.bbox.x1 - 3000, source_row.bbox.x2)))
+    left, right = source_row.bbox.x1, source_row.bbox.x2
+    for y1 in (top_nmos + 1300 - 500, y_tap, y + 22100):
+        tap(drawing, Box(left, y1, right, y1 + 500), "n", "vdd")
+    drawing.box("nwell", Box(left - 400, top_nmos + 400, right + 400, y + 23000))
+
+    # trunks
+    ends = {"foldn": (y0, y + 20000), "foldp": (y0, y + 20000), "sinkn": (top, top_nmos), "sinkp": (top, top_nmos),
+            "vss": (None, top_nmos), "vdd": (None, y + 22600), "x1p": (None, y - 3000), "x1n": (None, y - 3000),
+            "sump": (None, pads["sump"].y2), "sumn": (None, pads["sumn"].y2), "cmc": (None, sink_row.bbox.y1),
+            "nbias": (None, y0 - 2600)}
+    for net, (y1, y2) in ends.items():
+        if y1 is not None:
+            trunk(drawing, net, x[net], y1, y2)
+    return dict(x=x, ends=ends, low=low, high=high, bottom=y0 - 4100, top=y + 23000)
+
+
 TOP_BUSES = ["sumn", "topp", "topn", "sump", "x1p", "x1n"]
 BOTTOM_BUSES = ["botp", "botn"]
 
@@ -752,7 +918,7 @@ def draw(drawing):
     ring = array.ring
 
     # top block over the third column, so its trunks cross the bus stack clear of the channel lines
-    top_x = 3 * pitch + plate // 2
+    top_x = (3 * pitch + plate // 2) // GRID * GRID
     bus_top = max(box.y2 for net, box in array.buses.items() if net in TOP_BUSES)
     top = top_block(drawing, top_x / 1000, (bus_top + 32000) / 1000)
     for name in ("sumn", "sump", "topp", "topn", "x1p", "x1n", "x1p_r", "x1n_r"):
@@ -766,6 +932,16 @@ def draw(drawing):
     bottom = bottom_block(drawing, array.box.cx / 1000, (bus_bottom - 8000) / 1000)
     for net in ("botp", "botn"):
         trunk(drawing, net, bottom["trunks"][net], bottom["bottom"] + 5000, array.buses[net].y2)
+
+    # OTA above the top block, its trunks continued down into it
+    ota_x = {"vss": top_x - 8000, "vdd": top_x + 8000, "cmc": top["trunks"]["cmc"], "nbias": top["nbias"][0]}
+    ota = ota_block(drawing, top_x / 1000, (top["top"] + 5000) / 1000, ota_x)
+    starts = {"sump": top["band_top"] - 1000, "sumn": top["band_top"] - 1000, "x1p": top["y0"] + N_LEVEL[3],
+              "x1n": top["y0"] + N_LEVEL[3], "vss": top["band_top"] - 1000, "vdd": top["band_top"] - 1000,
+              "cmc": top["band_top"] - 1000, "nbias": top["nbias"][1]}
+    for net, (y1, y2) in ota["ends"].items():
+        if y1 is None:
+            trunk(drawing, net, ota["x"][net], starts[net], y2)
 
     # supply and vcm lanes above and below the array, joined down the left side
     upper = {net: bus_top + 1500 + index * 1500 for index, net in enumerate(("vss", "vdd", "vcm"))}
@@ -799,7 +975,26 @@ def draw(drawing):
         drawing.label("met2", net, x + 200, y + 250)
     for net in ("vss", "vdd", "vcm"):
         drawing.label("met4", net, side[net], upper[net] + 400)
-    return dict(array=array, top=top, bottom=bottom)
+    for net, track in ota["low"].items():
+        drawing.label("met2", net, track.x1 + 200, track.cy)
+    for net, track in ota["high"].items():
+        drawing.label("met2", net, track.x1 + 200, track.cy)
+    return dict(array=array, top=top, bottom=bottom, ota=ota)
+
+
+def crowded(drawing, levels=("met3", "met4"), space=300):
+    """Pairs of wires of different nets that come closer than space, for a quick look before DRC."""
+    found = []
+    for level in levels:
+        wires = sorted(drawing.wires[level], key=lambda item: item[1].x1)
+        for index, (net, box) in enumerate(wires):
+            grown = box.grown(space)
+            for other, shape in wires[index + 1:]:
+                if shape.x1 >= grown.x2:
+                    break
+                if other != net and grown.overlap(shape):
+                    found.append((level, net, other, shape))
+    return found
 
 
 def main(argv):
@@ -808,6 +1003,8 @@ def main(argv):
     layout.dbu = 0.001
     drawing = Drawing(layout, "sdm_integ1")
     parts = draw(drawing)
+    for level, net, other, box in crowded(drawing):
+        print(f"sdm_integ1.py: {net} and {other} meet on {level} near {box.x1 / 1000:.3f}, {box.y1 / 1000:.3f}")
     blocked = drawing.stack()
     missed = drawing.connect()
     for net, low, high, box in blocked:
