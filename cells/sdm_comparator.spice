@@ -41,7 +41,14 @@ xprechsn siden lat vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 xsetp set setb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ fast rise into two gates
 xsetn set setb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ light load on the latch
 xresetp reset resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ fast rise into two gates
-xresetn reset resetb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ light load on the latch
+xresetn reset resetb resetfoot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ light load on the latch
+
+* Hold reset high in power-down
+* Alone, the SR latch keeps whatever state the operating point or the last decision left. pwrup
+* makes the reset buffer a NAND, so q is low and qb high from power-down to the first decision.
+* The footer only slows the fall of reset, which comes in precharge.
+xsleepp reset pwrup vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ static hold, minimum load on reset
+xawaken resetfoot pwrup vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ footer, reset falls only in precharge
 
 * Hold the decision
 xqpa qtop reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair drives 30 fF

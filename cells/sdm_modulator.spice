@@ -10,5 +10,5 @@ xinteg2 x1p x1n x2p x2n vcm p1 p1b p1d p1db p2 p2b p2d p2db reset resetb awake
 + nbias pbias ncas pcas vdd vss sdm_integ2
 xsummer inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db highp highn lowp lown vdd vss sdm_summer
 xhigh highp highn lat awake nbias up highb donehigh vdd vss sdm_comparator
-xlow lowp lown lat awake nbias qlow dn donelow vdd vss sdm_comparator
+xlow lown lowp lat awake nbias dn qlow donelow vdd vss sdm_comparator $ inputs swapped, so q is dn and power-down gives code 0
 .ends
