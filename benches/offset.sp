@@ -31,8 +31,8 @@ bbottomp bottomp 0 v = 0.9 + 0.5*v(ramp)*v(window)
 bbottomn bottomn 0 v = 0.9 - 0.5*v(ramp)*v(window)
 rsourcep bottomp platep 100 $ summer source impedance
 rsourcen bottomn platen 100 $ summer source impedance
-xarrayp inp platep sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55 $ 375 fF summer array
-xarrayn inn platen sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55 $ 375 fF summer array
+xarrayp inp platep sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18 $ 750 fF, the summer array side
+xarrayn inn platen sky130_fd_pr__cap_mim_m3_1 w=19.18 l=19.18 $ 750 fF, the summer array side
 
 * Start the floating top plates at vcm
 .ic v(inp)=0.9 v(inn)=0.9

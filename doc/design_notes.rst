@@ -149,6 +149,49 @@ Extra-high-resistance poly
    The preamp loads were first res_xhigh_po, which loses its temperature coefficient in
    ngspice. They are res_high_po now.
 
+Outputs undefined in power-down
+   In power-down the latch clock is low, so the StrongARM precharges and the NOR latch behind it
+   only holds its state. The operating point left both latches between states, and up and dn
+   took any level until the first decisions. The wake bench, run at tt on the earlier comparator,
+   gave pd_output_max_v = 1.83 V. pwrup now also drives the reset buffer, which becomes a NAND
+   of resetb and pwrup, so reset is high, q low and qb high whenever pwrup is low. The lower
+   comparator takes its inputs swapped in the modulator, with q as dn and qb as qlow, so that one
+   forced state gives code 0 on both outputs. The two devices sit on the reset buffer alone,
+   which keeps the StrongARM nodes equally loaded, and the footer is in series only with the
+   falling edge of reset, which comes in the precharge phase. Note that done reads high in
+   power-down (reset and qb are both high). The phase generator holds p2d low there, so the
+   flag has no effect, and it falls as soon as pwrup rises.
+
+   The figures below are from the schematic, one ``signoff sim`` run of each bench at each
+   corner, with the comparator as built and the 750 fF array of the rebuilt summer in the
+   offset and decision benches.
+
+   ========  ===============  ============  ============
+   Corner    pd_output_max_v  cm1_error_mv  cm2_error_mv
+   ========  ===============  ============  ============
+   tt        3.3e-5 V         6.71          9.95
+   ss_cold   1.2e-5 V         6.54          11.29
+   ff_cold   1.6e-5 V         6.53          10.79
+   ========  ===============  ============  ============
+
+   ========  ==========================  ==========================  ============
+   Corner    decision, rise / fall (ns)  done, rise / fall (ns)      pd_q_v (V)
+   ========  ==========================  ==========================  ============
+   tt        0.720 / 0.476               0.920 / 0.879               1.5e-9
+   ss_cold   1.272 / 0.899               1.604 / 1.554               1.1e-9
+   ss_hot    1.253 / 0.922               1.577 / 1.513               1.5e-8
+   ff_cold   0.494 / 0.302               0.627 / 0.595               2.2e-9
+   ========  ==========================  ==========================  ============
+
+   With the 375 fF array, the earlier and the new comparator differ by at most 1.2 ps in the
+   rising decision and 6 ps in the falling one over the four corners. pd_q_v is q in power-down
+   after a high decision, and the earlier comparator left it at the supply (1.8 V at tt, 1.62 V
+   at ss_cold). The offset sigma over 30 samples at tt is 2.943 mV, against 2.935 mV for the
+   earlier comparator in the same bench, and the two differ in one sample by one 0.24 mV ramp
+   step. The earlier 2.91 mV was taken with the 375 fF array.
+   The offset and decision benches now stand in for the summer with 750 fF per side, and the
+   decision bench steps by 1.05 mV, which puts 1.008 to 1.018 mV at the input.
+
 Benches
 -------
 
