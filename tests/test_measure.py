@@ -239,7 +239,8 @@ def test_decisions_need_enough_edges():
 
 # loop coefficients
 
-def _states(resonator=2.8e-3, a1=0.5, a2=1.0, weights=(1.0, 4.0, 2.0), cycles=288, leak=0.0):
+def _states(resonator=2.8e-3, a1=0.5, a2=1.0, weights=(1.0, 4.0, 2.0), cycles=288, leak=0.0, a1_dac=None):
+    a1_dac = a1 if a1_dac is None else a1_dac
     n = np.arange(cycles)
     u = 0.5 * np.sin(2 * np.pi * n / 256 + 0.3)
     x1 = x2 = 0.0
@@ -248,7 +249,7 @@ def _states(resonator=2.8e-3, a1=0.5, a2=1.0, weights=(1.0, 4.0, 2.0), cycles=28
         y = weights[0] * value + weights[1] * x1 + weights[2] * x2
         code = float(y > 0.5) - float(y < -0.5)
         rows.append((value, code, x1, x2, 0.1 * (y - 0.5), 0.1 * (y + 0.5)))
-        x1, x2 = (1 - leak) * x1 + a1 * (value - code) - resonator * x2, (1 - leak) * x2 + a2 * x1
+        x1, x2 = (1 - leak) * x1 + a1 * value - a1_dac * code - resonator * x2, (1 - leak) * x2 + a2 * x1
     u, codes, s1, s2, high, low = (np.array(column) for column in zip(*rows))
     return 0.8 * u, codes, 0.8 * s1, 0.8 * s2, 0.8 * high, 0.8 * low
 
@@ -263,6 +264,14 @@ def test_coefficients_of_the_ideal_loop():
     assert found["lower_x2_weight"] == pytest.approx(2.0, rel=1e-6)
     assert found["upper_threshold"] == pytest.approx(0.4, rel=1e-6)
     assert found["lower_threshold"] == pytest.approx(-0.4, rel=1e-6)
+
+
+def test_coefficients_tell_the_dac_gain_from_the_input_gain():
+    found = measure.loop_coefficients(*_states(a1=0.5, a1_dac=0.497))
+    assert found["a1"] == pytest.approx(0.5, rel=1e-6)
+    assert found["a1_dac"] == pytest.approx(0.497, rel=1e-6)
+    assert found["dac_ratio"] == pytest.approx(0.994, rel=1e-6)
+    assert measure.loop_coefficients(*_states(a1=0.497, a1_dac=0.5))["dac_ratio"] == pytest.approx(1 / 0.994, rel=1e-6)
 
 
 def test_coefficients_see_a_reversed_resonator_and_a_weak_summer():

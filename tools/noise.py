@@ -18,7 +18,7 @@ SAMPLING_CAP = 5e-12
 TONE = 0.4 ** 2 / 2
 # totals of each device in the OTA, its feedback and the bias generator; the switches are kT/C
 OWN = re.compile(r"^onoise\.m\.xtransfer\.(xota|xcmfb|xbias)\.[^.]+\.msky130_fd_pr__\w+$"
-                 r"|^onoise_r\.xtransfer\.xbias\.[\w.]+(?<!_1overf)(?<!_thermal)$")
+                 r"|^onoise_r\.xtransfer\.(xota|xcmfb|xbias)\.[\w.]+(?<!_1overf)(?<!_thermal)$")
 
 
 def in_band(frequencies, density, osr):

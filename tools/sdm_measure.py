@@ -238,7 +238,7 @@ def loop_coefficients(inputs, codes, x1, x2, upper, lower, first=32):
 
     inputs, x1 and x2 are differential volts at each decision, codes are -1, 0 or +1, and upper and
     lower are the differential voltages of the two summer arrays at the decision. Returns a1 (input
-    gain of the first integrator), a1_dac (its DAC gain), g (resonator, positive when it subtracts
+    gain of the first integrator), a1_dac (its DAC gain), dac_ratio (a1_dac / a1), g (resonator, positive when it subtracts
     x2), leak1 and leak2 (the share of each state lost per cycle), a2, the summer weights of x1 and
     x2 relative to u, and the two thresholds in input volts.
     """
@@ -254,7 +254,8 @@ def loop_coefficients(inputs, codes, x1, x2, upper, lower, first=32):
         gain_v, gain_x2, loss1, _ = _fit(step1, [FULL_SCALE * v[:-1], s2[:-1], s1[:-1]], "first integrator")
         return {"a1_dac": -gain_v, "g": -gain_x2, "leak1": -loss1, "a2": gain_x1, "leak2": -loss2}
     gain_u, gain_v, gain_x2, loss1, _ = _fit(step1, [u[:-1], FULL_SCALE * v[:-1], s2[:-1], s1[:-1]], "first integrator")
-    found = {"a1": gain_u, "a1_dac": -gain_v, "g": -gain_x2, "leak1": -loss1, "a2": gain_x1, "leak2": -loss2}
+    found = {"a1": gain_u, "a1_dac": -gain_v, "dac_ratio": -gain_v / gain_u, "g": -gain_x2, "leak1": -loss1,
+             "a2": gain_x1, "leak2": -loss2}
     for label, values in (("upper", high), ("lower", low)):
         weight_u, weight_x1, weight_x2, offset = _fit(values, [u, s1, s2], f"{label} summer")
         if weight_u <= 0:
