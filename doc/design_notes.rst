@@ -127,6 +127,153 @@ Gaps and time-out
    cell in each feedback path, and feeding p1 back from p2db made the gap depend on the DAC
    code, so it is taken from the p2d line itself.
 
+Summer
+------
+
+Weights that moved with the capacitor corner
+   Each weight was first one MIM capacitor of its own size: x1 a 9.85 um square, x2 a 6.92 um
+   square and the threshold a 3.39 um square, beside the 4.85 um unit for u. The kit's model
+   adds an edge bias to every side, and the bias and the capacitance per area change with the
+   capacitor corner, so squares of different sizes change by different fractions. The fitted x1
+   weight was 3.916 at ss_cold and 4.077 at ff_cold for a design of 4. Every weight is now a
+   set of separate instances of the 50 fF unit (sky130_fd_pr__cap_mim_m3_1, 4.85 x 4.85 um),
+   so each unit also takes its own mismatch draw. A half unit for the threshold would need a
+   series pair, whose middle node carries a bottom-plate parasitic, so every weight was doubled
+   instead. Each array side holds 15 units (750 fF):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Weight
+        - Value
+        - Units
+      * - u
+        - 1
+        - 2
+      * - x1
+        - 4
+        - 8
+      * - x2
+        - 2
+        - 4
+      * - threshold
+        - 1/2
+        - 1
+
+   The tracking gates are now as wide as their capacitance asks (n 0.5 um and p 1 um for each
+   100 fF, minimum devices for the threshold), so every weight tracks with about one time
+   constant, and the gate load on p1 and p1b stays as it was. The table gives the fitted
+   coefficients before and after the change, from schematic runs of
+   ``signoff sim signoff/sdm.toml sine --corner X``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss_cold before
+        - ss_cold after
+        - ff_cold before
+        - ff_cold after
+      * - x1 weight, upper
+        - 3.9991
+        - 3.9981
+        - 3.9161
+        - 4.0013
+        - 4.0773
+        - 3.9980
+      * - x1 weight, lower
+        - 4.0004
+        - 3.9991
+        - 3.9171
+        - 3.9983
+        - 4.0762
+        - 3.9998
+      * - x2 weight, upper
+        - 1.9977
+        - 1.9984
+        - 1.9672
+        - 2.0003
+        - 2.0208
+        - 1.9979
+      * - x2 weight, lower
+        - 1.9993
+        - 1.9992
+        - 1.9694
+        - 1.9984
+        - 2.0205
+        - 1.9990
+      * - upper threshold (V)
+        - 0.40083
+        - 0.39980
+        - 0.40693
+        - 0.40017
+        - 0.39450
+        - 0.39980
+      * - lower threshold (V)
+        - -0.40104
+        - -0.39990
+        - -0.40711
+        - -0.39979
+        - -0.39437
+        - -0.39998
+      * - sine tracking error (% FS)
+        - 0.01063
+        - 0.01170
+        - 0.04097
+        - 0.02609
+        - 0.05913
+        - 0.05113
+
+Bottom plates left off vcm at ss_cold
+   The bottom plates were cleared by low-Vt NMOS devices alone. At ss_cold the gate of such a
+   device is only 0.72 V above vcm, and it pulls a plate down to vcm with about 1 uA per um of
+   width, so a plate above vcm slews through most of the clear. With the doubled array and a
+   wider top-plate clear, the top plate reached vcm first and pushed the floating bottom plates
+   further away. In a summer-only run at ss_cold with the stimulus of the summer bench, NMOS
+   clears of 2 um per unit and a 4/8 um top-plate gate, the threshold unit was still 20 mV off vcm at the end of a 42 ns clear, and the next decision
+   voltage moved by 16 mV with the previous state. The bottom plates now clear through
+   transmission gates of the same sizes as their tracking gates. The summer bench
+   (``signoff sim signoff/sdm.toml summer --corner X``, schematic) runs the summer alone on a
+   46 ns track and a 42 ns clear with full-scale states, and prints the tracking error against
+   a held track and the change of the decision voltage with the previous state. The table gives
+   its figures for the summer before the change and after it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Summer
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - track_error_uv
+        - before
+        - 2.4
+        - 2.1
+        - 2.2
+        - 2.7
+      * - track_error_uv
+        - after
+        - 1.3
+        - 1.1
+        - 1.1
+        - 1.5
+      * - memory_uv
+        - before
+        - 0
+        - 233.3
+        - 7.7
+        - 0
+      * - memory_uv
+        - after
+        - 0
+        - 68.8
+        - 8.6
+        - 0
+
 Comparator
 ----------
 

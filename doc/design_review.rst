@@ -87,9 +87,10 @@ here.
    * - DR10
      - A regular-Vt NMOS passing vcm at ss_cold and 1.62 V does not conduct.
      - minor
-     - Every switch at vcm is a transmission gate of low-Vt devices; the summer's bottom-plate
-       clears are low-Vt NMOS only, sized for a few ns on their capacitors at ss_cold.
-     - ``settle`` and ``sine`` benches at ss_cold.
+     - Every switch at vcm is a transmission gate of low-Vt devices, the summer's bottom-plate
+       clears included, because a low-Vt NMOS alone pulls a plate down to vcm with only about
+       1 uA per um at ss_cold.
+     - ``settle``, ``sine`` and ``summer`` benches at ss_cold.
    * - R1
      - The resonator's sign is set by the top-level wiring, which a block run of the first
        integrator drives itself.
