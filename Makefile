@@ -3,6 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+JOBS ?= 4
 
 .PHONY: test sim check crossings
 
@@ -27,4 +28,4 @@ check: test
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings:
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py -j $(JOBS)

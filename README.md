@@ -88,6 +88,25 @@ mode, then a -6 dBFS sine in the OSR 32 mode) and prints its figures. `make chec
 tests of the measurements and then `signoff run` on every configuration in signoff/, and fails on
 SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
+`make crossings` runs outside CI. It simulates the settle, stability, noise, decision, bias and
+phases benches and the modulator's sine and wake benches at four crossings of the specification's
+ranges that the CI corners leave out, with the passives skewed against the transistors:
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_rclow | ss | 1.62 V | 0 C | low |
+| ss_hot_rclow | ss | 1.62 V | 85 C | low |
+| ff_hot_rchigh | ff | 1.62 V | 85 C | high |
+| ff_cold_rchigh | ff | 1.98 V | 0 C | high |
+
+tools/crossings.py writes build/crossings/crossings.toml, which includes signoff/sdm.toml and adds
+these corners, and calls `signoff sim` once for each bench and crossing with one ngspice thread.
+`make crossings JOBS=2` sets how many runs go at a time (4 by default). Each run keeps its own
+folder and log under build/crossings/runs/. Every figure and row verdict that `signoff sim` prints
+lands in build/crossings/table.md. The command exits non-zero when a run fails, prints no figures
+or misses a row, but only after every run has finished. You can narrow it while working, for
+example `python3 tools/crossings.py --bench settle,decision --crossing ss_hot_rclow`.
+
 ## Ports of sdm_modulator
 
 | Port | Direction | Level |
