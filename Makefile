@@ -3,6 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+JOBS ?= 4
 
 .PHONY: test sim check crossings layout
 
@@ -31,4 +32,4 @@ check: test layout
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings:
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py -j $(JOBS)
