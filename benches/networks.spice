@@ -18,8 +18,8 @@ vboost boost 0 0
 vlow low 0 0
 vhigh high 0 {vdd}
 xbias ibias awake sleep boost nbias pbias ncas pcas vdd 0 sdm_bias
-xota gatep gaten outp outn cmc nbias pbias ncas pcas awake vdd 0 sdm_ota1
-xcmfb senp senn cmc vcm nbias p1 p1b p2 p2b low vdd 0 sdm_cmfb1
+xota gatep gaten outp outn cmc cmref nbias pbias ncas pcas awake vdd 0 sdm_ota1
+xcmfb senp senn cmc vcm cmref p1 p1b p2 p2b low vdd vdd 0 sdm_cmfb1
 
 * cuts: differential at the gates, common mode at the feedback inputs
 vcutp gatep sump dc 0 ac {vinjd}
@@ -76,7 +76,7 @@ rdcp sump outn 1g noisy=0
 rdcn sumn outp 1g noisy=0
 rsensep outp average 1g noisy=0
 rsensen outn average 1g noisy=0
-eshift cmcdc 0 value={v(average)-v(vcm)+v(nbias)}
+eshift cmcdc 0 value={v(average)-v(vcm)+v(cmref)}
 rcmc cmcdc cmc 1g noisy=0
 
 * next stages: the second integrator samples x1 and both summer arrays track it in phase 1

@@ -14,13 +14,13 @@ vlow low 0 0
 vp1 p1 0 {vdd}
 vp1b p1b 0 0
 xbias ibias awake sleep boost nbias pbias ncas pcas vdd 0 sdm_bias
-xota outn outp outp outn cmc nbias pbias ncas pcas awake vdd 0 sdm_ota1
-xcmfb outp outn cmc vcm nbias p1 p1b low vdd low vdd 0 sdm_cmfb1
+xota outn outp outp outn cmc cmref nbias pbias ncas pcas awake vdd 0 sdm_ota1
+xcmfb outp outn cmc vcm cmref p1 p1b low vdd low vdd vdd 0 sdm_cmfb1
 
 * common-mode feedback at DC
 rsensep outp average 1g
 rsensen outn average 1g
-eshift cmcdc 0 value={v(average)-v(vcm)+v(nbias)}
+eshift cmcdc 0 value={v(average)-v(vcm)+v(cmref)}
 rcmc cmcdc cmc 1g
 
 .control

@@ -1,52 +1,80 @@
 * First integrator
 
 * folded-cascode core
-.subckt sdm_ota1 vip vin vop von cmc nbias pbias ncas pcas awake vdd vss
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ 30 units, 300 uA for slew and gm at ss_hot
-xenable common awake tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ drain-side switch keeps nbias undisturbed
-xinp foldn vip common vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.75 nf=8 ad=23.2 as=29.0 pd=2.32 ps=42.9 $ gm 3 mS, offset sigma under 1 mV
-xinn foldp vin common vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.75 nf=8 ad=23.2 as=29.0 pd=2.32 ps=42.9
-xsourcen foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=4 nf=33 ad=98.6 as=98.6 pd=29.86 ps=29.86 $ 33 units, above the tail so the folding node never collapses
-xsourcep foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=660 l=4 nf=33 ad=98.6 as=98.6 pd=29.86 ps=29.86
-xpcascn von pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=52.2 as=58.0 pd=5.22 ps=45.8 $ L = 1 for 60 dB gain
-xpcascp vop pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=52.2 as=58.0 pd=5.22 ps=45.8
-xncascn von ncas sinkn vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8 $ 18 units, 180 uA, slew current 150 uA
-xncascp vop ncas sinkp vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8
-xsinkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8 $ common-mode control, nominal gate = nbias
-xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=18 ad=26.1 as=29.0 pd=5.22 ps=25.8
+.subckt sdm_ota1 vip vin vop von cmc cmref nbias pbias ncas pcas awake vdd vss
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 $ 40 units, 400 uA for settling at ss_hot
+xenable common awake tail vss sky130_fd_pr__nfet_01v8 w=53 l=0.15 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ drain-side switch keeps nbias undisturbed
+xinp foldn vip common vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=16 ad=92.8 as=104.4 pd=4.64 ps=85.22 $ near weak inversion, gm 4.8 mS, so the loads add little noise
+xinn foldp vin common vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=16 ad=92.8 as=104.4 pd=4.64 ps=85.22
+xsourcen foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=880 l=4 nf=44 ad=127.6 as=133.4 pd=12.76 ps=53.34 $ 44 units, above the tail so the folding node never collapses
+xsourcep foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=880 l=4 nf=44 ad=127.6 as=133.4 pd=12.76 ps=53.34
+xpcascn von pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=69.6 as=75.4 pd=6.96 ps=47.54 $ L = 1 for 58 dB gain
+xpcascp vop pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=69.6 as=75.4 pd=6.96 ps=47.54
+xncascn von ncas sinkn vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ the bias unit's L, small gates on the sink node for less cascode noise
+xncascp vop ncas sinkp vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
+xsinkn sinkn cmc degn vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54 $ 24 units, 240 uA, common-mode control
+xsinkp sinkp cmc degp vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
+
+* sink degeneration
+* Four 1.43 kohm units a side drop 86 mV, which cuts the sinks' thermal noise by half and their
+* flicker noise by four. More drop leaves the sinks too little headroom at ss and 1.62 V.
+xdegn1 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xdegn2 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xdegn3 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xdegn4 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xdegp1 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xdegp2 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xdegp3 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xdegp4 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+
+* sink replica for the common-mode reference
+* The switched-capacitor feedback sets the output common mode to vcm plus the difference of cmc
+* and cmref, so cmref must be the gate voltage of a degenerated sink unit at its current.
+xrefsource refdrain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16 $ two source units, 20 uA
+xrefcascode cmref pcas refdrain vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ cascode density of the core
+xrefsink cmref cmref refdeg0 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16 $ two sink units
+xrefr1 refdeg0 refdeg1 vss sky130_fd_pr__res_high_po w=1.41 l=5 $ three units in series, the sinks' drop at a twelfth of the current
+xrefr2 refdeg1 refdeg2 vss sky130_fd_pr__res_high_po w=1.41 l=5
+xrefr3 refdeg2 vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 .ends
 
 * switched-capacitor common-mode feedback
-.subckt sdm_cmfb1 vop von cmc vcm nbias p1 p1b p2 p2b reset vdd vss
+.subckt sdm_cmfb1 vop von cmc vcm reference p1 p1b p2 p2b reset resetb vdd vss
 xcontrolp vop cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF
 xcontroln von cmc sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* refresh caps, charged to vcm - nbias in phase 1
+* refresh caps, charged to vcm - reference in phase 1
 xsharep topp botp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, refreshes 29% of a common-mode error each cycle
 xsharen topn botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xvcmpn topp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum transmission gates
 xvcmpp topp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcmnn topn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcmnp topn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrefp botp p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn botn p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefpn botp p1 reference vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefpp botp p1b reference vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefnn botn p1 reference vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefnp botn p1b reference vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * refresh caps across the control caps in phase 2
 xoutpn topp p2 vop vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutpp topp p2b vop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoutnn topn p2 von vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutnp topn p2b von vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmcp botp p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmcn botn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The cmc and cmref switches are gate pairs, because both lines sit near 0.9 V with the degenerated sinks.
+xcmcpn botp p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmcpp botp p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmcnn botn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmcnp botn p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preset during power-down, so the output starts at vcm
-xpreset cmc reset nbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpresetn cmc reset reference vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpresetp cmc resetb reference vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 .subckt sdm_integ1 inp inn x2p x2n x1p x1n vcm vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
 + dhi dhib dlo dlob dmid dmidb p1g p1gb reset resetb awake nbias pbias ncas pcas vdd vss
-xota sump sumn x1p x1n cmc nbias pbias ncas pcas awake vdd vss sdm_ota1
-xcmfb x1p x1n cmc vcm nbias p1 p1b p2 p2b reset vdd vss sdm_cmfb1
+xota sump sumn x1p x1n cmc cmref nbias pbias ncas pcas awake vdd vss sdm_ota1
+xcmfb x1p x1n cmc vcm cmref p1 p1b p2 p2b reset resetb vdd vss sdm_cmfb1
 
 * sampling and integrating capacitors
 xsamplep topp botp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ Cs1 5 pF, kT/C for 86 dB at OSR 128
