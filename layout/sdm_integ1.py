@@ -19,8 +19,8 @@ def um(value):
     return int(round(value * 1000 / GRID)) * GRID
 
 
-# Layer table
 def read_layers():
+    """Layer numbers by name from the kit's KLayout layer table."""
     if not os.path.isfile(LAYER_TABLE):
         sys.exit(f"sdm_integ1.py: the SKY130 kit is missing (no {LAYER_TABLE}); set PDK_ROOT")
     with open(LAYER_TABLE) as table:
@@ -34,7 +34,7 @@ def read_layers():
 
 LAYERS = read_layers()
 
-# Cut sizes, spacings and enclosures (min, and on one of two adjacent sides)
+# cut sizes and spacings, and enclosures (least, and on one of two adjacent sides), from the kit's rules
 CUTS = {
     "licon1": (170, 170),
     "mcon": (170, 190),
@@ -50,7 +50,6 @@ ENCLOSURE = {
     "via2": (65, 85),
     "via3": (65, 90),
 }
-MIN_WIDTH = {"li1": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300}
 
 
 class Box:
@@ -62,9 +61,8 @@ class Box:
         return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
 
     def overlap(self, other):
-        box = Box(max(self.x1, other.x1), max(self.y1, other.y1), min(self.x2, other.x2), min(self.y2, other.y2))
-        return box if box.x1 < box.x2 and box.y1 < box.y2 and self.x1 < other.x2 and other.x1 < self.x2 \
-            and self.y1 < other.y2 and other.y1 < self.y2 else None
+        x1, y1, x2, y2 = max(self.x1, other.x1), max(self.y1, other.y1), min(self.x2, other.x2), min(self.y2, other.y2)
+        return Box(x1, y1, x2, y2) if x1 < x2 and y1 < y2 else None
 
     @property
     def width(self):
@@ -182,14 +180,7 @@ class Drawing:
         for lower, upper in zip(LEVELS, LEVELS[1:]):
             name = BETWEEN[(lower, upper)]
             for net in {net for net, _ in self.wires[lower]} & {net for net, _ in self.wires[upper]}:
-                regions = []
-                for level in (lower, upper):
-                    region = db.Region()
-                    for other, box in self.wires[level]:
-                        if other == net:
-                            region.insert(db.Box(box.x1, box.y1, box.x2, box.y2))
-                    regions.append(region.merged())
-                common = regions[0] & regions[1]
+                common = self.region(lower, net) & self.region(upper, net)
                 for polygon in common.each_merged():
                     for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                         box = part.bbox()
@@ -219,9 +210,6 @@ class Row:
     def of(self, net):
         return [box for name, box in self.stripes if name == net]
 
-    def bar(self, net):
-        return [box for name, _, box in self.bars if name == net]
-
     @property
     def bbox(self):
         boxes = self.diffusion + [box for _, _, box in self.bars]
@@ -243,7 +231,7 @@ def contact_column(drawing, region, net, low=None, high=None):
     return drawing.wire("met1", net, metal)
 
 
-def gate_bar(drawing, x1, x2, yc, net, side):
+def gate_bar(drawing, x1, x2, yc, net):
     """Poly bar with contacts, li1 and a registered met1 bar, centred at yc."""
     if x2 - x1 < 330:
         middle = (x1 + x2) // 2
@@ -311,7 +299,7 @@ def mos(drawing, kind, x0, y0, length, islands, gap=600, sd=SOURCE_DRAIN, reach=
         for side, spans in runs_of.items():
             yc = y0 - BAR if side == "bottom" else y0 + width + BAR
             for gate, first, last in spans:
-                row.bars.append((gate, side, gate_bar(drawing, first, last + length, yc, gate, side)))
+                row.bars.append((gate, side, gate_bar(drawing, first, last + length, yc, gate)))
         x = end
     box = Box(row.diffusion[0].x1, min(d.y1 for d in row.diffusion), row.diffusion[-1].x2, max(d.y2 for d in row.diffusion))
     drawing.box(KINDS[kind][0], box.grown(125))
@@ -439,7 +427,7 @@ def capacitor_array(drawing, x0, y0, top_buses, bottom_buses):
         drawing.wire("met3", "vss", box)
     array.ring = outer
 
-    # top and bottom bus stacks
+    # place the bus stacks above and below
     array.buses = {}
     for index, net in enumerate(top_buses):
         y = outer.y2 + 500 + index * BUS_PITCH
@@ -449,6 +437,7 @@ def capacitor_array(drawing, x0, y0, top_buses, bottom_buses):
         array.buses[net] = Box(outer.x1, y - BUS, outer.x2, y)
     spans = {}
 
+    # place the units; each active one takes its plates out on tabs to its own channel
     for row in range(rows):
         for column in range(columns):
             x, y = x0 + column * pitch, y0 + row * pitch
@@ -459,16 +448,14 @@ def capacitor_array(drawing, x0, y0, top_buses, bottom_buses):
                 side = dict((entry[0], entry[1]) for entry in SIDES[column - 1].split())[letter]
                 edge = x if side == "L" else x + plate
                 outward = -1 if side == "L" else 1
-                line2 = Box(edge, 0, edge + outward * 500, 1)
-                line4 = Box(edge + outward * 800, 0, edge + outward * 1800, 1)
-                drawing.wire("met3", bottom, Box(edge - outward * 140, y + 2000, line2.x2 if side == "R" else line2.x1, y + 5000))
-                drawing.wire("met4", top, Box(edge - outward * 1000, y + plate - 5000, line4.x2 if side == "R" else line4.x1, y + plate - 2000))
+                drawing.wire("met3", bottom, Box(edge - outward * 140, y + 2000, edge + outward * 500, y + 5000))
+                drawing.wire("met4", top, Box(edge - outward * 1000, y + plate - 5000, edge + outward * 1800, y + plate - 2000))
                 _, low, high = spans.get((column, side), (letter, y, y))
                 spans[(column, side)] = (letter, min(low, y), max(high, y))
             else:
                 dummy(drawing, x, y, plate, row, column, rows, columns, inner, outer)
 
-    # channel lines to the buses
+    # run the channel lines to the buses
     array.lines = []
     for (column, side), (letter, low, high) in spans.items():
         top, bottom = PLATES[letter]
@@ -599,11 +586,11 @@ def top_switch_rows():
         dict(w=4, nets=["holdn", "x1n"], gates=["p1"]),
         dict(w=1, nets=["vcm", "ctp"], gates=["p1"]),
         dict(w=1, nets=["ctp", "x1p"], gates=["p2"]),
-        dict(w=1, nets=["nbias", "cbp"], gates=["p1"]),
+        dict(w=1, nets=["cmref", "cbp"], gates=["p1"]),
         dict(w=1, nets=["cbp", "cmc"], gates=["p2"]),
-        dict(w=2, nets=["nbias", "cmc"], gates=["reset"]),
+        dict(w=2, nets=["cmref", "cmc"], gates=["reset"]),
         dict(w=1, nets=["cmc", "cbn"], gates=["p2"]),
-        dict(w=1, nets=["cbn", "nbias"], gates=["p1"]),
+        dict(w=1, nets=["cbn", "cmref"], gates=["p1"]),
         dict(w=1, nets=["x1n", "ctn"], gates=["p2"]),
         dict(w=1, nets=["ctn", "vcm"], gates=["p1"]),
     ]
@@ -612,6 +599,11 @@ def top_switch_rows():
         dict(w=8, nets=["holdn", "x1n"], gates=["p1b"]),
         dict(w=2, nets=["vcm", "ctp"], gates=["p1b"]),
         dict(w=2, nets=["ctp", "x1p"], gates=["p2b"]),
+        dict(w=2, nets=["cmref", "cbp"], gates=["p1b"]),
+        dict(w=2, nets=["cbp", "cmc"], gates=["p2b"]),
+        dict(w=4, nets=["cmref", "cmc"], gates=["resetb"]),
+        dict(w=2, nets=["cmc", "cbn"], gates=["p2b"]),
+        dict(w=2, nets=["cbn", "cmref"], gates=["p1b"]),
         dict(w=2, nets=["x1n", "ctn"], gates=["p2b"]),
         dict(w=2, nets=["ctn", "vcm"], gates=["p1b"]),
     ]
@@ -685,7 +677,7 @@ def top_block(drawing, xc, y0):
     p_cmfb = mos(drawing, "pfet_lvt", cmfb_x / 1000, yp / 1000, 0.35, on_top(p_cmfb), reach=20)
     far_right = max(n_cmfb.bbox.x2, p_cmfb.bbox.x2)
 
-    # trunks and capacitors
+    # place the capacitors between their trunks
     cap_top = y0 - 7600
     x = {"sumn": xc - 1500, "sump": xc + 1500, "topp": xc - 3300, "topn": xc + 3300,
          "vcm": left - 1500, "x1p": left - 3500, "vcm_r": right + 1500, "x1n": right + 3500}
@@ -708,7 +700,10 @@ def top_block(drawing, xc, y0):
             net = name.split("_")[0]
             trunk(drawing, net, position, cap_bottom, band_top)
 
-    # source and drain tracks
+    # leave room for the reference line, which the OTA carries up from the CMFB rows
+    x.update(free_places([v for v in x.values() if isinstance(v, int)], ["cmref"], far_right + 1500, 500))
+
+    # draw the source and drain tracks
     def tracks(row, levels, base, height, entries):
         for level, net, reach, window in entries:
             ends = [x.get(name, name) for name in reach]
@@ -720,7 +715,7 @@ def top_block(drawing, xc, y0):
         (0, "sumn", ["sumn"], left_half), (0, "sump", ["sump"], right_half),
         (1, "topp", ["topp", "topp_l"], left_half), (1, "topn", ["topn"], right_half),
         (2, "vcm", ["vcm", "vcm_r"], None),
-        (3, "x1p", ["x1p", xc - 12000], left_half), (3, "x1n", ["x1n", xc + 12000], right_half),
+        (3, "x1p", ["x1p"], left_half), (3, "x1n", ["x1n"], right_half),
         (4, "leftp", ["leftp"], None), (5, "leftn", ["leftn"], None),
         (6, "x2n", ["x2n"], None), (7, "x2p", ["x2p"], None)]
     tracks(n_row, N_LEVEL, y0, 500, symmetric + [(8, "topn", ["topn", "topn_l"], None)])
@@ -728,20 +723,20 @@ def top_block(drawing, xc, y0):
     cmfb = [(0, "ctp", ["ctp"], None), (1, "cbp", ["cbp"], None), (2, "vcm", ["vcm_r"], None),
             (3, "x1p", ["x1p_r"], None), (4, "x1n", ["x1n_r"], None), (5, "holdp", ["holdp"], None),
             (6, "holdn", ["holdn"], None), (7, "ctn", ["ctn"], None), (8, "cbn", ["cbn"], None),
-            (9, "nbias", [far_right + 3000], None), (10, "cmc", ["cmc"], None)]
+            (9, "cmref", ["cmref"], None), (10, "cmc", ["cmc"], None)]
     tracks(n_cmfb, N_LEVEL, y0, 500, cmfb)
     tracks(p_cmfb, P_LEVEL, yp, 800, [entry for entry in cmfb if p_cmfb.of(entry[1])])
 
-    # taps, wells and clock tracks
+    # add taps, wells and clock tracks
     gate_left = x["x2p"] - 3000
     gate_right = far_right + 1000
     ptap, ntap = wells(drawing, [n_row, n_cmfb], [p_row, p_cmfb], y0 + 10600, y0 + 11900, yp + 26100)
     clocks = {}
     for row, nets, base, step in ((n_row, N_GATES, y0 - 1100, -1000), (n_cmfb, N_GATES[:3], y0 - 1100, -1000),
-                                  (p_row, P_GATES, yp + 21100, 1000), (p_cmfb, P_GATES[:2], yp + 21100, 1000)):
+                                  (p_row, P_GATES, yp + 21100, 1000), (p_cmfb, P_GATES[:3], yp + 21100, 1000)):
         clocks.update(gate_tracks(drawing, row, nets, base, step, (gate_left, gate_right)))
     return dict(trunks=x, clocks=clocks, left=gate_left, right=gate_right, top=yp + 27000, bottom=cap_bottom,
-                nbias=(far_right + 3000, y0 + N_LEVEL[9]), ptap=ptap, ntap=ntap, band_top=band_top, x=xc, y0=y0)
+                cmref=(x["cmref"], y0 + N_LEVEL[9]), ptap=ptap, ntap=ntap, band_top=band_top, x=xc, y0=y0)
 
 
 def bottom_block(drawing, xc, y_top):
@@ -804,21 +799,32 @@ def pairs(sources, drains, count):
     return [dict(nets=[sources[index % 2], drains[index % 2], sources[index % 2]]) for index in range(count)]
 
 
-def ota_block(drawing, xc, y0, supply_x):
-    """Folded-cascode OTA: input pair in its guard ring with the tail, sinks, cascodes and sources above."""
-    xc, y0 = um(xc), um(y0)
-    x = {"sumn": xc - 1500, "sump": xc + 1500, "x1p": xc - 12000, "x1n": xc + 12000, "foldn": xc - 14000,
-         "foldp": xc + 14000, "sinkn": xc - 16000, "sinkp": xc + 16000}
-    x.update(supply_x)
+def free_places(taken, wanted, start, step, width=1000, space=500):
+    """Centres for wanted trunks from start outward by step, clear of the taken centres."""
+    found, x = [], start
+    while len(found) < len(wanted):
+        if all(abs(x - other) >= width + space for other in taken + found):
+            found.append(x)
+        x += step
+    return dict(zip(wanted, found))
 
-    # input pair: drains A B B A A B B A around the common source, a dummy finger at each end
+
+def ota_block(drawing, xc, y0, through):
+    """Folded-cascode OTA: input pair in its guard ring with the tail and degeneration beside it,
+    then the sinks, the NMOS cascodes, and the PMOS cascodes and sources in one well.
+
+    through holds the trunks that come up from the switch block."""
+    xc, y0 = um(xc), um(y0)
+    x = dict(through)
+
+    # draw the input pair, drains A B B A around the common source, dummies at both ends
     nets, gates = ["common"], []
-    for letter in "ABBAABBA":
+    for letter in "ABBA" * 8:
         nets += ["foldn" if letter == "A" else "foldp", "common"]
         gates += ["sump" if letter == "A" else "sumn"] * 2
     dummy = dict(w=20, nets=["vss", "vss"], gates=["vss"])
     pair_island = [dummy, dict(w=20, nets=nets, gates=gates, top="sumn", gap=300), dict(dummy, gap=300)]
-    pair = mos(drawing, "nfet_lvt", (xc - row_width(0.75, pair_island) // 2) / 1000, y0 / 1000, 0.75, pair_island)
+    pair = mos(drawing, "nfet_lvt", (xc - row_width(0.5, pair_island) // 2) / 1000, y0 / 1000, 0.5, pair_island)
     guard = pair.bbox.grown(1100)
     ring(drawing, guard, "p", "vss")
     pads = {}
@@ -829,81 +835,122 @@ def ota_block(drawing, xc, y0, supply_x):
             pads[net] = drawing.wire("met1", "sump", Box(x["sump"] - 500, bar.y1 - 400, x["sump"] + 500, bar.y2))
         else:
             pads[net] = drawing.wire("met1", "sumn", Box(x["sumn"] - 500, bar.y1, x["sumn"] + 500, bar.y2 + 400))
+    taken = list(x.values())
+    x.update(free_places(taken, ["foldn", "sinkn"], guard.x1 - 1500, -500))
+    x.update(free_places(taken, ["foldp", "sinkp"], guard.x2 + 1500, 500))
 
-    # tail halves and enable switch beside the guard ring
-    tail = [dict(w=10, nets=["vss", "tail"] * 7 + ["vss", "tail"], gates=["nbias"] * 15)]
-    enable = [dict(w=10, nets=["tail", "common", "tail", "common", "tail"], gates=["awake"] * 4)]
-    tail_width = row_width(4, tail)
-    right_tail = mos(drawing, "nfet", (xc + 23000) / 1000, y0 / 1000, 4, tail)
-    left_tail = mos(drawing, "nfet", (xc - 20000 - tail_width) / 1000, y0 / 1000, 4, tail)
-    switch = mos(drawing, "nfet", (xc + 20000) / 1000, y0 / 1000, 0.15, enable, reach=20)
+    # place the enable switch and the tail halves beside the guard ring
+    tail = [dict(w=10, nets=["vss", "tail"] * 10 + ["vss"], gates=["nbias"] * 20)]
+    enable = [dict(w=13.25, nets=["tail", "common", "tail", "common", "tail"], gates=["awake"] * 4)]
+    switch = mos(drawing, "nfet", (x["sinkp"] + 2000) / 1000, y0 / 1000, 0.15, enable, reach=20)
+    right_tail = mos(drawing, "nfet", (switch.bbox.x2 + 1500) / 1000, y0 / 1000, 4, tail)
+    left_tail = mos(drawing, "nfet", (x["sinkn"] - 2000 - row_width(4, tail)) / 1000, y0 / 1000, 4, tail)
     for row in (left_tail, right_tail):
         tap(drawing, Box(row.bbox.x1, y0 + 10600, row.bbox.x2, y0 + 11100), "p", "vss")
-    span = (left_tail.bbox.x1, right_tail.bbox.x2)
-    for net, level, reach in (("tail", 1000, span), ("vss", 4000, span + (x["vss"],)),
+
+    # place the degeneration and reference resistors, dummies at both ends
+    order = ["vss"] + ["degn", "degp"] * 4 + ["ref1", "ref2", "ref3", "vss"]
+    ends = {"vss": ("vss", "vss"), "degn": ("vss", "degn"), "degp": ("vss", "degp"),
+            "ref1": ("refdeg1", "refdeg0"), "ref2": ("refdeg1", "refdeg2"), "ref3": ("vss", "refdeg2")}
+    body, resistors = 5000, []
+    for index, name in enumerate(order):
+        rx = right_tail.bbox.x2 + 3000 + index * 2410
+        resistors.append(poly_resistor(drawing, rx / 1000, (y0 + 5280) / 1000, 1.41, body / 1000, *ends[name]))
+    for index in range(len(order) - 1):
+        for side in (0, 1):
+            net = ends[order[index]][side]
+            if net in ("refdeg1", "refdeg2") and ends[order[index + 1]][side] == net:
+                pad, other = resistors[index][side], resistors[index + 1][side]
+                drawing.wire("met1", net, Box(pad.x2 - 10, pad.y1, other.x1 + 10, pad.y1 + 500))
+    block = Box(resistors[0][0].x1, resistors[0][0].y1, resistors[-1][1].x2, resistors[-1][1].y2)
+    first = right_tail.bbox.x2 + 3000
+    marker = Box(first, y0 + 5280 - 2080, first + (len(order) - 1) * 2410 + 1410, y0 + 5280 + body + 2080).grown(200)
+    drawing.box("rpm", marker)
+    drawing.box("psdm", marker)
+    substrate = tap(drawing, Box(block.x1, block.y1 - 1400, block.x2, block.y1 - 900), "p", "vss")
+    for low, high in (resistors[0], resistors[-1]):
+        drawing.wire("met1", "vss", Box(high.x1, substrate.y1, high.x1 + 300, high.y2))
+    x.update(free_places(list(x.values()), ["degn", "degp", "refdeg0"], block.x1 - 1500, -500))
+
+    # draw the tracks of the bottom rows
+    span = (left_tail.bbox.x1, block.x2)
+    rows = {"tail": [left_tail, switch, right_tail], "vss": [left_tail, right_tail, pair], "foldn": [pair],
+            "foldp": [pair], "common": [pair, switch]}
+    for net, level, reach in (("tail", 1000, ()), ("vss", 4000, span + (x["vss"],)),
                               ("foldn", 8000, (x["foldn"],)), ("foldp", 12000, (x["foldp"],)),
                               ("common", 16000, ())):
-        rows = [pair, switch] + ([left_tail, right_tail] if net in ("tail", "vss") else [])
-        xs = [edge for row in rows for box in row.of(net) for edge in (box.x1, box.x2)] + list(reach)
+        xs = [edge for row in rows[net] for box in row.of(net) for edge in (box.x1, box.x2)] + list(reach)
         hline(drawing, net, (min(xs) - 500, max(xs) + 500), y0 + level, 1000)
+    for net, level in (("degn", 10500), ("degp", 11000), ("refdeg0", 11500)):
+        pads_of = [box for n, box in drawing.wires["met1"] if n == net and box.x1 >= block.x1]
+        hline(drawing, net, (min([b.x1 for b in pads_of] + [x[net] - 500]), max(b.x2 for b in pads_of)), y0 + level, 360)
     low = {}
-    low.update(gate_tracks(drawing, left_tail, ["nbias"], y0 - 2600, -1000, (span[0] - 3000, span[1])))
-    low.update(gate_tracks(drawing, right_tail, ["nbias"], y0 - 2600, -1000, (span[0] - 3000, span[1])))
+    low.update(gate_tracks(drawing, left_tail, ["nbias"], y0 - 2600, -1000, (span[0] - 3000, right_tail.bbox.x2)))
+    low.update(gate_tracks(drawing, right_tail, ["nbias"], y0 - 2600, -1000, (span[0] - 3000, right_tail.bbox.x2)))
     low.update(gate_tracks(drawing, switch, ["awake"], y0 - 3600, -1000, (span[0] - 3000, switch.bbox.x2)))
     top = guard.y2
 
-    # sinks, interleaved around shared vss sources
-    y = top + 2600
-    sinks = [dict(w=10, nets=interleaved("sinkn", "sinkp", "vss", 18), gates=["cmc"] * 36)]
-    sink_row = mos(drawing, "nfet", (xc - row_width(4, sinks) // 2) / 1000, y / 1000, 4, sinks)
-    tap(drawing, Box(sink_row.bbox.x1, y + 10600, sink_row.bbox.x2, y + 11100), "p", "vss")
-    low.update(gate_tracks(drawing, sink_row, ["cmc"], y - 1100, -1000, (sink_row.bbox.x1 - 3000, x["cmc"] + 500)))
-    for net, level in (("sinkn", 1000), ("sinkp", 4000), ("vss", 7000)):
-        hline(drawing, net, extent(sink_row, net, [x[net] if net in x else x["vss"]]), y + level, 1000)
+    # draw the sinks and the reference sink, halves alternating by pairs of fingers
+    y = top + 3600
+    islands = [dict(island, w=10, gates=["cmc"] * 2) for island in pairs(("degn", "degp"), ("sinkn", "sinkp"), 24)]
+    islands.append(dict(w=10, nets=["refdeg0", "cmref", "refdeg0"], gates=["cmref"] * 2, gap=1500))
+    sinks = mos(drawing, "nfet", (xc - row_width(4, islands[:-1]) // 2) / 1000, y / 1000, 4, islands)
+    tap(drawing, Box(sinks.bbox.x1, y + 10600, sinks.bbox.x2, y + 11100), "p", "vss")
+    low.update(gate_tracks(drawing, sinks, ["cmc", "cmref"], y - 1100, -1000,
+                           (sinks.bbox.x1 - 3000, max(x["cmc"] + 500, x["cmref"] + 500, sinks.bbox.x2))))
+    for net, level in (("sinkn", 300), ("sinkp", 1900), ("degn", 3500), ("degp", 5100), ("cmref", 6700),
+                       ("refdeg0", 8300)):
+        hline(drawing, net, extent(sinks, net, [x[net]]), y + level, 1000)
+    y_sinks = y
 
-    # NMOS cascodes
-    y += 14200
-    islands = [dict(island, w=10, gates=["ncas"] * 2) for island in
-               pairs(("sinkn", "sinkp"), ("x1n", "x1p"), 18)]
-    cascodes = mos(drawing, "nfet", (xc - row_width(1, islands) // 2) / 1000, y / 1000, 1, islands)
+    # draw the NMOS cascodes
+    y += 15200
+    islands = [dict(island, w=5, gates=["ncas"] * 2) for island in pairs(("sinkn", "sinkp"), ("x1n", "x1p"), 24)]
+    cascodes = mos(drawing, "nfet", (xc - row_width(0.5, islands) // 2) / 1000, y / 1000, 0.5, islands, reach=10)
     tap(drawing, Box(cascodes.bbox.x1, y + 10600, cascodes.bbox.x2, y + 11100), "p", "vss")
     low.update(gate_tracks(drawing, cascodes, ["ncas"], y - 1100, -1000, (cascodes.bbox.x1 - 3000, cascodes.bbox.x2)))
     for net, level in (("sinkn", 1000), ("sinkp", 3400), ("x1n", 5800), ("x1p", 8200)):
         hline(drawing, net, extent(cascodes, net, [x[net]]), y + level, 1000)
     top_nmos = y + 11100
 
-    # PMOS cascodes and sources in one well
+    # draw the PMOS cascodes and the reference cascode
     y = top_nmos + 2200
-    islands = on_top([dict(island, w=20, gates=["pcas"] * 2) for island in
-                      pairs(("foldn", "foldp"), ("x1n", "x1p"), 18)])
-    pcascodes = mos(drawing, "pfet_lvt", (xc - row_width(1, islands) // 2) / 1000, y / 1000, 1, islands)
-    for net, level in (("foldn", 1500), ("foldp", 6000), ("x1n", 10500), ("x1p", 15000)):
+    islands = [dict(island, w=20, gates=["pcas"] * 2) for island in pairs(("foldn", "foldp"), ("x1n", "x1p"), 24)]
+    islands.append(dict(w=11, nets=["refdrain", "cmref", "refdrain"], gates=["pcas"] * 2, gap=1500))
+    pcascodes = mos(drawing, "pfet_lvt", (xc - row_width(1, islands[:-1]) // 2) / 1000, y / 1000, 1, on_top(islands))
+    x.update(free_places(list(x.values()), ["refdrain"], pcascodes.bbox.x2 + 1500, 500))
+    for net, level in (("foldn", 800), ("foldp", 4000), ("x1n", 7200), ("x1p", 10400), ("cmref", 13600),
+                       ("refdrain", 16800)):
         hline(drawing, net, extent(pcascodes, net, [x[net]]), y + level, 1000)
     high = gate_tracks(drawing, pcascodes, ["pcas"], y + 21100, 1000, (pcascodes.bbox.x1 - 3000, pcascodes.bbox.x2))
     y_tap = y + 22100
+
+    # draw the PMOS sources, interleaved around shared vdd, and the reference source
     y += 23300
     nets = ["foldn"]
-    for index in range(33):
+    for index in range(44):
         nets += ["vdd", "foldp" if index % 2 == 0 else "foldn"]
-    sources = on_top([dict(w=20, nets=nets, gates=["pbias"] * 66)])
-    source_row = mos(drawing, "pfet_lvt", (xc - row_width(4, sources) // 2) / 1000, y / 1000, 4, sources)
-    for net, level in (("foldn", 2000), ("foldp", 8000), ("vdd", 14000)):
-        hline(drawing, net, extent(source_row, net, [x[net] if net in x else x["vdd"]]), y + level, 1000)
-    high.update(gate_tracks(drawing, source_row, ["pbias"], y + 21100, 1000,
-                            (source_row.bbox.x1 - 3000, source_row.bbox.x2)))
-    left, right = source_row.bbox.x1, source_row.bbox.x2
-    for y1 in (top_nmos + 1300 - 500, y_tap, y + 22100):
+    islands = [dict(w=20, nets=nets, gates=["pbias"] * 88), dict(w=20, nets=["vdd", "refdrain", "vdd"],
+                                                                  gates=["pbias"] * 2, gap=1500)]
+    sources = mos(drawing, "pfet_lvt", (xc - row_width(4, islands[:1]) // 2) / 1000, y / 1000, 4, on_top(islands))
+    for net, level in (("foldn", 2000), ("foldp", 6000), ("vdd", 10000), ("refdrain", 14000)):
+        hline(drawing, net, extent(sources, net, [x[net]]), y + level, 1000)
+    high.update(gate_tracks(drawing, sources, ["pbias"], y + 21100, 1000, (sources.bbox.x1 - 3000, sources.bbox.x2)))
+    left, right = sources.bbox.x1, sources.bbox.x2
+    tap(drawing, Box(pcascodes.bbox.x1, top_nmos + 800, pcascodes.bbox.x2, top_nmos + 1300), "n", "vdd")
+    for y1 in (y_tap, y + 22100):
         tap(drawing, Box(left, y1, right, y1 + 500), "n", "vdd")
-    drawing.box("nwell", Box(left - 400, top_nmos + 400, right + 400, y + 23000))
+    drawing.box("nwell", Box(left - 400, y_tap - 400, right + 400, y + 23000))
+    drawing.box("nwell", Box(pcascodes.bbox.x1 - 400, top_nmos + 400, pcascodes.bbox.x2 + 400, y_tap + 900))
 
-    # trunks
-    ends = {"foldn": (y0, y + 20000), "foldp": (y0, y + 20000), "sinkn": (top, top_nmos), "sinkp": (top, top_nmos),
-            "vss": (None, top_nmos), "vdd": (None, y + 22600), "x1p": (None, y - 3000), "x1n": (None, y - 3000),
-            "sump": (None, pads["sump"].y2), "sumn": (None, pads["sumn"].y2), "cmc": (None, sink_row.bbox.y1),
-            "nbias": (None, y0 - 2600)}
-    for net, (y1, y2) in ends.items():
-        if y1 is not None:
-            trunk(drawing, net, x[net], y1, y2)
+    # join the rows with trunks
+    reach = {"foldn": (y0, y + 20000), "foldp": (y0, y + 20000), "sinkn": (y_sinks, top_nmos),
+             "sinkp": (y_sinks, top_nmos), "degn": (y0 + 10300, y_sinks + 7000), "degp": (y0 + 10300, y_sinks + 7000),
+             "refdeg0": (y0 + 10300, y_sinks + 9500), "refdrain": (top_nmos, y + 20000)}
+    for net, (y1, y2) in reach.items():
+        trunk(drawing, net, x[net], y1, y2)
+    ends = {"vss": top_nmos, "vdd": y + 22600, "x1p": y - 3000, "x1n": y - 3000, "sump": pads["sump"].y2,
+            "sumn": pads["sumn"].y2, "cmc": y_sinks - 1000, "cmref": y - 3000}
     return dict(x=x, ends=ends, low=low, high=high, bottom=y0 - 4100, top=y + 23000)
 
 
@@ -917,7 +964,8 @@ def draw(drawing):
 
     ring = array.ring
 
-    # top block over the third column, so its trunks cross the bus stack clear of the channel lines
+    # centre the top block over the third column, so its trunks cross the bus stack clear of
+    # the channel lines
     top_x = (3 * pitch + plate // 2) // GRID * GRID
     bus_top = max(box.y2 for net, box in array.buses.items() if net in TOP_BUSES)
     top = top_block(drawing, top_x / 1000, (bus_top + 32000) / 1000)
@@ -927,23 +975,23 @@ def draw(drawing):
         trunk(drawing, net, x, bus.y1, top["bottom"] + 1000)
         hline(drawing, net, (min(bus.x1, x - 500), max(bus.x2, x + 500)), bus.y1, bus.height, "met3")
 
-    # bottom block under the middle of the array
+    # place the bottom block under the middle of the array
     bus_bottom = min(box.y1 for net, box in array.buses.items() if net in BOTTOM_BUSES)
     bottom = bottom_block(drawing, array.box.cx / 1000, (bus_bottom - 8000) / 1000)
     for net in ("botp", "botn"):
         trunk(drawing, net, bottom["trunks"][net], bottom["bottom"] + 5000, array.buses[net].y2)
 
-    # OTA above the top block, its trunks continued down into it
-    ota_x = {"vss": top_x - 8000, "vdd": top_x + 8000, "cmc": top["trunks"]["cmc"], "nbias": top["nbias"][0]}
-    ota = ota_block(drawing, top_x / 1000, (top["top"] + 5000) / 1000, ota_x)
-    starts = {"sump": top["band_top"] - 1000, "sumn": top["band_top"] - 1000, "x1p": top["y0"] + N_LEVEL[3],
-              "x1n": top["y0"] + N_LEVEL[3], "vss": top["band_top"] - 1000, "vdd": top["band_top"] - 1000,
-              "cmc": top["band_top"] - 1000, "nbias": top["nbias"][1]}
-    for net, (y1, y2) in ota["ends"].items():
-        if y1 is None:
-            trunk(drawing, net, ota["x"][net], starts[net], y2)
+    # place the OTA above the top block and continue its trunks down into it
+    through = {"sumn": top["trunks"]["sumn"], "sump": top["trunks"]["sump"], "x1p": top["trunks"]["x1p"],
+               "x1n": top["trunks"]["x1n"], "vss": top_x - 8000, "vdd": top_x + 8000, "cmc": top["trunks"]["cmc"],
+               "cmref": top["cmref"][0]}
+    ota = ota_block(drawing, top_x / 1000, (top["top"] + 5000) / 1000, through)
+    starts = dict.fromkeys(through, top["band_top"] - 1000)
+    starts["cmref"] = top["cmref"][1]
+    for net, y2 in ota["ends"].items():
+        trunk(drawing, net, through[net], starts[net], y2)
 
-    # supply and vcm lanes above and below the array, joined down the left side
+    # run supply and vcm lanes above and below the array, joined down the left side
     upper = {net: bus_top + 1500 + index * 1500 for index, net in enumerate(("vss", "vdd", "vcm"))}
     lower = {net: bus_bottom - 2300 - index * 1500 for index, net in enumerate(("vdd", "vcm"))}
     side = {"vss": ring.x1 + 750, "vdd": ring.x1 - 2000, "vcm": ring.x1 - 4000}
@@ -960,7 +1008,7 @@ def draw(drawing):
         trunk(drawing, net, bottom_supply[net], bottom["bottom"], y + 800)
     trunk(drawing, "vss", bottom["x"] - 8000, bottom["bottom"], ring.y1 + 1000)
 
-    # ports
+    # label the ports
     for block in (top, bottom):
         for net, track in block["clocks"].items():
             drawing.label("met2", net, track.x1 + 200, track.cy)
@@ -968,7 +1016,6 @@ def draw(drawing):
         drawing.label("met4", net, top["trunks"][net], top["ntap"].y1)
     drawing.label("met4", "x1p", top["trunks"]["x1p"], top["ntap"].y1)
     drawing.label("met4", "x1n", top["trunks"]["x1n"], top["ntap"].y1)
-    drawing.label("met2", "nbias", top["nbias"][0] - 200, top["nbias"][1] + 250)
     for net in ("inp", "inn"):
         drawing.label("met4", net, bottom["trunks"][net], bottom["ntap"].y1)
     for net, (x, y) in bottom["references"].items():
