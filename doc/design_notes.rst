@@ -75,6 +75,80 @@ Noise estimate at the wrong node
    the thermal floor is 89.4 dB below a -6 dBFS tone at ss_hot, which leaves about 1.4 dB over
    the 86 dB row once quantization noise is added. This stays open.
 
+First-integrator layout
+-----------------------
+
+The core is drawn by layout/sdm_integ1.py, which writes build/gds/sdm_integ1.gds (`make layout`).
+Figures in this section are from Magic's extraction of that GDS (`signoff extract` or the pex
+check) unless an entry says otherwise. The settling row on the extracted core, from
+`signoff sim signoff/integ1.toml settle` at each corner on commit 746a51b, is met with margin:
+
+======== ================= ===============
+Corner   Extracted (ns)    Schematic (ns)
+======== ================= ===============
+tt       16.77             16.23
+ss_cold  27.57
+ss_hot   26.86             25.21
+ff_cold  12.55
+======== ================= ===============
+
+The schematic column is the same bench with ``--schematic``; it was run at tt and ss_hot only.
+
+Full met4 sheets over the MIM units
+   With met4 over the whole top plate of every unit, the extraction of the capacitor array alone
+   added 437 fF across Ci1 and 216 fF across Cs1 on each side (4.3%), because Magic counts met4
+   over capm as met4-to-met3 overlap. Met4 rows at a 4 um pitch still added 2.4% through their
+   fringe. Each unit's top plate is now contacted by two met4 spines along its sides only, and
+   the extra capacitance is 56 fF and 26 fF (0.5%).
+
+Met3 bus beside a MIM plate
+   A met3 bus 1.0 um from the plates of a test pair of units was flagged by Magic (capm.11, 1.34
+   um from capm to other met3) although it was the plates' own net, while the kit's KLayout deck
+   passed it. Every met3 wire that is not a plate, the vss ring and the buses included, keeps
+   1.3 um from the plates.
+
+Well taps on one side of wide PMOS rows
+   The first switch rows had 20 um PMOS fingers with an n-well tap below them only, and Magic
+   found p-diffusion up to 21 um from a tap (LU.3, 76 markers). Every n-well now has a tap strip
+   on both sides of its rows.
+
+Stripes extended into gate bars
+   Source and drain stripes are carried past short islands so that every track of a row can
+   reach them. In PMOS rows with their gate bars above the diffusion, the stripes of the 2 um
+   islands ran into the bars of their own fingers, and LVS found x2p, x2n, x1p, vcm, p1b and p2b
+   shorted. Short islands in those rows are now aligned to the bar side.
+
+Trunk outside its bus
+   The topn trunk above the array landed beside the end of its bus, which had been trimmed to
+   the channel lines, so LVS found topp and topn each split in two. The buses are now extended
+   to every trunk that lands on them.
+
+Input-pair dummies kept as devices
+   The first dummy fingers shared the common source diffusion and had their gates on vss, so
+   LVS kept them as an extra nfet_01v8_lvt on common. Signoff drops only dummies whose drain,
+   gate and source are one net. Each dummy is now a one-finger island 0.3 um from the pair, with
+   every terminal on vss.
+
+Block centred off the grid
+   The switch block above the array was centred on half a unit plate (12.6025 um), which put
+   its shapes on a 2.5 nm grid (x.1b in the KLayout deck). The centre is snapped to 5 nm.
+
+Gate tracks short of the row
+   The sink row's cmc and cmref gate tracks ended at their trunks, so the two islands beyond
+   them had floating gates (LVS). Gate tracks now span their whole row.
+
+Reference line across the capacitor band
+   The cmref trunk that the OTA carries up from the CMFB rows was first placed at a fixed offset
+   beyond those rows. Once the CMFB gained its PMOS gate pairs, it landed on the holdn trunk,
+   and when moved it ran down over a control capacitor's top-plate tab, so LVS found cmref
+   shorted to holdn and then to x1p. The trunk is now placed clear of the other trunks and
+   starts above the capacitor band.
+
+Resistor implants
+   The degeneration resistors at a 2.41 um pitch left 0.6 um between their rpm markers (rpm.2,
+   0.84 um), and the substrate tap under them came 0.375 um from their psdm (psdm.1, 0.38 um).
+   One rpm and psdm box now covers the whole resistor row, and the tap sits 0.1 um lower.
+
 Bias generator
 --------------
 

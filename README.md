@@ -85,8 +85,11 @@ tone at OSR 128 and 83.9 dB at OSR 32 at ss_hot (90.2 and 84.7 dB at tt).
 
 `make sim` runs the transistor modulator at the typical corner (quarter-scale DC in the OSR 128
 mode, then a -6 dBFS sine in the OSR 32 mode) and prints its figures. `make check` runs the unit
-tests of the measurements and then `signoff run` on every configuration in signoff/, and fails on
-SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+tests of the measurements, draws the first integrator's core (`make layout`, which runs
+layout/sdm_integ1.py into build/gds/sdm_integ1.gds), and then runs `signoff run` on every
+configuration in signoff/, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs
+what is missing and calls `make check`. `python3 layout/plot.py` redraws doc/sdm_integ1_layout.png
+from the GDS.
 
 `make crossings` runs outside CI. It simulates the settle, stability, noise, decision, bias and
 phases benches and the modulator's sine and wake benches at four crossings of the specification's
@@ -153,11 +156,11 @@ over the corners) while eight such runs shared eight cores.
 
 ## Tools
 
-The project needs ngspice (45 was used), Python 3 with NumPy and pytest, GNU make, the SKY130 PDK
-under $PDK_ROOT, and `signoff`, the project's sign-off command. `signoff run signoff/sdm.toml`
-judges every row of the specification at the four corners. Its last line decides, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending with
-its reason.
+The project needs ngspice (45 was used), Python 3 with NumPy, pytest and the klayout module, GNU
+make, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
+`signoff run signoff/sdm.toml` judges every row of the specification at the four corners. Its
+last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+stands in signoff/pending with its reason.
 
 ## Documents
 
