@@ -73,7 +73,70 @@ Noise estimate at the wrong node
    estimate is 192% to 206% of kT/C over the corners at OSR 128, against the budget's 120%; the
    NMOS sinks (thermal and flicker), the input pair and the NMOS cascodes dominate. With kT/C
    the thermal floor is 89.4 dB below a -6 dBFS tone at ss_hot, which leaves about 1.4 dB over
-   the 86 dB row once quantization noise is added. This stays open.
+   the 86 dB row once quantization noise is added. This was the first attempt at the noise.
+
+First OTA noise, second attempt: degenerated sinks
+   The noise breakdown at tt (schematic, ``signoff sim signoff/sdm.toml noise --corner tt``)
+   gave the NMOS sinks 89% of kT/C (thermal 55%, flicker 34%), the input pair 64%, the PMOS
+   sources 21% and the cascodes 22%. Each sink now has a poly resistor of 1 kohm in its source,
+   and the common-mode feedback takes its reference from a replica of a degenerated sink unit
+   (cmref) instead of nbias, because the feedback sets the output common mode to vcm plus the
+   difference of cmc and its reference. The noise bench now counts the OTA's own resistors,
+   which it had left out. The estimate fell to 138% at tt, but the settle bench gave 66 to 69 ns
+   at ss_hot, with a tail of 0.3 mV that decayed over about 100 ns. Bypassing the degeneration
+   nodes with ideal 50 pF capacitors and forcing ncas and pcas with ideal sources changed
+   nothing, and a smaller drop (0.09 V) brought the settling back to 35 to 38 ns, so the tail
+   was at first taken for a lack of sink headroom.
+
+First OTA noise, third attempt: wider input pair and more current
+   The input pair was widened to 640/0.5 um (near weak inversion, gm 4.8 mS at tt), the NMOS
+   cascodes shrunk to the bias unit's length (less gate capacitance on the sink nodes), the
+   tail raised to 400 uA with 44 source and 24 sink units, and the degeneration set to 86 mV
+   (four 1.43 kohm units a side). The noise estimate is 95% to 107% of kT/C at OSR 128 over the
+   four corners and the settling 13 to 26 ns (schematic runs below). The power rises by about
+   0.4 mW.
+
+   On the way, one version settled in 39.5 ns at ss_cold. A run that saved every node showed the
+   slow part on the refresh capacitors of the common-mode feedback: with degenerated sinks, cmc
+   and cmref sit at 0.85 to 0.96 V, and the minimum low-Vt NMOS switches that joined the refresh
+   capacitors to them barely conducted at ss_cold, so the common mode settled with a time
+   constant of about 30 ns and pulled the differential output with it. These switches and the
+   preset switch are now transmission gates, and the same version settles in 26 ns at ss_cold
+   and 25.6 ns at ss_hot. The slow tail of the second attempt had the same cause.
+
+   ===========  ==========  ==========  ==========  =========  ==========
+   Corner       noise 128   noise 32    settle      OTA1 PM    CM error
+   ===========  ==========  ==========  ==========  =========  ==========
+   tt           101.1 %     96.4 %      16.8 ns     71.7 deg   1.0 mV
+   ss_cold      94.6 %      90.1 %      26.2 ns     66.6 deg   5.1 mV
+   ss_hot       102.4 %     97.7 %      25.6 ns     70.8 deg   8.7 mV
+   ff_cold      106.8 %     101.7 %     13.4 ns     65.5 deg   6.5 mV
+   ===========  ==========  ==========  ==========  =========  ==========
+
+   The figures are from schematic runs of the noise, settle, stability and wake benches
+   (``signoff sim signoff/sdm.toml BENCH --corner C``) on the commit that made this change,
+   before the layout. The noise is an estimate from .noise and kT/C. With kT/C, the thermal
+   floor at ss_hot is 91.1 dB below a -6 dBFS tone at OSR 128 and 85.2 dB at OSR 32.
+
+DAC gain below the input gain
+   At ff_cold the modulator's fitted DAC gain was 0.2% below its input gain (0.49765 against
+   0.49864), which alone raised the sine tracking error from 0.014% to 0.059%. A forced-code run
+   of the first integrator (a copy of the settle deck with held codes and a stepped input, run
+   once at ff_cold on the previous OTA and not kept in the project) gave 0.49858 and 0.49775.
+   With ideal references the gap grew (0.49715), with an ideal input source it shrank a little
+   (a1 0.49838), with transmission gates on both DAC paths it stayed, and with the top-plate
+   vcm switches made ideal it stayed. With the top-plate switches to the summing nodes made
+   ideal, the two gains were equal (0.49856 and 0.49866). The cause is the charge that these
+   large switches release when they open at the end of phase 2. Part of it goes to the summing
+   node, and the share depends on the impedance behind Cs1, which is a PMOS to vrefp on one side
+   and an NMOS to vrefn on the other for codes +1 and -1 and a short for code 0. The error
+   therefore follows the code and acts as a DAC gain error, and it does not depend on the
+   input, because the bottom plates sit at the DAC levels when the switches open. A
+   three-level DAC stays linear under a gain error, so only the converter's gain moves (about
+   0.04% FS at quarter scale, inside the DC-mean row). Half-size dummy switches on the summing
+   nodes removed only a third of it (0.99896) and added capacitance to the summing node, so they
+   were not kept. The ratio is held by the project row integrator1_dac_ratio (0.996 to 1.004),
+   fitted in the sine bench at every corner.
 
 Bias generator
 --------------
