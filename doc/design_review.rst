@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand. A second review of the plan later added cases R1 to R3. Each finding below gives
+cases by hand. A second review of the plan later added cases R1 to R3. A review of the plan for
+the model, the decimator and the layout added DR11 to DR15, and a review of the landed transistor
+modulator, rerun on a clean clone, added DR16 to DR20. Each finding below gives
 the failing case, its severity, the fix taken in this design and the test or run that covers it
 here.
 
@@ -109,3 +111,78 @@ here.
      - serious
      - A fixed-seed mismatch run of the OTA's input offset, 30 samples.
      - ``ota_offset`` bench, own row ``ota1_offset`` at a sigma of 2 mV.
+   * - DR11
+     - Loop coefficients fitted from about 40 open-loop cycles with pseudo-random codes are
+       fitted on clipped states, because x1 and x2 leave their swing within a few cycles.
+     - serious
+     - The forced-code run takes the codes of an ideal loop for the same stepped input, keeps
+       only cycles with both states inside +-0.45 FS, and prints and bounds its rms residual.
+     - Not built yet (part of the real-number model); listed in signoff/pending.
+   * - DR12
+     - Noise added after the a1 scaling with the input-referred variance gives a false fail,
+       and $dist_normal with a sigma below 1 draws zero, a false pass of the stretch row.
+     - serious
+     - n1 is a1 times the input-referred noise, drawn as sigma * $dist_normal(seed, 0, 1000000)
+       * 1e-6 or from an own Gaussian; a model test compares the added in-band noise with the
+       noise bench's floor within 0.5 dB.
+     - Not built yet; listed in signoff/pending.
+   * - DR13
+     - The quarter-scale DC gap sees almost only the ratio of input to DAC gain, so a model
+       wrong in every parameter that sets the SNDR passes model_agreement.
+     - serious
+     - The sine bench replays its transistor run through the model's state equations and
+       prints the rms error of x1 and x2 and the count of differing decisions, each with a row.
+     - Not built yet; listed in signoff/pending.
+   * - DR14
+     - A reference sinc3 of the codes from cycle 32 on counts earlier codes as zero, as a
+       cleared decimator does, so an early first valid word still matches it.
+     - serious
+     - The reference takes the full window of 3R - 2 codes, a word whose window reaches before
+       cycle 32 fails, the first strobe must come at the designed count, constant codes must give
+       exactly +2^21, 0 or -2^21, and rst_n is also released with pd low and osr32 high.
+     - Not built yet; listed in signoff/pending.
+   * - DR15
+     - The model never drives up and dn high together, so a decimator that counts both as +1
+       passes.
+     - minor
+     - The decimator bench forces up = dn = 1 on some cycles and checks that they count as 0.
+     - Not built yet; listed in signoff/pending.
+   * - DR16
+     - The first OTA's noise was 192 to 206% of kT/C at OSR 128 against the budget's 120%,
+       leaving 1.3 dB on the 86 dB row at ss_hot.
+     - serious
+     - Two more attempts (design notes, "First OTA noise"): degenerated sinks with a replica
+       common-mode reference, a wider input pair at 400 uA, and gate pairs on the CMFB switches
+       that the degeneration moved near 0.9 V. The estimate is 95 to 107% at OSR 128.
+     - ``noise`` bench rows ``ota1_noise_osr128`` and ``ota1_noise_osr32`` at every corner.
+   * - DR17
+     - The DAC gain was 0.2% below the input gain at ff_cold, which alone made the fivefold rise
+       of the sine tracking error over tt.
+     - minor
+     - Traced to the charge of the top-plate switches to the summing nodes, whose share into
+       Ci1 follows the DAC code. It is a linear gain error of the three-level DAC and does not
+       depend on the input (design notes, "DAC gain below the input gain"), so it stays and is
+       bounded.
+     - Own row ``integrator1_dac_ratio`` (0.996 to 1.004) in the ``sine`` bench at every
+       corner.
+   * - DR18
+     - up and dn sat between logic levels in power-down, because the operating point left the
+       comparators' SR latches between states.
+     - minor
+     - The comparator's reset buffer is a NAND with pwrup, so q is low in power-down, and the
+       lower comparator's inputs and outputs are swapped so that its q is dn.
+     - ``wake`` bench, own row ``pd_outputs_low`` at every corner; tests/test_wake_bench.py.
+   * - DR19
+     - ``make crossings`` called a script that did not exist, and the crossings were not rerun
+       on the integrators and the whole modulator.
+     - minor
+     - tools/crossings.py runs the shortest bench of every block and the sine and wake benches
+       at four crossings through ``signoff sim``; its figures are in the design notes.
+     - ``make crossings``, outside CI; tests/test_crossings.py for its reading of the output.
+   * - DR20
+     - The summer's weights were single capacitors of other sizes than the unit, so the x1
+       weight moved from 3.92 to 4.08 with the capacitor corner.
+     - minor
+     - Every weight is built from separate 50 fF units (15 a side), with every weight doubled
+       so that the threshold is one unit.
+     - Summer weight and threshold rows in the ``sine`` bench at every corner.
