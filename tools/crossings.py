@@ -27,7 +27,7 @@ CROSSINGS = [
 ]
 
 # The two modulator benches go first, so the short ones fill the workers while they run.
-BENCHES = ["sine", "wake", "settle", "noise", "stability", "bias", "phases", "decision"]
+BENCHES = ["sine", "wake", "settle", "noise", "stability", "bias", "phases", "decision", "summer"]
 
 PRINT_LOCK = threading.Lock()
 
