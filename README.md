@@ -88,7 +88,7 @@ mode, then a -6 dBFS sine in the OSR 32 mode) and prints its figures. `make chec
 tests of the measurements and then `signoff run` on every configuration in signoff/, and fails on
 SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
-`make crossings` runs outside CI. It simulates the settle, stability, noise, decision, bias and
+`make crossings` runs outside CI. It simulates the settle, stability, noise, decision, bias, summer and
 phases benches and the modulator's sine and wake benches at four crossings of the specification's
 ranges that the CI corners leave out, with the passives skewed against the transistors:
 
