@@ -91,7 +91,7 @@ configuration in signoff/, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`
 what is missing and calls `make check`. `python3 layout/plot.py` redraws doc/sdm_integ1_layout.png
 from the GDS.
 
-`make crossings` runs outside CI. It simulates the settle, stability, noise, decision, bias and
+`make crossings` runs outside CI. It simulates the settle, stability, noise, decision, bias, summer and
 phases benches and the modulator's sine and wake benches at four crossings of the specification's
 ranges that the CI corners leave out, with the passives skewed against the transistors:
 
