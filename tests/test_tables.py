@@ -38,4 +38,20 @@ def test_table_refuses_a_garbled_values_file(tmp_path):
     garbled = tmp_path / "values.csv"
     garbled.write_text("name,value\nota1_settle,25\n")
     with pytest.raises(KeyError):
-        results_table.main(garbled)
+        results_table.main(["sdm", str(garbled)])
+
+
+def test_table_places_each_corner_and_names_the_netlist(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "ota1_settle_extracted,ss_hot,26.86,ns,extracted\n"
+                      "ota1_settle_extracted,tt,16.77,ns,extracted\n")
+    line = next(line for line in results_table.table([("integ1", values)]) if "ota1_settle_extracted" in line)
+    assert line == "| ota1_settle_extracted | <= 40 ns | 16.77 |  | 26.86 |  | extracted |"
+
+
+def test_table_marks_a_row_without_figures(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n")
+    line = next(line for line in results_table.table([("integ1", values)]) if "ota1_settle_extracted" in line)
+    assert "not measured" in line

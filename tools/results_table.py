@@ -8,12 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CONFIGS = {"sdm": ("sdm.limits.toml", "sdm.toml"), "integ1": ("integ1.limits.toml", "integ1.toml")}
 
 
-def rows():
-    """Every [[spec]] row of the configuration and its included limits, in file order."""
+def rows(config="sdm"):
+    """Every [[spec]] row of a configuration and its included limits, in file order."""
     found = []
-    for name in ("sdm.limits.toml", "sdm.toml"):
+    for name in CONFIGS[config]:
         found += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     return found
 
@@ -27,24 +28,39 @@ def limit(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def main(values_csv):
+def read_values(values_csv):
+    """{row: {corner: (value, netlist)}} from a run's spec/values.csv."""
     values = {}
     with open(values_csv, newline="") as stream:
         for record in csv.DictReader(stream):
-            values.setdefault(record["row"], {})[record["where"].split(",")[0]] = record["value"]
-    print("| Row | Limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
-    for row in rows():
-        measured = values.get(row["name"], {})
-        cells = []
-        for corner in CORNERS:
-            value = measured.get(corner, "")
-            cells.append(f"{float(value):.4g}" if value else "")
-        if not any(cells):
-            cells = ["not measured"] + [""] * (len(CORNERS) - 1)
-        stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells) + " |")
+            netlist = record.get("netlist") or "unknown"
+            values.setdefault(record["row"], {})[record["where"].split(",")[0]] = (record["value"], netlist)
+    return values
+
+
+def table(sections):
+    """Lines of the table for [(config, values_csv), ...]."""
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |", "|---|---|" + "---|" * (len(CORNERS) + 1)]
+    for config, values_csv in sections:
+        values = read_values(values_csv)
+        for row in rows(config):
+            measured = values.get(row["name"], {})
+            cells = [f"{float(measured[corner][0]):.4g}" if corner in measured else "" for corner in CORNERS]
+            netlists = sorted({netlist for _, netlist in measured.values()})
+            if not any(cells):
+                cells = ["not measured"] + [""] * (len(CORNERS) - 1)
+            stretch = " (stretch)" if row.get("stretch") else ""
+            lines.append(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(netlists)} |")
+    return lines
+
+
+def main(arguments):
+    if len(arguments) % 2:
+        raise SystemExit("usage: results_table.py [CONFIG VALUES_CSV]...")
+    sections = list(zip(arguments[0::2], arguments[1::2])) or [
+        ("sdm", ROOT / "build/signoff/sdm/spec/values.csv"), ("integ1", ROOT / "build/signoff/integ1/spec/values.csv")]
+    print("\n".join(table(sections)))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/sdm/spec/values.csv")
+    main(sys.argv[1:])
