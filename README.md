@@ -125,41 +125,47 @@ example `python3 tools/crossings.py --bench settle,decision --crossing ss_hot_rc
 
 When pd falls, the bias starts at once, and the integrators stay in reset, with the phases frozen
 in phase 1, until the eighth rising clock edge while the bias lines settle. The first decision
-after that is the first valid code. Take conversions from cycle 32 after pd falls.
+after that is the first valid code. Take conversions from cycle 32 after pd falls. While pd is
+high, up and dn are held low (code 0).
 
 ## Blocks
 
 | Cell | Contents |
 |---|---|
-| sdm_integ1 | folded-cascode OTA (300 uA tail), switched-capacitor CMFB preset in reset, Cs1 = 5 pF, Ci1 = 10 pF, Cg = 28 fF, switches |
+| sdm_integ1 | folded-cascode OTA (400 uA tail, poly-degenerated sinks, common-mode reference from a sink replica), switched-capacitor CMFB preset in reset, Cs1 = 5 pF, Ci1 = 10 pF, Cg = 28 fF, switches; drawn by layout/sdm_integ1.py |
 | sdm_integ2 | the same topology at 50 uA, Cs2 = Ci2 = 0.5 pF |
-| sdm_summer | two charge-sharing arrays with weights 1 : 4 : 2 and a half-unit threshold capacitor |
-| sdm_comparator | resistor-loaded preamp with clamps, StrongARM latch, SR latch, decision flag |
+| sdm_summer | two charge-sharing arrays with weights 1 : 4 : 2 : 1/2 (input, x1, x2, threshold), 15 separate 50 fF units a side (2, 8, 4 and 1) |
+| sdm_comparator | resistor-loaded preamp with clamps, StrongARM latch, SR latch cleared in power-down, decision flag |
 | sdm_bias | mirrors of the bench current, cascode lines, boost copies at unit density |
 | sdm_phases | non-overlapping phases, latch clock, DAC decode, power-down and reset timing |
 | sdm_modulator | wiring only |
 
-The modulator has 630 MOS devices, counted by tools/count_transistors.py with each kit standard
-cell expanded from the kit's netlist, against a budget of 500. The phase generator's kit cells
-account for most of it. The 288-cycle transistor run took 616 s of CPU at ss_cold (575 to 692 s
-over the corners) while eight such runs shared eight cores.
+The modulator has 658 MOS devices in its schematics, counted by tools/count_transistors.py with
+each kit standard cell expanded from the kit's netlist, against a budget of 500. The phase
+generator's kit cells account for most of it. The drawn first integrator extracts as 526 devices,
+because Magic lists every finger, so the modulator benches simulate about 1,100. The 288-cycle
+modulator run took 1,276 s of CPU at ss_cold with the extracted core (`signoff sim` of the
+modulator bench while other runs shared the cores), against 616 s on the schematic before, and
+over the 12 minutes of the plan's budget.
 
 | Block | Instances | MOS devices |
 |---|---|---|
-| sdm_integ1 | 1 | 67 |
+| sdm_integ1 | 1 | 75 |
 | sdm_integ2 | 1 | 53 |
-| sdm_summer | 1 | 56 |
-| sdm_comparator | 2 | 80 |
+| sdm_summer | 1 | 72 |
+| sdm_comparator | 2 | 84 |
 | sdm_bias | 1 | 30 |
 | sdm_phases | 1 | 344 |
-| total | | 630 |
+| total | | 658 |
 
 ## Tools
 
 The project needs ngspice (45 was used), Python 3 with NumPy, pytest and the klayout module, GNU
 make, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
-`signoff run signoff/sdm.toml` judges every row of the specification at the four corners. Its
-last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+`signoff run signoff/sdm.toml` judges every row of the specification at the four corners, with
+the first integrator simulated from its extracted layout. `signoff run signoff/integ1.toml` checks
+the drawn first integrator alone: DRC in the kit's KLayout deck and Magic's rules, LVS against
+cells/sdm_integ1.spice, and the settling row on the extracted core. Each run's last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
 stands in signoff/pending with its reason.
 
 ## Documents
