@@ -44,10 +44,10 @@ def test_table_refuses_a_garbled_values_file(tmp_path):
 def test_table_places_each_corner_and_names_the_netlist(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n"
-                      "ota1_settle_extracted,ss_hot,26.86,ns,extracted\n"
-                      "ota1_settle_extracted,tt,16.77,ns,extracted\n")
+                      "ota1_settle_extracted,ss_hot,26.86,ns,layout\n"
+                      "ota1_settle_extracted,tt,16.77,ns,layout\n")
     line = next(line for line in results_table.table([("integ1", values)]) if "ota1_settle_extracted" in line)
-    assert line == "| ota1_settle_extracted | <= 40 ns | 16.77 |  | 26.86 |  | extracted |"
+    assert line == "| ota1_settle_extracted | <= 40 ns | 16.77 |  | 26.86 |  | extracted core |"
 
 
 def test_table_marks_a_row_without_figures(tmp_path):
@@ -55,3 +55,11 @@ def test_table_marks_a_row_without_figures(tmp_path):
     values.write_text("row,where,value,unit,netlist\n")
     line = next(line for line in results_table.table([("integ1", values)]) if "ota1_settle_extracted" in line)
     assert "not measured" in line
+
+
+def test_table_names_the_extracted_integrator_in_modulator_rows(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nsine_track,tt,0.02,% FS,schematic\nphase_gap_min,tt,1.7,ns,schematic\n")
+    lines = results_table.table([("sdm", values)])
+    assert next(line for line in lines if line.startswith("| sine_track |")).endswith("| extracted integ1, other blocks schematic |")
+    assert next(line for line in lines if line.startswith("| phase_gap_min |")).endswith("| schematic |")

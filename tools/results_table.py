@@ -10,6 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 CONFIGS = {"sdm": ("sdm.limits.toml", "sdm.toml"), "integ1": ("integ1.limits.toml", "integ1.toml")}
 
+# Benches whose decks hold the drawn first integrator. signoff's values.csv calls a modulator run
+# "schematic" while any listed block is, so the table says which part was extracted.
+EXTRACTED_BENCHES = {"settle", "wake", "sine", "modulator"}
+CORE_COPY_BENCHES = {"stability", "noise", "ota_offset"}
+
 
 def rows(config="sdm"):
     """Every [[spec]] row of a configuration and its included limits, in file order."""
@@ -38,19 +43,33 @@ def read_values(values_csv):
     return values
 
 
+def source(row, netlists):
+    """Which netlists a row's figures come from."""
+    if not netlists:
+        return ""
+    if netlists == {"layout"}:
+        return "extracted core"
+    bench = row["figure"].split(".")[0]
+    if bench in EXTRACTED_BENCHES:
+        return "extracted integ1, other blocks schematic"
+    if bench in CORE_COPY_BENCHES:
+        return "schematic OTA1 core"
+    return "schematic"
+
+
 def table(sections):
     """Lines of the table for [(config, values_csv), ...]."""
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |", "|---|---|" + "---|" * (len(CORNERS) + 1)]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | From |", "|---|---|" + "---|" * (len(CORNERS) + 1)]
     for config, values_csv in sections:
         values = read_values(values_csv)
         for row in rows(config):
             measured = values.get(row["name"], {})
             cells = [f"{float(measured[corner][0]):.4g}" if corner in measured else "" for corner in CORNERS]
-            netlists = sorted({netlist for _, netlist in measured.values()})
+            netlists = {netlist for _, netlist in measured.values()}
             if not any(cells):
                 cells = ["not measured"] + [""] * (len(CORNERS) - 1)
             stretch = " (stretch)" if row.get("stretch") else ""
-            lines.append(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(netlists)} |")
+            lines.append(f"| {row['name']}{stretch} | {limit(row)} | " + " | ".join(cells) + f" | {source(row, netlists)} |")
     return lines
 
 

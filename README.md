@@ -24,62 +24,86 @@ power-down. Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 ## Results
 
-The table below gives each row's figure at each corner from `signoff run signoff/sdm.toml` on
-commit 4001fe0 (2026-12-23). The figures are from schematic netlists with estimated wire loads,
-because no layout is extracted yet. tools/results_table.py generated the table from that run's
-spec/values.csv. The run ended in SIGNOFF OPEN. Every row of the specification that runs on
-transistors is met at every corner, and the project's own noise rows and the rows of the parts
-not built yet stand in signoff/pending.
+The table below gives each row's figure at each corner from `signoff run signoff/sdm.toml` and
+`signoff run signoff/integ1.toml` on commit b9eaa5f (2026-12-23); the circuits and benches are the
+same in later commits. tools/results_table.py generated it from the two runs' spec/values.csv.
+The modulator configuration ended in SIGNOFF OPEN in 26.5 minutes on 8 cores: every row that runs
+on transistors is met at every corner, and only the rows of the parts not built yet (the
+real-number model and the decimator) stand in signoff/pending. The first-integrator configuration
+ended in SIGNOFF PASS in 4.5 minutes: DRC clean in the kit's KLayout deck and in Magic's rules, LVS
+matched, and the settling row met on the extracted core.
+
+The From column says which netlists made each figure. In the modulator configuration the first
+integrator is simulated from its extracted layout and every other block from its schematic. The
+stability and noise benches cut the first OTA's loop in a copy of its switch network, so they use
+its schematic core (the second OTA's network loads it with the extracted first integrator).
 Offsets are sigmas of 30 fixed-seed mismatch samples at tt. The SNDR rows need the real-number
 model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| ota1_settle | <= 40 ns | 25.15 | 33.61 | 34.77 | 21.25 |
-| ota1_cm_wake | <= 20 mV | 6.674 | 6.535 | 9.534 | 6.582 |
-| ota2_cm_wake | <= 20 mV | 9.881 | 11.29 | 11.73 | 9.958 |
-| ota1_pm | >= 60 deg | 78.17 | 75.56 | 80.62 | 70.65 |
-| ota1_cm_pm | >= 45 deg | 95.68 | 100.6 | 102.5 | 93.96 |
-| ota2_pm | >= 60 deg | 79.35 | 89.16 | 85.35 | 75.36 |
-| ota2_cm_pm | >= 45 deg | 83.45 | 84.89 | 84.65 | 83.03 |
-| comparator_offset | <= 8 mV | 2.911 |  |  |  |
-| dc_mean | <= 1 % FS | 0.0182 | 0.0121 | 0.0121 | 0.0545 |
-| power | <= 2.8 mW | 1.607 |  |  |  |
-| sine_track | <= 0.1 % FS | 0.01063 | 0.04097 | 0.02643 | 0.05913 |
-| sine_track_tt | <= 0.05 % FS | 0.01063 |  |  |  |
-| sndr_osr128 | >= 86 dB | not measured |  |  |  |
-| sndr_osr32 | >= 64 dB | not measured |  |  |  |
-| sndr_osr128_stretch (stretch) | >= 92 dB | not measured |  |  |  |
-| model_agreement | <= 0.5 % FS | not measured |  |  |  |
-| cic_bench | <= 0 | not measured |  |  |  |
-| cic_reset | <= 0 | not measured |  |  |  |
-| cic_setup_slack | >= 0 ns | not measured |  |  |  |
-| cic_hold_slack | >= 0 ns | not measured |  |  |  |
-| cic_route | <= 0 | not measured |  |  |  |
-| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002767 | 0.003044 | 0.002946 | 0.002673 |
-| resonator_osr128 | >= -0.0002 and <= 0.0002 | 1.493e-05 | 5.025e-06 | 9.121e-05 | 1.331e-05 |
-| integrator1_gain | >= 0.475 and <= 0.525 | 0.4992 | 0.4999 | 0.4996 | 0.4986 |
-| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.499 | 0.4997 | 0.4994 | 0.4976 |
-| integrator2_gain | >= 0.95 and <= 1.05 | 0.9974 | 0.9981 | 0.9968 | 0.9976 |
-| summer_x1_weight | >= 3.8 and <= 4.2 | 3.999 | 3.916 | 3.922 | 4.077 |
-| summer_x2_weight | >= 1.9 and <= 2.1 | 1.998 | 1.967 | 1.975 | 2.021 |
-| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 4 | 3.917 | 3.925 | 4.076 |
-| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 1.999 | 1.969 | 1.978 | 2.021 |
-| threshold_upper | >= 0.34 and <= 0.46 V | 0.4008 | 0.4069 | 0.4066 | 0.3945 |
-| threshold_lower | >= -0.46 and <= -0.34 V | -0.401 | -0.4071 | -0.407 | -0.3944 |
-| ota1_noise_osr128 | <= 120 % | 196 | 192.2 | 197.7 | 205.9 |
-| ota1_noise_osr32 | <= 120 % | 163.3 | 157.9 | 166.9 | 171.3 |
-| ota1_offset | <= 2 mV | 0.7604 |  |  |  |
-| phase_gap_min | >= 1 ns | 1.735 | 2.088 | 2.084 | 1.22 |
-| phase_gap_max | <= 3 ns | 1.9 | 2.18 | 2.242 | 1.337 |
-| phase_overlap | <= 0 | 0 | 0 | 0 | 0 |
-| phase_release | >= 1 | 1 | 1 | 1 | 1 |
-| comparator_decision | <= 3 ns | 0.7189 | 1.269 | 1.25 | 0.4929 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
+|---|---|---|---|---|---|---|
+| ota1_settle | <= 40 ns | 16.73 | 27.58 | 26.67 | 12.44 | extracted integ1, other blocks schematic |
+| ota1_cm_wake | <= 20 mV | 2.908 | 1.991 | 9.072 | 5.126 | extracted integ1, other blocks schematic |
+| ota2_cm_wake | <= 20 mV | 10.5 | 12.76 | 12.78 | 10.93 | extracted integ1, other blocks schematic |
+| ota1_pm | >= 60 deg | 71.71 | 66.55 | 70.82 | 65.45 | schematic OTA1 core |
+| ota1_cm_pm | >= 45 deg | 97.6 | 101.9 | 102.9 | 97.28 | schematic OTA1 core |
+| ota2_pm | >= 60 deg | 83.88 | 94.8 | 90.91 | 78.98 | schematic OTA1 core |
+| ota2_cm_pm | >= 45 deg | 83.08 | 84.46 | 84.3 | 82.73 | schematic OTA1 core |
+| comparator_offset | <= 8 mV | 2.943 |  |  |  | schematic |
+| dc_mean | <= 1 % FS | 0.0061 | 0.0061 | 0.0061 | 0.0242 | extracted integ1, other blocks schematic |
+| power | <= 2.8 mW | 2.035 |  |  |  | extracted integ1, other blocks schematic |
+| sine_track | <= 0.1 % FS | 0.01982 | 0.03434 | 0.02967 | 0.06051 | extracted integ1, other blocks schematic |
+| sine_track_tt | <= 0.05 % FS | 0.01982 |  |  |  | extracted integ1, other blocks schematic |
+| sndr_osr128 | >= 86 dB | not measured |  |  |  |  |
+| sndr_osr32 | >= 64 dB | not measured |  |  |  |  |
+| sndr_osr128_stretch (stretch) | >= 92 dB | not measured |  |  |  |  |
+| model_agreement | <= 0.5 % FS | not measured |  |  |  |  |
+| cic_bench | <= 0 | not measured |  |  |  |  |
+| cic_reset | <= 0 | not measured |  |  |  |  |
+| cic_setup_slack | >= 0 ns | not measured |  |  |  |  |
+| cic_hold_slack | >= 0 ns | not measured |  |  |  |  |
+| cic_route | <= 0 | not measured |  |  |  |  |
+| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002739 | 0.002732 | 0.002943 | 0.002641 | extracted integ1, other blocks schematic |
+| resonator_osr128 | >= -0.0002 and <= 0.0002 | 6.59e-06 | -7.02e-05 | -0.0001405 | -1.391e-05 | extracted integ1, other blocks schematic |
+| integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4989 | 0.4991 | extracted integ1, other blocks schematic |
+| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.4989 | 0.4991 | 0.4987 | 0.4982 | extracted integ1, other blocks schematic |
+| integrator1_dac_ratio | >= 0.996 and <= 1.004 | 0.9995 | 0.9996 | 0.9997 | 0.9982 | extracted integ1, other blocks schematic |
+| integrator2_gain | >= 0.95 and <= 1.05 | 0.9974 | 0.9982 | 0.997 | 0.9976 | extracted integ1, other blocks schematic |
+| summer_x1_weight | >= 3.8 and <= 4.2 | 3.998 | 4.002 | 3.998 | 4 | extracted integ1, other blocks schematic |
+| summer_x2_weight | >= 1.9 and <= 2.1 | 1.998 | 2.001 | 1.998 | 2 | extracted integ1, other blocks schematic |
+| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 3.998 | 3.998 | 4 | 3.999 | extracted integ1, other blocks schematic |
+| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 1.998 | 1.998 | 2 | 1.999 | extracted integ1, other blocks schematic |
+| threshold_upper | >= 0.34 and <= 0.46 V | 0.3999 | 0.4002 | 0.3998 | 0.3998 | extracted integ1, other blocks schematic |
+| threshold_lower | >= -0.46 and <= -0.34 V | -0.3998 | -0.3998 | -0.4001 | -0.3999 | extracted integ1, other blocks schematic |
+| ota1_noise_osr128 | <= 120 % | 101.1 | 94.6 | 102.4 | 106.8 | schematic OTA1 core |
+| ota1_noise_osr32 | <= 120 % | 96.43 | 90.06 | 97.73 | 101.7 | schematic OTA1 core |
+| ota1_offset | <= 2 mV | 0.441 |  |  |  | schematic OTA1 core |
+| phase_gap_min | >= 1 ns | 1.735 | 2.088 | 2.084 | 1.22 | schematic |
+| phase_gap_max | <= 3 ns | 1.9 | 2.18 | 2.242 | 1.337 | schematic |
+| phase_overlap | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| phase_release | >= 1 | 1 | 1 | 1 | 1 | schematic |
+| comparator_decision | <= 3 ns | 0.7202 | 1.272 | 1.253 | 0.4943 | schematic |
+| pd_outputs_low | <= 0.18 V | 3.753e-05 | 8.934e-05 | 5.779e-05 | 1.405e-05 | extracted integ1, other blocks schematic |
+| ota1_settle_extracted | <= 40 ns | 16.77 | 27.57 | 26.86 | 12.55 | extracted core |
 
 The first OTA's noise is an estimate from .noise and kT/C (benches/noise.sp and tools/noise.py):
 OTA, CMFB and bias noise across the Cs1 top plates, folded over the OSR and added to the in-band
-part. With kT/C and without quantization noise, it puts the thermal floor 89.4 dB below a -6 dBFS
-tone at OSR 128 and 83.9 dB at OSR 32 at ss_hot (90.2 and 84.7 dB at tt).
+part. With kT/C and without quantization noise, it puts the thermal floor 91.1 dB below a -6 dBFS
+tone at OSR 128 and 85.2 dB at OSR 32 at ss_hot (91.9 and 86.0 dB at tt), from the schematic OTA
+core.
+
+The first integrator's DAC gain is 0.05% (tt) to 0.18% (ff_cold) below its input gain. The charge
+that the top-plate switches release into the summing nodes at the end of phase 2 depends on the
+DAC code, so it acts as a gain error of the three-level DAC, which stays linear. It shows as a
+converter gain error and in the sine tracking figure at ff_cold (doc/design_notes.rst, "DAC gain
+below the input gain"), and the row integrator1_dac_ratio bounds it.
+
+![First integrator layout](doc/sdm_integ1_layout.png)
+
+The drawn first integrator is 392 by 421 um. Cs1 and Ci1 are one common-centroid array of 24
+units of 1.25 pF inside a ring of dummy units, the input pair is interdigitated in its own guard
+ring, and the sources and sinks are interleaved rows. The extraction adds about 280 fF to each
+summing node and 440 fF to each output.
 
 ## Use
 
