@@ -105,7 +105,7 @@ First OTA noise, third attempt: wider input pair and more current
    and 25.6 ns at ss_hot. The slow tail of the second attempt had the same cause.
 
    ===========  ==========  ==========  ==========  =========  ==========
-   Corner       noise 128   noise 32    settle      OTA1 PM    CM error
+   Corner       noise 128   noise 32    settle      OTA1 PM    wake CM1 
    ===========  ==========  ==========  ==========  =========  ==========
    tt           101.1 %     96.4 %      16.8 ns     71.7 deg   1.0 mV
    ss_cold      94.6 %      90.1 %      26.2 ns     66.6 deg   5.1 mV
@@ -116,7 +116,7 @@ First OTA noise, third attempt: wider input pair and more current
    The figures are from schematic runs of the noise, settle, stability and wake benches
    (``signoff sim signoff/sdm.toml BENCH --corner C``) on the commit that made this change,
    before the layout. The noise is an estimate from .noise and kT/C. With kT/C, the thermal
-   floor at ss_hot is 91.1 dB below a -6 dBFS tone at OSR 128 and 85.2 dB at OSR 32.
+   floor at ss_hot is 91.1 dB below a -6 dBFS tone at OSR 128 and 85.1 dB at OSR 32.
 
 DAC gain below the input gain
    At ff_cold the modulator's fitted DAC gain was 0.2% below its input gain (0.49765 against

@@ -89,7 +89,7 @@ model, which is not built yet.
 The first OTA's noise is an estimate from .noise and kT/C (benches/noise.sp and tools/noise.py):
 OTA, CMFB and bias noise across the Cs1 top plates, folded over the OSR and added to the in-band
 part. With kT/C and without quantization noise, it puts the thermal floor 91.1 dB below a -6 dBFS
-tone at OSR 128 and 85.2 dB at OSR 32 at ss_hot (91.9 and 86.0 dB at tt), from the schematic OTA
+tone at OSR 128 and 85.1 dB at OSR 32 at ss_hot (91.9 and 86.0 dB at tt), from the schematic OTA
 core.
 
 The first integrator's DAC gain is 0.05% (tt) to 0.18% (ff_cold) below its input gain. The charge
