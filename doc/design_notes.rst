@@ -476,6 +476,45 @@ Outputs undefined in power-down
    The offset and decision benches now stand in for the summer with 750 fF per side, and the
    decision bench steps by 1.05 mV, which puts 1.008 to 1.018 mV at the input.
 
+Crossings of the ranges
+-----------------------
+
+``make crossings JOBS=8`` ran every block's shortest bench and the modulator's sine and wake
+benches once at four crossings, on commit f7c2351, after the last circuit change (the first
+integrator simulated from its extracted layout, every other block from its schematic). All 36
+runs passed and every row that the benches print was met. The worst figure of each row:
+
+==========================  ===================  ==================  =============
+Row                         Worst figure         Crossing            Limit
+==========================  ===================  ==================  =============
+ota1_settle                 22.6 ns              ss_cold_rclow       40 ns
+ota1_cm_wake                16.7 mV              ff_hot_rchigh       20 mV
+ota2_cm_wake                16.6 mV              ff_cold_rchigh      20 mV
+pd_outputs_low              0.09 mV              ss_cold_rclow       0.18 V
+ota1_pm                     66.4 deg             ss_cold_rclow       60 deg
+ota1_cm_pm                  95.3 deg             ff_cold_rchigh      45 deg
+ota2_pm                     81.8 deg             ff_cold_rchigh      60 deg
+ota2_cm_pm                  82.7 deg             ff_cold_rchigh      45 deg
+ota1_noise_osr128           110.8 %              ss_hot_rclow        120 %
+ota1_noise_osr32            105.6 %              ss_hot_rclow        120 %
+sine_track                  0.0438 % FS          ff_cold_rchigh      0.1 % FS
+integrator1_dac_ratio       0.9986               ff_cold_rchigh      0.996 to 1.004
+comparator_decision         1.09 ns              ss_cold_rclow       3 ns
+phase_gap_min               1.22 ns              ff_cold_rchigh      1 ns
+==========================  ===================  ==================  =============
+
+The crossings are ss at 1.62 V with resistors and capacitors low, at 0 C (ss_cold_rclow) and
+85 C (ss_hot_rclow), and ff with them high, at 1.62 V and 85 C (ff_hot_rchigh) and 1.98 V and
+0 C (ff_cold_rchigh). The summer weights stayed within 3.998 to 4.002 and 1.997 to 2.000, and
+the thresholds within 0.2 mV of 0.4 V. The sine runs took 1,169 to 1,348 s each, with eight runs
+sharing eight cores. The noise figures are estimates from .noise and kT/C.
+
+The bias bench has no row. At ff_hot_rchigh its lines are still 30.7% off 0.75 us after release
+and within 1% only after 1.58 us (16.9% and 1.15 us at ss_hot_rclow), well past the plan's 0.5 us.
+The wake rows are met there because the integrators stay in reset for eight clock periods and the
+common-mode feedback is preset, but ota1_cm_wake at ff_hot_rchigh (16.7 mV) is the closest figure
+to its limit, and a faster bias is the first place to gain margin.
+
 Benches
 -------
 
