@@ -132,7 +132,9 @@ these corners, and calls `signoff sim` once for each bench and crossing with one
 folder and log under build/crossings/runs/. Every figure and row verdict that `signoff sim` prints
 lands in build/crossings/table.md. The command exits non-zero when a run fails, prints no figures
 or misses a row, but only after every run has finished. You can narrow it while working, for
-example `python3 tools/crossings.py --bench settle,decision --crossing ss_hot_rclow`.
+example `python3 tools/crossings.py --bench settle,decision --crossing ss_hot_rclow`. The last sweep, on
+commit f7c2351 with the extracted first integrator, passed all 36 runs; doc/design_notes.rst
+lists the worst figure of each row.
 
 ## Ports of sdm_modulator
 
