@@ -31,7 +31,10 @@ The modulator configuration ended in SIGNOFF OPEN in 26.5 minutes on 8 cores: ev
 on transistors is met at every corner, and only the rows of the parts not built yet (the
 real-number model and the decimator) stand in signoff/pending. The first-integrator configuration
 ended in SIGNOFF PASS in 4.5 minutes: DRC clean in the kit's KLayout deck and in Magic's rules, LVS
-matched, and the settling row met on the extracted core.
+matched, and the settling row met on the extracted core. The same two runs in CI on a clean clone
+(`.ci/run`, empty HOME) gave the same figures and took 50 minutes in all on 8 cores, with about 1.7
+times the simulator CPU time of the runs above. With the extracted core the twelve 288-cycle and
+wake runs take 20 to 30 minutes each, so they fill the 8 cores twice.
 
 The From column says which netlists made each figure. In the modulator configuration the first
 integrator is simulated from its extracted layout and every other block from its schematic. The
