@@ -63,3 +63,11 @@ def test_table_names_the_extracted_integrator_in_modulator_rows(tmp_path):
     lines = results_table.table([("sdm", values)])
     assert next(line for line in lines if line.startswith("| sine_track |")).endswith("| extracted integ1, other blocks schematic |")
     assert next(line for line in lines if line.startswith("| phase_gap_min |")).endswith("| schematic |")
+
+
+def test_table_tells_the_two_otas_of_the_stability_bench_apart(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nota1_pm,tt,71.7,deg,schematic\nota2_pm,tt,83.9,deg,schematic\n")
+    lines = results_table.table([("sdm", values)])
+    assert next(line for line in lines if line.startswith("| ota1_pm |")).endswith("| schematic OTA1 core |")
+    assert next(line for line in lines if line.startswith("| ota2_pm |")).endswith("| schematic OTA2, extracted integ1 as its load |")

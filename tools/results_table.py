@@ -53,7 +53,8 @@ def source(row, netlists):
     if bench in EXTRACTED_BENCHES:
         return "extracted integ1, other blocks schematic"
     if bench in CORE_COPY_BENCHES:
-        return "schematic OTA1 core"
+        # the second OTA's network loads it with the whole first integrator
+        return "schematic OTA2, extracted integ1 as its load" if "ota2" in row["figure"] else "schematic OTA1 core"
     return "schematic"
 
 

@@ -50,8 +50,8 @@ model, which is not built yet.
 | ota2_cm_wake | <= 20 mV | 10.5 | 12.76 | 12.78 | 10.93 | extracted integ1, other blocks schematic |
 | ota1_pm | >= 60 deg | 71.71 | 66.55 | 70.82 | 65.45 | schematic OTA1 core |
 | ota1_cm_pm | >= 45 deg | 97.6 | 101.9 | 102.9 | 97.28 | schematic OTA1 core |
-| ota2_pm | >= 60 deg | 83.88 | 94.8 | 90.91 | 78.98 | schematic OTA1 core |
-| ota2_cm_pm | >= 45 deg | 83.08 | 84.46 | 84.3 | 82.73 | schematic OTA1 core |
+| ota2_pm | >= 60 deg | 83.88 | 94.8 | 90.91 | 78.98 | schematic OTA2, extracted integ1 as its load |
+| ota2_cm_pm | >= 45 deg | 83.08 | 84.46 | 84.3 | 82.73 | schematic OTA2, extracted integ1 as its load |
 | comparator_offset | <= 8 mV | 2.943 |  |  |  | schematic |
 | dc_mean | <= 1 % FS | 0.0061 | 0.0061 | 0.0061 | 0.0242 | extracted integ1, other blocks schematic |
 | power | <= 2.8 mW | 2.035 |  |  |  | extracted integ1, other blocks schematic |
