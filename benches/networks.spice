@@ -2,10 +2,11 @@
 * Each OTA core and its common-mode feedback sit in a copy of their integrator's switch network,
 * frozen in phase 1 (ph=1, hold) or phase 2 (ph=2, transfer), loaded by the real next stages. Cut
 * sources at the OTA gates (differential) and at the feedback-network inputs (common mode) carry
-* the injections that the parameters vinjd, iinjd, vinjc and iinjc set. The DC paths that the
-* switching gives in operation are stood in by noiseless 1 Gohm resistors.
+* the injections that the parameters vinjd, iinjd, vinjc and iinjc set, and the subcircuit
+* parameter offset puts a differential DC voltage there that drives the outputs into their limits.
+* The DC paths that the switching gives in operation are stood in by noiseless 1 Gohm resistors.
 .include cells/sdm_integ1.spice
-.subckt network1 vcm vrefp vrefn vdd topp topn ph=2
+.subckt network1 vcm vrefp vrefn vdd topp topn ph=2 offset=0
 .param p1l={ph==1 ? vdd : 0} p2l={ph==2 ? vdd : 0}
 vp1 p1 0 {p1l}
 vp1b p1b 0 {vdd-p1l}
@@ -22,8 +23,8 @@ xota gatep gaten outp outn cmc cmref nbias pbias ncas pcas awake vdd 0 sdm_ota1
 xcmfb senp senn cmc vcm cmref p1 p1b p2 p2b low vdd vdd 0 sdm_cmfb1
 
 * cuts: differential at the gates, common mode at the feedback inputs
-vcutp gatep sump dc 0 ac {vinjd}
-vcutn gaten sumn dc 0 ac {-vinjd}
+vcutp gatep sump dc {offset} ac {vinjd}
+vcutn gaten sumn dc {-offset} ac {-vinjd}
 icutp 0 gatep dc 0 ac {iinjd}
 icutn 0 gaten dc 0 ac {-iinjd}
 vcmp senp outp dc 0 ac {vinjc}
@@ -84,7 +85,7 @@ xinteg2 outp outn x2p x2n vcm p1 p1b p1 p1b p2 p2b p2 p2b high low low nbias pbi
 xsummer vcm vcm outp outn x2p x2n vcm vrefp vrefn p1 p1b p2 p2b hp hn lp ln vdd 0 sdm_summer
 .ends
 
-.subckt network2 vcm vrefp vrefn vdd topp topn ph=2
+.subckt network2 vcm vrefp vrefn vdd topp topn ph=2 offset=0
 .param p1l={ph==1 ? vdd : 0} p2l={ph==2 ? vdd : 0}
 vp1 p1 0 {p1l}
 vp1b p1b 0 {vdd-p1l}
@@ -101,8 +102,8 @@ xota gatep gaten outp outn cmc nbias pbias ncas pcas awake vdd 0 sdm_ota2
 xcmfb senp senn cmc vcm nbias p1 p1b p2 p2b low vdd 0 sdm_cmfb2
 
 * cuts
-vcutp gatep sump dc 0 ac {vinjd}
-vcutn gaten sumn dc 0 ac {-vinjd}
+vcutp gatep sump dc {offset} ac {vinjd}
+vcutn gaten sumn dc {-offset} ac {-vinjd}
 icutp 0 gatep dc 0 ac {iinjd}
 icutn 0 gaten dc 0 ac {-iinjd}
 vcmp senp outp dc 0 ac {vinjc}

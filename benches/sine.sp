@@ -1,6 +1,7 @@
 Transistor modulator, -6 dBFS sine in the OSR 32 mode
 * The input is 0.4 V differential at 39.0625 kHz (fclk/256). Power-down is released at 0.95 us;
-* tools/track.py reads 288 decisions from the falling edge of 1.1 us on.
+* tools/sine.py puts the corner's models and cells in front of this deck, runs it, and reads 288
+* decisions from the first falling edge after the release on.
 .include cells/sdm_modulator.spice
 
 vdd vdd 0 {vdd}

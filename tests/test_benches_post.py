@@ -62,7 +62,7 @@ def _modulator_file(folder, codes, supply=1.8, vdd_current=-1e-3):
 def test_power_from_the_supply_and_the_bias_pin(tmp_path):
     codes = np.array([1, 0, 0, 0] * 72)
     _modulator_file(tmp_path, codes)
-    mean, power, _ = modulator.evaluate(tmp_path, 1.8)
+    mean, power, _, _ = modulator.evaluate(tmp_path, 1.8)
     assert mean == pytest.approx(0.25, abs=0.01)
     assert power == pytest.approx(1.8e-3 + 0.7 * 10e-6, rel=1e-6)
 
