@@ -4,14 +4,14 @@ module sdm_model (
   input  logic              clk,
   input  logic              pd,
   input  logic              osr32,
-  input  real               u,
+  input  real               u,         // full-scale units
   input  logic              replay,
   input  logic signed [1:0] code_in,
-  output logic              up,
+  output logic              up,        // own decision, also during replay
   output logic              dn,
-  output real               x1,
+  output real               x1,        // full-scale units, after this cycle's update
   output real               x2,
-  output real               yhi,
+  output real               yhi,       // summer outputs of this cycle's decision
   output real               ylo
 );
 
