@@ -1,5 +1,7 @@
 // Real-number modulator model
 
+`timescale 1ns / 1ps
+
 module sdm_model (
   input  logic              clk,
   input  logic              pd,
@@ -124,6 +126,7 @@ module sdm_model (
       if (!given[i])
         $fatal(1, "sdm_model: %s has no value for %s", path, names[i]);
 
+    // Name the values
     full_scale  = value_of("full_scale");
     a1          = value_of("a1");
     a1dac       = value_of("a1dac");
@@ -201,7 +204,8 @@ module sdm_model (
       ylo <= y_lower;
 
       // Take the replayed code
-      // up and dn keep the own decision during replay, so a replayed run shows where the model would decide otherwise.
+      // up and dn keep the own decision during replay, so that a replayed run shows
+      // where the model would have decided otherwise.
       if (replay) begin
         if ($isunknown(code_in) || code_in == -2)
           $fatal(1, "sdm_model: replayed code %b is not -1, 0 or +1", code_in);
@@ -209,12 +213,14 @@ module sdm_model (
       end
 
       // Draw the input-referred noise
+      // $dist_normal returns integers, so it is drawn with a deviation of 1e6 and scaled back.
       g     = osr32 ? g32 : g128;
       sigma = osr32 ? noise32 : noise128;
       n1 = a1 * sigma * $dist_normal(seed, 0, 1000000) * 1.0e-6;
 
       // Integrate with incomplete settling
-      // The sum is kept in this order so that the ideal parameters reproduce tests/ideal_loop.py bit for bit.
+      // next1 is summed term by term rather than from d1, so that the ideal parameters give
+      // the codes of tests/ideal_loop.py bit for bit.
       d1 = a1 * u - a1dac * v - g * state2 + n1;
       next1 = (1.0 - leak1) * state1 + (a1 * u - a1dac * v) - g * state2 + n1 - unsettled(d1, slew1, tau1);
       d2 = a2 * state1;

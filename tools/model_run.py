@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "sdm_model.sv", ROOT / "model" / "sdm_model_run.sv")
 COLUMNS = ("u", "code", "x1", "x2", "yhi", "ylo")
 IMAGE = "sdm_model_run.vvp"
+COMPILE_LOCK = threading.Lock()
 FAULT = re.compile(r"^(FATAL|ERROR|VVP ERROR|internal error)\b|^%\S+ error:", re.IGNORECASE)
 
 
@@ -64,21 +66,22 @@ def compile_model(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / IMAGE
-    if image.exists() and image.stat().st_mtime >= max(source.stat().st_mtime for source in SOURCES):
-        return image
+    with COMPILE_LOCK:
+        if image.exists() and image.stat().st_mtime >= max(source.stat().st_mtime for source in SOURCES):
+            return image
 
-    # Compile to a side name so that a failed compile never leaves an image behind
-    _report(f"compiling the model into {folder}")
-    partial = folder / (IMAGE + ".partial")
-    command = ["iverilog", "-g2012", "-o", str(partial), *map(str, SOURCES)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise ModelRunError(f"cannot start iverilog: {error}") from error
-    if result.returncode != 0 or not partial.exists():
-        raise ModelRunError(f"iverilog failed ({result.returncode}):\n{result.stdout}{result.stderr}")
-    partial.replace(image)
-    return image
+        # Compile to a side name so that a failed compile never leaves an image behind
+        _report(f"compiling the model into {folder}")
+        partial = folder / (IMAGE + ".partial")
+        command = ["iverilog", "-g2012", "-o", str(partial), *map(str, SOURCES)]
+        try:
+            result = subprocess.run(command, capture_output=True, text=True)
+        except FileNotFoundError as error:
+            raise ModelRunError(f"cannot start iverilog: {error}") from error
+        if result.returncode != 0 or not partial.exists():
+            raise ModelRunError(f"iverilog failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+        partial.replace(image)
+        return image
 
 
 def _read_output(path, cycles):
