@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: test sim check crossings layout
+.PHONY: test sim check crossings layout long
 
 # unit tests of the measurements
 test:
@@ -33,3 +33,14 @@ check: test layout
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) tools/crossings.py -j $(JOBS)
+
+# long OSR 32 record on the schematic transistors at three corners, against the model, outside CI
+LONG_CORNERS ?= tt ss_cold ff_cold
+long:
+	@mkdir -p build/long
+	@printf 'include = "signoff/sdm.toml"\n\n[[bench]]\nname = "long"\ncommand = "python3 tools/long_record.py"\nminutes = 240\ncell = ["sdm_integ1", "sdm_integ2", "sdm_summer", "sdm_comparator", "sdm_bias", "sdm_phases"]\n' > build/long/long.toml
+	@for corner in $(LONG_CORNERS); do \
+	  echo "long record at $$corner"; \
+	  signoff sim build/long/long.toml long --corner $$corner --schematic --out build/long/$$corner > build/long/$$corner.log 2>&1 & \
+	done; wait
+	@cat build/long/*.log

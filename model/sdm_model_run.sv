@@ -15,7 +15,7 @@ module sdm_model_run;
 
   sdm_model model (.*);
 
-  typedef enum {SINE, DC, REPLAY} stimulus_kind;
+  typedef enum {SINE, DC, REPLAY, RECORDED} stimulus_kind;
 
   string        out_path, stimulus, replay_path;
   stimulus_kind kind;
@@ -29,7 +29,7 @@ module sdm_model_run;
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "sdm_model_run: no +out=PATH given");
     if (!$value$plusargs("stimulus=%s", stimulus))
-      $fatal(1, "sdm_model_run: no +stimulus=sine|dc|replay given");
+      $fatal(1, "sdm_model_run: no +stimulus=sine|dc|replay|recorded given");
     if (!$value$plusargs("osr32=%d", osr32_value) || (osr32_value != 0 && osr32_value != 1))
       $fatal(1, "sdm_model_run: +osr32=0|1 missing or not 0 or 1");
     if (!$value$plusargs("release=%d", release_cycles) || release_cycles < 0)
@@ -97,8 +97,9 @@ module sdm_model_run;
         $fatal(1, "sdm_model_run: no +amplitude=FS given");
       if (!$value$plusargs("cycles=%d", cycles) || cycles < 1)
         $fatal(1, "sdm_model_run: +cycles=N missing or below 1");
-    end else if (stimulus == "replay") begin
-      kind = REPLAY;
+    end else if (stimulus == "replay" || stimulus == "recorded") begin
+      // a recorded input takes the file's inputs and ignores its codes
+      kind = (stimulus == "replay") ? REPLAY : RECORDED;
       if (!$value$plusargs("replay_in=%s", replay_path))
         $fatal(1, "sdm_model_run: no +replay_in=PATH given");
       read_replay(replay_path);

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model at one corner: block runs, then the SNDR of both modes."""
 
+import math
 import os
 import sys
 import time
@@ -37,14 +38,14 @@ def added_noise_gap(params, folder, osr, osr32, bin, sndr_db):
     quiet = folder / f"quiet{osr}.params"
     model_run.write_params(params, quiet, noise128=0, noise32=0)
     columns = model_run.run_sine(quiet, folder, osr32, AMPLITUDE, bin, CYCLES, release=RELEASE)
-    quiet_db = spectrum.sndr_db(columns[1], osr, bin)
+    quiet_db = spectrum.sndr_db(columns["code"], osr, bin)
     signal = AMPLITUDE ** 2 / 2
     added = signal * (10 ** (-sndr_db / 10) - 10 ** (-quiet_db / 10))
     sigma = float(model_run.read_params(params)[f"noise{osr}"])
     expected = sigma ** 2 / osr
     if added <= 0:
         return quiet_db, float("inf")
-    return quiet_db, 10 * __import__("math").log10(added / expected)
+    return quiet_db, 10 * math.log10(added / expected)
 
 
 def main():
@@ -59,11 +60,13 @@ def main():
     for osr, osr32, bin in MODES:
         print(f"running the model, OSR {osr}, {CYCLES} cycles", flush=True)
         columns = model_run.run_sine(paths[osr32], folder / "model", osr32, AMPLITUDE, bin, CYCLES, release=RELEASE)
-        sndr = spectrum.sndr_db(columns[1], osr, bin)
-        quiet, gap = added_noise_gap(paths[osr32], folder / "model", osr, osr32, bin, sndr)
-        print(f"sndr{osr}_noiseless_db = {quiet:.2f}")
-        print(f"noise{osr}_gap_db = {gap:.2f}")
+        sndr = spectrum.sndr_db(columns["code"], osr, bin)
         print(f"sndr{osr}_db = {sndr:.2f}")
+        if osr == 128:
+            # at OSR 32 the quantization noise hides the thermal floor by some 20 dB
+            quiet, gap = added_noise_gap(paths[osr32], folder / "model", osr, osr32, bin, sndr)
+            print(f"sndr{osr}_noiseless_db = {quiet:.2f}")
+            print(f"noise{osr}_gap_db = {abs(gap):.2f}")
     print(f"model_bench_s = {time.time() - started:.0f}")
 
 

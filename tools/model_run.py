@@ -147,7 +147,13 @@ def run_dc(params, folder, osr32, amplitude, cycles, release=1, seed=None):
                {"amplitude": repr(float(amplitude)), "cycles": int(cycles)})
 
 
-def run_replay(params, folder, osr32, inputs, codes, release=1, seed=None):
+def run_recorded(params, folder, osr32, inputs, release=1, seed=None):
+    """Given inputs, one a cycle, with the model's own decisions."""
+    inputs = np.asarray(inputs, dtype=float)
+    return run_replay(params, folder, osr32, inputs, np.zeros_like(inputs), release, seed, stimulus="recorded")
+
+
+def run_replay(params, folder, osr32, inputs, codes, release=1, seed=None, stimulus="replay"):
     """Inputs with the state update driven by the given codes; the code column is the model's own decision."""
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
@@ -162,7 +168,7 @@ def run_replay(params, folder, osr32, inputs, codes, release=1, seed=None):
     handle, replay_name = tempfile.mkstemp(dir=folder, prefix="replay_in_", suffix=".txt")
     with os.fdopen(handle, "w") as replay_file:
         replay_file.writelines(f"{float(value)!r} {int(code)}\n" for value, code in zip(inputs, codes))
-    data = run(params, folder, osr32, "replay", inputs.size, release, seed,
+    data = run(params, folder, osr32, stimulus, inputs.size, release, seed,
                {"replay_in": Path(replay_name).resolve()})
     os.remove(replay_name)
     return data

@@ -84,7 +84,7 @@ def model_mean(params, folder, inputs):
     """Triangular mean of the model on the transistor run's stimulus and release."""
     level = float(np.mean(inputs[32:])) / measure.FULL_SCALE
     columns = model_run.run_dc(params, folder, False, level, DECISIONS, release=1)
-    return measure.triangular_mean(columns[1])
+    return measure.triangular_mean(columns["code"])
 
 
 def main():

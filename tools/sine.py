@@ -30,7 +30,7 @@ def replay(params, folder, inputs, codes, x1, x2):
     quiet = folder / "replay.params"
     model_run.write_params(params, quiet, noise128=0, noise32=0)
     columns = model_run.run_replay(quiet, folder, True, inputs / measure.FULL_SCALE, codes, release=1)
-    _, own, model_x1, model_x2, upper, lower = columns
+    own, model_x1, model_x2, upper, lower = (columns[name] for name in ("code", "x1", "x2", "yhi", "ylo"))
     # the model prints each state after its update, the run holds it before the next decision
     error1 = model_x1[:-1] - x1[1:] / measure.FULL_SCALE
     error2 = model_x2[:-1] - x2[1:] / measure.FULL_SCALE

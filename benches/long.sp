@@ -1,0 +1,36 @@
+Transistor modulator, long -6 dBFS record in the OSR 32 mode
+* The input is 0.4 V differential at 7/2048 of the clock (34.18 kHz), coherent over 2048 decisions
+* from the first falling edge after the release at 0.95 us. tools/long_record.py runs it outside CI.
+.include cells/sdm_modulator.spice
+
+vdd vdd 0 {vdd}
+vcm vcm0 0 0.9
+rcm vcm0 vcm 50
+vrp vrefp0 0 1.3
+rrp vrefp0 vrefp 50
+vrn vrefn0 0 0.5
+rrn vrefn0 vrefn 50
+ib vdd ibias 10u
+vinp inp0 0 sin(0.9 0.2 34179.6875)
+rinp inp0 inp 100
+vinn inn0 0 sin(0.9 -0.2 34179.6875)
+rinn inn0 inn 100
+vclk clk0 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk0 clk 50
+vpd pd 0 pwl(0 {vdd} 0.95u {vdd} 0.951u 0)
+vosr osr32 0 {vdd}
+
+xdut inp inn vrefp vrefn vcm ibias clk pd osr32 up dn vdd 0 sdm_modulator
+cup up 0 20f
+cdn dn 0 20f
+
+.save v(clk) v(up) v(dn) v(inp) v(inn)
+* KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
+.options klu
+.tran 0.5n 205.9u 0 0.5n
+.control
+run
+let input = v(inp) - v(inn)
+wrdata long.txt v(clk) v(up) v(dn) input
+.endc
+.end
