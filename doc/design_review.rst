@@ -117,7 +117,10 @@ here.
      - serious
      - The forced-code run takes the codes of an ideal loop for the same stepped input, keeps
        only cycles with both states inside +-0.45 FS, and prints and bounds its rms residual.
-     - Not built yet (part of the real-number model); listed in signoff/pending.
+     - Forced-code runs of the model, modulator and sine benches (tools/model_blocks.py), own
+       rows ``model_fit_residual_osr128`` and ``model_fit_residual_osr32`` (0.5 mV) and
+       ``model_fit_cycles``; tests/test_model_blocks.py fits clipped synthetic states, which
+       must fail.
    * - DR12
      - Noise added after the a1 scaling with the input-referred variance gives a false fail,
        and $dist_normal with a sigma below 1 draws zero, a false pass of the stretch row.
@@ -125,14 +128,17 @@ here.
      - n1 is a1 times the input-referred noise, drawn as sigma * $dist_normal(seed, 0, 1000000)
        * 1e-6 or from an own Gaussian; a model test compares the added in-band noise with the
        noise bench's floor within 0.5 dB.
-     - Not built yet; listed in signoff/pending.
+     - tests/test_model.py runs the model with and without n1 and holds the added in-band noise
+       within 0.5 dB of sigma^2/OSR. The model bench repeats this at OSR 128 at every corner
+       against the floor from .noise and kT/C (own row ``model_noise_added``).
    * - DR13
      - The quarter-scale DC gap sees almost only the ratio of input to DAC gain, so a model
        wrong in every parameter that sets the SNDR passes model_agreement.
      - serious
      - The sine bench replays its transistor run through the model's state equations and
        prints the rms error of x1 and x2 and the count of differing decisions, each with a row.
-     - Not built yet; listed in signoff/pending.
+     - Replay in the sine bench (tools/sine.py) at every corner, own rows ``replay_x1_error``,
+       ``replay_x2_error`` and ``replay_decisions``.
    * - DR14
      - A reference sinc3 of the codes from cycle 32 on counts earlier codes as zero, as a
        cleared decimator does, so an early first valid word still matches it.

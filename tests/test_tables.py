@@ -71,3 +71,15 @@ def test_table_tells_the_two_otas_of_the_stability_bench_apart(tmp_path):
     lines = results_table.table([("sdm", values)])
     assert next(line for line in lines if line.startswith("| ota1_pm |")).endswith("| schematic OTA1 core |")
     assert next(line for line in lines if line.startswith("| ota2_pm |")).endswith("| schematic OTA2, extracted integ1 as its load |")
+
+
+def test_table_names_the_model_and_its_comparisons(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nsndr_osr128,tt,90.6,dB,schematic\n"
+                      "model_agreement,tt,0.01,% FS,schematic\ndc_mean,tt,0.006,% FS,schematic\n")
+    lines = results_table.table([("sdm", values)])
+    assert next(line for line in lines if line.startswith("| sndr_osr128 |")).endswith(
+        "| model, from block runs of extracted integ1 and schematic blocks |")
+    assert next(line for line in lines if line.startswith("| model_agreement |")).endswith(
+        "| model against extracted integ1, other blocks schematic |")
+    assert next(line for line in lines if line.startswith("| dc_mean |")).endswith("| extracted integ1, other blocks schematic |")

@@ -49,7 +49,15 @@ def source(row, netlists):
         return ""
     if netlists == {"layout"}:
         return "extracted core"
-    bench = row["figure"].split(".")[0]
+    bench, figure = row["figure"].split(".")
+    if bench == "model":
+        return "model, from block runs of extracted integ1 and schematic blocks"
+    if figure == "model_gap_pct" or figure.startswith("replay_"):
+        return "model against extracted integ1, other blocks schematic"
+    if bench in ("cic", "cic_reset"):
+        return "RTL in Icarus"
+    if bench == "cic_flow":
+        return "placed and routed netlist, slow and fast Liberty"
     if bench in EXTRACTED_BENCHES:
         return "extracted integ1, other blocks schematic"
     if bench in CORE_COPY_BENCHES:
