@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: test sim check crossings layout
+.PHONY: test sim check crossings layout flow
 
 # unit tests of the measurements
 test:
@@ -19,6 +19,10 @@ sim:
 # first-integrator layout, drawn from its script
 layout:
 	$(PYTHON) layout/sdm_integ1.py build/gds/sdm_integ1.gds
+
+# decimator place and route with the stock flow, two cores
+flow:
+	flow/run_flow.sh build/flow
 
 # unit tests, then every sign-off configuration; OPEN and PASS pass, FAIL and ERROR fail
 check: test layout
