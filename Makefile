@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: test sim check crossings layout long flow
+.PHONY: test sim check crossings layout long flow datasheet
 
 # unit tests of the measurements
 test:
@@ -48,3 +48,9 @@ long:
 	  signoff sim build/long/long.toml long --corner $$corner --schematic --out build/long/$$corner > build/long/$$corner.log 2>&1 & \
 	done; wait
 	@cat build/long/*.log
+
+# datasheet curves from the model bench's folders of the last sign-off run (needs matplotlib)
+RUNS ?= build/signoff/sdm/spec
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py $(RUNS)
+	$(PYTHON) layout/plot.py

@@ -531,3 +531,65 @@ Settling measured on drifting bias lines
    and code 0 until 4.55 us and steps the input for the transfer then; the figure is 34.8 ns at
    ss_hot. The slow recovery of the bias lines (pbias about 500 ns, from its 50 pF on a 20 uA
    diode) stays a weakness of the wake-up; the wake rows are met.
+
+Real-number model and its block runs
+------------------------------------
+
+The model's parameters come from three block runs that each bench makes at its own corner
+(tools/model_blocks.py): a forced-code run of both integrators and the summer in each mode
+(benches/loop.sp), and a run of the frozen OTA networks for noise, output limits and Cs1
+(benches/model_network.sp). Figures in this section are from the typical corner with the
+extracted first integrator, in `signoff sim` runs of the model bench, unless an entry says
+otherwise.
+
+Residue at the end of the transfer window
+   The first cut took the settling time constant from the residue that the 200 mV transfer
+   leaves at the end of a normal transfer window (45.3 ns at tt), against the value reached 440 ns
+   later. That residue was 2 to 4 uV of the opposite sign to the step, because x1 keeps drifting
+   slowly through the long phase, so the fit gave no time constant at all. The time constant now
+   comes from the tail between 5% and 0.5% of the step (1.7 ns for OTA1 and 3.3 ns for OTA2 at
+   tt), and the slew rate from the steepest 1 ns of the 700 mV transfer. The bench prints the
+   measured residues beside the model's, which shows that the model leaves out a slow part of
+   a few microvolts (1e-5 of the step). That part acts as a gain error of 1e-5 and is not
+   modelled.
+
+Common mode after the release is not geometric
+   The output common modes do not decay from one start value. OTA1 peaks at 58 mV one cycle after
+   the release and OTA2 at 62 mV eight cycles after it, when the integrators leave reset, and
+   both settle at an offset of their own (4 and 12 mV above vcm at tt) rather than at vcm. A
+   geometric fit from the release left residuals of 7.5 and 10 mV. The fit now starts at the
+   peak and takes the decay towards the settled level (ratios 0.32 and 0.73 a cycle, residuals
+   3.7 and 0.5 mV), and the model starts each common mode at its peak error. The model reaches
+   vcm rather than the settled level, which moves the swing limit by at most 12 mV of about
+   600 mV.
+
+Output limits from a railed operating point
+   Driving each OTA network with a gate offset of 0.8 V put the outputs at 0.08 and 1.67 V,
+   which is where the output devices leave saturation altogether, not where the integrator stops
+   being linear. The network run now steps the offset from 0.05 to 0.8 V and takes the outputs
+   at the last step where the OTA keeps a tenth of its small-signal gain (0.30 and 1.50 V for
+   OTA1 at tt). A first version placed 23 copies of each network in one operating point and
+   took over five minutes. One copy of each, stepped with alter, takes under a minute.
+
+Kit buffer missing from the cell netlist
+   The forced-code run replaces the comparators' done flags with a kit buffer on the latch
+   clock, as the settle bench does. A command bench gets only the listed cells in
+   $SIGNOFF_NETLIST, so the buffer was undefined. tools/model_blocks.py copies its subcircuit
+   from the kit's standard-cell netlist when the cell netlist lacks it.
+
+Deck without an analysis line
+   ngspice in batch mode ends a deck whose analyses are all in the control block with "no
+   simulations run", which the run's error check took for a failure. The network deck now ends
+   its control block with quit.
+
+Noise check at OSR 32
+   The model bench compares the in-band noise that n1 adds with sigma^2/OSR from a second run
+   without n1. At OSR 32 the quantization noise sits about 20 dB above the thermal floor, and
+   the difference of two runs is dominated by the change of the quantization pattern (10 dB off
+   at tt), so the comparison is made at OSR 128 only, where it was within 0.3 dB.
+
+Decimator flow
+   The stock flow stopped reading the synthesised netlist on the signed output port (STA-0171).
+   The flow's synthesis hook wraps the decimator in a top level with plain ports. With the
+   default core margin, data[22] sat beside the via stack of the last power strap and left two
+   spacing errors that detailed routing did not clear; a core margin of 4 um removes them.

@@ -53,7 +53,9 @@ here.
      - The resonator gain g is fitted from the states of the running transistor modulator,
        signed, in both modes (see R1), for the model to take.
      - ``sine`` and ``modulator`` benches print ``osr32_g`` and ``osr128_g``; own rows bound
-       both.
+       both. The model takes g from its own forced-code run in each mode (own row
+       ``model_resonator_osr32``). The planted fault summer_x2_weight (x2 weight 1 instead of
+       2) moves the model's fitted weight and fails ``sndr_osr32``.
    * - DR5
      - Magnitudes hide a spread of signed offsets and negative slacks or margins.
      - serious
@@ -63,7 +65,8 @@ here.
      - Nothing tied the decimator to pd.
      - serious
      - The decimator takes pd and waits 32 cycles after it.
-     - Not built yet; listed in signoff/pending.
+     - Decimator bench (row ``cic_bench``): pd pulses of 1 to 200 cycles, osr32 changed while
+       pd is high, first word against the full sinc3 window.
    * - DR7
      - Flicker noise and the current sources' thermal noise were left out of the noise
        budget.
@@ -146,13 +149,15 @@ here.
      - The reference takes the full window of 3R - 2 codes, a word whose window reaches before
        cycle 32 fails, the first strobe must come at the designed count, constant codes must give
        exactly +2^21, 0 or -2^21, and rst_n is also released with pd low and osr32 high.
-     - Not built yet; listed in signoff/pending.
+     - Decimator bench (benches/cic_tb.sv, row ``cic_bench``) with every one of these checks;
+       the planted fault cic_strobe_count (valid one strobe early) fails it.
    * - DR15
      - The model never drives up and dn high together, so a decimator that counts both as +1
        passes.
      - minor
      - The decimator bench forces up = dn = 1 on some cycles and checks that they count as 0.
-     - Not built yet; listed in signoff/pending.
+     - Decimator bench, row ``cic_bench``; a copy of the RTL that reads both bits as +1 or -1
+       failed it (not kept as a planted fault).
    * - DR16
      - The first OTA's noise was 192 to 206% of kT/C at OSR 128 against the budget's 120%,
        leaving 1.3 dB on the 86 dB row at ss_hot.
