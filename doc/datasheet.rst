@@ -124,3 +124,51 @@ follow every R edges.
 Each word is the sinc3 sum of the last 3R - 2 codes, scaled so that a constant code of +1 gives
 exactly +2^21. Raising pd clears the decimator and holds valid low. A word whose strobe comes in
 the cycle where pd rises is still delivered, because it was complete.
+
+Real-number model
+-----------------
+
+model/sdm_model.sv is a per-cycle model of the loop in real arithmetic, in full-scale units
+(1 FS = 0.8 V differential). One rising clock edge is one cycle:
+
+.. code-block:: text
+
+    yhi = u + w1hi*x1 + w2hi*x2 - thhi          ylo = u + w1lo*x1 + w2lo*x2 - thlo
+    v   = +1 if yhi > 0, -1 if ylo < 0, else 0
+    d1  = a1*u - a1dac*v - g*x2 + n1            n1 = a1 * sigma * gaussian
+    x1' = (1 - leak1)*x1 + d1 - s1(d1)          s: slew, then a linear tail, over transfer_ns
+    x2' = (1 - leak2)*x2 + a2*x1 - s2(a2*x1)
+    each state clipped at the swing left by its OTA's output common mode
+    cm' = vcm + ratio*(cm - vcm), from its start value at the release of pd
+
+The integrators stay at zero and the code at 0 for reset_cycles cycles after the release, as the
+phase generator holds them. Every parameter comes from block runs that the bench makes at its own
+corner with the extracted first integrator (tools/model_blocks.py), and none is typed in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - a1, a1dac, g, leak1, leak2, a2, the summer weights and thresholds
+     - forced-code run of both integrators and the summer in each mode (benches/loop.sp): the
+       codes of an ideal loop for a stepped input, then x2 parked at +-0.28 V with code 0; a
+       least-squares fit on the cycles with both states inside +-0.45 FS
+   * - slew1, tau1, slew2, tau2, transfer_ns
+     - the same run, two long transfers of 200 and 700 mV at its end
+   * - cm1_start, cm1_ratio, cm2_start, cm2_ratio, reset_cycles
+     - the same run, from the release of pd
+   * - swing limits, sigma
+     - frozen OTA networks (benches/model_network.sp): the outputs where the gain falls to a
+       tenth, .noise of the OTA, its feedback and its bias, and Cs1 from the cell netlist for
+       4kT/Cs1
+
+The noise of one cycle is the white noise with the same in-band power as kT/C of both phases plus
+the OTA's sampled noise, so it is an estimate from .noise and kT/C. The model bench runs a -6 dBFS
+sine for 65536 cycles in each mode (bin 83 at OSR 128 and bin 331 at OSR 32, prime bins near a
+third of each band) in a Hann window and prints the in-band SNDR. The modulator bench runs the
+model on its own quarter-scale DC stimulus and release and prints the gap of the two triangular
+means. The sine bench replays its transistor run one cycle at a time: each model cycle starts
+from the transistor's states and takes its input and code, and the rms error of the predicted x1
+and x2 and the decisions that the model would take otherwise (more than 0.02 FS from a threshold)
+are held by rows.

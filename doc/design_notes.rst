@@ -582,11 +582,40 @@ Deck without an analysis line
    simulations run", which the run's error check took for a failure. The network deck now ends
    its control block with quit.
 
-Noise check at OSR 32
-   The model bench compares the in-band noise that n1 adds with sigma^2/OSR from a second run
-   without n1. At OSR 32 the quantization noise sits about 20 dB above the thermal floor, and
-   the difference of two runs is dominated by the change of the quantization pattern (10 dB off
-   at tt), so the comparison is made at OSR 128 only, where it was within 0.3 dB.
+Noise check of n1
+   The model bench compares the in-band noise that n1 adds with sigma^2/OSR, from the difference
+   of runs with and without n1. At OSR 32 the quantization noise sits about 20 dB above the
+   thermal floor, and the difference of two runs was dominated by the change of the quantization
+   pattern (10 dB off at tt). At OSR 128 with the corner's own sigma the two are of one size, and
+   a single seed was within 0.3 dB at tt but not at every corner. The check now runs at OSR 128
+   with ten times sigma, where the added noise stands well above the quantization noise. Four
+   seeds (11 to 14) still left the gap at -0.4 dB, near the 0.5 dB bound, and sixteen gave
+   -0.11 dB, so the bench averages eight fixed seeds (1 to 8).
+
+Resonator fitted in the OSR 128 mode
+   In the first schedule the forced-code run had only the stepped input, where x2 follows x1, so
+   the columns of g, leak1 and the offset were nearly collinear. At ss_cold the fit gave
+   g = -2.6e-4 in the OSR 128 mode, where no resonator capacitor is switched in, and the model's
+   sndr128_db fell to 85.64 dB against the row's 86 dB. The schedule now adds hold segments that
+   park x2 at +-0.35 FS with code 0 and u = 0 for eight cycles each, which separates the three
+   columns. The ss_cold model bench with the new schedule has not been run yet.
+
+Reset window missing from the model
+   The first replay of the sine run started the model at the release of pd, while the phase
+   generator holds both integrators in reset for the first cycles. The model's states ran ahead
+   of the transistor's, and the rms x1 error was 30% FS. The model now holds its states at zero
+   and its code at 0 for reset_cycles, taken from the forced-code run (the first rise of phase 2,
+   8 cycles at tt).
+
+Free-running replay
+   A replay that ran the model's own states for the whole record accumulated the slow parts that
+   the model leaves out, and the x2 error grew to 4.5% FS by the end of the 288 cycles. The
+   replay now predicts one cycle at a time from the transistor's states at the start of the
+   cycle, with its input and code, which is what the state equations claim. On the tt sine run
+   the errors are 0.0071% (x1) and 0.0042% (x2) FS with no differing decision. An offline replay
+   of the same tt data with one parameter slipped at a time (leak1 of 1e-2, a changed a1, the sign
+   of g, a changed a2, summer weights of 3.6 and 2.4, a threshold of 0.4) moved a row past its
+   bound in each case.
 
 Decimator flow
    The stock flow stopped reading the synthesised netlist on the signed output port (STA-0171).

@@ -9,6 +9,8 @@ module sdm_model (
   input  real               u,         // full-scale units
   input  logic              replay,
   input  logic signed [1:0] code_in,
+  input  real               x1_in,     // replay: the states before this cycle's decision
+  input  real               x2_in,
   output logic              up,        // own decision, also during replay
   output logic              dn,
   output real               x1,        // full-scale units, after this cycle's update
@@ -18,16 +20,16 @@ module sdm_model (
 );
 
   // Parameter names
-  string names [31] = '{
+  string names [32] = '{
     "full_scale", "a1", "a1dac", "g32", "g128", "leak1", "leak2", "a2",
     "w1hi", "w2hi", "thhi", "w1lo", "w2lo", "thlo",
     "slew1", "tau1", "slew2", "tau2", "transfer_ns",
     "vcm", "cm1_start", "cm1_ratio", "cm2_start", "cm2_ratio",
     "swing1_high", "swing1_low", "swing2_high", "swing2_low",
-    "noise128", "noise32", "seed"
+    "noise128", "noise32", "seed", "reset_cycles"
   };
-  real values [31];
-  bit  given [31];
+  real values [32];
+  bit  given [32];
 
   real full_scale, a1, a1dac, g32, g128, leak1, leak2, a2;
   real w1hi, w2hi, thhi, w1lo, w2lo, thlo;
@@ -36,11 +38,13 @@ module sdm_model (
   real swing1_high, swing1_low, swing2_high, swing2_low;
   real noise128, noise32;
   integer seed;
+  integer reset_cycles;
 
   // Loop state
   real state1 = 0.0, state2 = 0.0;
   real cm1, cm2;
   bit  running = 0;
+  integer since_release = 0;
 
   // Parameter lookup
   function automatic integer index_of(string name);
@@ -158,6 +162,7 @@ module sdm_model (
     noise128    = value_of("noise128");
     noise32     = value_of("noise32");
     seed        = $rtoi(value_of("seed"));
+    reset_cycles = $rtoi(value_of("reset_cycles"));
 
     // Reject values the equations cannot use
     if (full_scale <= 0.0 || transfer_ns <= 0.0)
@@ -168,7 +173,19 @@ module sdm_model (
       $fatal(1, "sdm_model: noise sigmas must not be negative");
     if (value_of("seed") != seed)
       $fatal(1, "sdm_model: seed %g is not an integer", value_of("seed"));
+    if (value_of("reset_cycles") != reset_cycles || reset_cycles < 0)
+      $fatal(1, "sdm_model: reset_cycles %g is not a count", value_of("reset_cycles"));
   end
+
+  // Outputs while in power-down or in the reset window: no code, integrators at zero
+  task clear_outputs;
+    up  <= 1'b0;
+    dn  <= 1'b0;
+    x1  <= 0.0;
+    x2  <= 0.0;
+    yhi <= 0.0;
+    ylo <= 0.0;
+  endtask
 
   // One modulator cycle
   always @(posedge clk or posedge pd) begin : cycle
@@ -179,12 +196,8 @@ module sdm_model (
       state1 = 0.0;
       state2 = 0.0;
       running = 0;
-      up  <= 1'b0;
-      dn  <= 1'b0;
-      x1  <= 0.0;
-      x2  <= 0.0;
-      yhi <= 0.0;
-      ylo <= 0.0;
+      since_release = 0;
+      clear_outputs;
     end else begin
 
       // Start the common modes at the release
@@ -192,6 +205,21 @@ module sdm_model (
         cm1 = cm1_start;
         cm2 = cm2_start;
         running = 1;
+      end
+      since_release = since_release + 1;
+    end
+
+    // Hold the integrators in reset for the first cycles after the release
+    if (!pd && since_release <= reset_cycles) begin
+      clear_outputs;
+      cm1 = vcm + cm1_ratio * (cm1 - vcm);
+      cm2 = vcm + cm2_ratio * (cm2 - vcm);
+    end else if (!pd) begin
+
+      // Take the recorded states, so that a replay predicts one cycle at a time
+      if (replay) begin
+        state1 = x1_in;
+        state2 = x2_in;
       end
 
       // Decide

@@ -12,6 +12,7 @@ module sdm_model_run;
   logic signed [1:0] code_in = 2'sd0;
   logic              up, dn;
   real               x1, x2, yhi, ylo;
+  real               x1_in = 0.0, x2_in = 0.0;
 
   sdm_model model (.*);
 
@@ -23,6 +24,8 @@ module sdm_model_run;
   real    amplitude;
   real    replay_inputs [$];
   integer replay_codes [$];
+  real    replay_x1 [$];
+  real    replay_x2 [$];
 
   // Settings that every stimulus needs
   function automatic void read_common();
@@ -40,7 +43,7 @@ module sdm_model_run;
   function automatic void read_replay(string path);
     integer fd, number, code, count;
     string  line, extra;
-    real    value;
+    real    value, state1, state2;
 
     fd = $fopen(path, "r");
     if (fd == 0)
@@ -48,11 +51,13 @@ module sdm_model_run;
     number = 0;
     while ($fgets(line, fd) > 0) begin
       number++;
-      count = $sscanf(line, "%f %d %s", value, code, extra);
-      if (count != 2 || code < -1 || code > 1)
-        $fatal(1, "sdm_model_run: %s line %0d is not 'u code': %s", path, number, line);
+      count = $sscanf(line, "%f %d %f %f %s", value, code, state1, state2, extra);
+      if (count != 4 || code < -1 || code > 1)
+        $fatal(1, "sdm_model_run: %s line %0d is not 'u code x1 x2': %s", path, number, line);
       replay_inputs.push_back(value);
       replay_codes.push_back(code);
+      replay_x1.push_back(state1);
+      replay_x2.push_back(state2);
     end
     $fclose(fd);
     if (number == 0)
@@ -121,8 +126,11 @@ module sdm_model_run;
     #10 pd = 1'b0;
     for (integer n = 0; n < cycles; n++) begin
       u = input_at(n);
-      if (replay)
+      if (replay) begin
         code_in = replay_codes[n];
+        x1_in = replay_x1[n];
+        x2_in = replay_x2[n];
+      end
       tick();
       $fdisplay(fd, "%.17g %0d %.17g %.17g %.17g %.17g", u, integer'(up) - integer'(dn), x1, x2, yhi, ylo);
       if ((n + 1) % 65536 == 0 && n + 1 < cycles)

@@ -80,23 +80,29 @@ def test_noise_adds_sigma_squared_over_osr(folder):
 
 # replay
 
-def test_replay_of_own_codes_reproduces_the_states(folder):
+def test_replay_of_own_run_predicts_every_state(folder):
     params = model_run.write_params(IDEAL, folder / "slow.params", slew1=0.15, tau1=4.0, slew2=0.05,
                                     tau2=3.0, leak1=1e-3, leak2=2e-3, noise32=1e-4, cm1_start=1.2,
                                     cm1_ratio=0.5, swing1_high=1.5, swing1_low=0.3)
     own = model_run.run_sine(params, folder, 1, 0.5, 67, 16384, release=4)
+
+    # start each cycle from the states that the run held before it
+    before1 = np.concatenate([[0.0], own["x1"][:-1]])
+    before2 = np.concatenate([[0.0], own["x2"][:-1]])
     codes = own["code"].copy()
     codes[5000] = -codes[5000] if codes[5000] else 1
-    replayed, flipped = in_pairs(lambda: model_run.run_replay(params, folder, 1, own["u"], own["code"], release=4),
-                                 lambda: model_run.run_replay(params, folder, 1, own["u"], codes, release=4))
+    replayed, flipped = in_pairs(
+        lambda: model_run.run_replay(params, folder, 1, own["u"], own["code"], before1, before2, release=4),
+        lambda: model_run.run_replay(params, folder, 1, own["u"], codes, before1, before2, release=4))
     assert np.array_equal(replayed["u"], own["u"])
     assert np.array_equal(replayed["x1"], own["x1"])
     assert np.array_equal(replayed["x2"], own["x2"])
     assert np.array_equal(replayed["code"], own["code"])
 
-    # Check that a changed code moves the states from its own cycle on
+    # Check that a changed code moves only the prediction of its own cycle
     assert np.array_equal(flipped["x1"][:5000], own["x1"][:5000])
     assert flipped["x1"][5000] != own["x1"][5000]
+    assert np.array_equal(flipped["x1"][5001:], own["x1"][5001:])
 
 
 # settling, swing and common mode

@@ -40,12 +40,23 @@ def forced_run(clip=None):
     return inputs, codes, s1, s2, upper, lower
 
 
-def test_schedule_keeps_the_ideal_loop_in_range():
-    print("forced inputs through the ideal loop")
+def test_schedule_keeps_ideal_states_in_range():
+    print("forced cycles through ideal integrators")
     cycles = blocks.schedule()
-    _, states, _ = blocks.ideal_loop([u for u, _, _ in cycles[:-3]])
+    x1 = x2 = 0.0
+    states = []
+    for u, v, _ in cycles[:-3]:
+        states.append((x1, x2))
+        x1, x2 = x1 + 0.5 * (u - v), x2 + x1
+    states = np.array(states)
     assert np.max(np.abs(states)) <= blocks.IN_RANGE + 1e-9
+    assert np.all(np.abs([u for u, _, _ in cycles]) <= 1.0)
     assert [long for _, _, long in cycles[-3:]] == [True, True, False]
+    # each hold parks x2 at its target with x1 at zero
+    held = [k for k in range(1, len(cycles) - 3) if cycles[k - 1][:2] == (0.0, 0) and k > blocks.COMMON_MODE_CYCLES]
+    assert held
+    for target in blocks.HOLD_TARGETS:
+        assert np.any(np.all(np.isclose(states, [0.0, target], atol=2e-3), axis=1))
 
 
 def test_fit_recovers_known_coefficients():
@@ -169,3 +180,16 @@ def test_parameter_file_holds_every_name(tmp_path):
     blocks.write_parameters(tmp_path / "model.params", found, "test")
     names = [line.split()[0] for line in (tmp_path / "model.params").read_text().split("\n") if line and line[0] != "#"]
     assert names == list(blocks.PARAMETERS)
+
+
+def test_reset_cycles_count_decisions_before_the_first_phase_2():
+    edges = 1.0e-6 + 100e-9 * np.arange(20)
+    times = np.arange(0, 3.0e-6, 0.5e-9)
+    p2 = np.zeros_like(times)
+    for edge in edges[8:]:
+        p2[(times > edge + 3e-9) & (times < edge + 45e-9)] = 1.8
+    assert blocks.reset_cycles(times, p2, 1.8, edges) == 8
+    p2[(times > edges[2] + 3e-9) & (times < edges[2] + 45e-9)] = 1.8
+    assert blocks.reset_cycles(times, p2, 1.8, edges) == 2
+    with pytest.raises(measure.MeasurementError):
+        blocks.reset_cycles(times, np.zeros_like(times), 1.8, edges)

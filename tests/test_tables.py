@@ -83,3 +83,18 @@ def test_table_names_the_model_and_its_comparisons(tmp_path):
     assert next(line for line in lines if line.startswith("| model_agreement |")).endswith(
         "| model against extracted integ1, other blocks schematic |")
     assert next(line for line in lines if line.startswith("| dc_mean |")).endswith("| extracted integ1, other blocks schematic |")
+
+
+def test_characteristics_take_the_range_over_corners_in_any_order(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nota1_settle,ss_cold,27.6,ns,schematic\n"
+                      "ota1_settle,tt,16.7,ns,schematic\nota1_settle,ff_cold,12.4,ns,schematic\n")
+    lines = results_table.characteristics([("sdm", values)], {"ota1_settle"})
+    assert lines[2].startswith("| ota1_settle | 12.4 | 16.7 | 27.6 | <= 40 ns |")
+
+
+def test_characteristics_refuse_a_row_without_figures(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nota1_settle,tt,16.7,ns,schematic\n")
+    with pytest.raises(SystemExit):
+        results_table.characteristics([("sdm", values)], {"power"})

@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).parent))
 
 import model_blocks as blocks
@@ -18,6 +20,7 @@ CYCLES = 65536
 RELEASE = 10
 # tone bins: prime, a third of each band
 MODES = ((128, False, 83), (32, True, 331))
+NOISE_SEEDS = tuple(range(1, 9))
 
 
 def corner_parameters(folder, loops, network, seed):
@@ -33,19 +36,28 @@ def corner_parameters(folder, loops, network, seed):
     return paths
 
 
-def added_noise_gap(params, folder, osr, osr32, bin, sndr_db):
-    """In-band noise that n1 adds, against sigma^2 / OSR, in dB; from a run with n1 set to zero."""
-    quiet = folder / f"quiet{osr}.params"
-    model_run.write_params(params, quiet, noise128=0, noise32=0)
-    columns = model_run.run_sine(quiet, folder, osr32, AMPLITUDE, bin, CYCLES, release=RELEASE)
-    quiet_db = spectrum.sndr_db(columns["code"], osr, bin)
+def added_noise_gap(params, folder, osr, osr32, bin):
+    """In-band noise that n1 adds against sigma^2 / OSR, in dB, with sigma raised tenfold.
+
+    With the corner's own sigma the thermal floor and the quantization noise are of one size,
+    and the difference of two runs mostly shows the change of the quantization pattern. Ten
+    times sigma puts the added noise 20 dB above it, and n1 enters the loop linearly, so the
+    check of its level and scaling holds at any sigma. Eight seeds are averaged.
+    """
     signal = AMPLITUDE ** 2 / 2
-    added = signal * (10 ** (-sndr_db / 10) - 10 ** (-quiet_db / 10))
-    sigma = float(model_run.read_params(params)[f"noise{osr}"])
-    expected = sigma ** 2 / osr
+    sigma = 10 * float(model_run.read_params(params)[f"noise{osr}"])
+    quiet = model_run.write_params(params, folder / f"quiet{osr}.params", noise128=0, noise32=0)
+    loud = model_run.write_params(params, folder / f"loud{osr}.params", **{f"noise{osr}": sigma})
+    columns = model_run.run_sine(quiet, folder, osr32, AMPLITUDE, bin, CYCLES, release=RELEASE)
+    quiet_power = signal * 10 ** (-spectrum.sndr_db(columns["code"], osr, bin) / 10)
+    powers = []
+    for seed in NOISE_SEEDS:
+        columns = model_run.run_sine(loud, folder, osr32, AMPLITUDE, bin, CYCLES, release=RELEASE, seed=seed)
+        powers.append(signal * 10 ** (-spectrum.sndr_db(columns["code"], osr, bin) / 10))
+    added = float(np.mean(powers)) - quiet_power
     if added <= 0:
-        return quiet_db, float("inf")
-    return quiet_db, 10 * math.log10(added / expected)
+        raise model_run.ModelRunError("n1 adds no in-band noise")
+    return 10 * math.log10(added / (sigma ** 2 / osr))
 
 
 def main():
@@ -63,10 +75,7 @@ def main():
         sndr = spectrum.sndr_db(columns["code"], osr, bin)
         print(f"sndr{osr}_db = {sndr:.2f}")
         if osr == 128:
-            # at OSR 32 the quantization noise hides the thermal floor by some 20 dB
-            quiet, gap = added_noise_gap(paths[osr32], folder / "model", osr, osr32, bin, sndr)
-            print(f"sndr{osr}_noiseless_db = {quiet:.2f}")
-            print(f"noise{osr}_gap_db = {abs(gap):.2f}")
+            print(f"noise{osr}_gap_db = {abs(added_noise_gap(paths[osr32], folder / 'model', osr, osr32, bin)):.2f}")
     print(f"model_bench_s = {time.time() - started:.0f}")
 
 

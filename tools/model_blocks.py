@@ -23,9 +23,11 @@ PERIOD = 100e-9
 FIRST_DECISION = 1.0e-6
 LEAD = 3e-9
 LONG_PHASE = 450e-9
-COMMON_MODE_CYCLES = 20
+COMMON_MODE_CYCLES = 16
 STEP_INPUTS = (0.25, -0.4, 0.1, 0.45, -0.15, -0.5)
-STEP_CYCLES = 6
+STEP_CYCLES = 4
+HOLD_TARGETS = (0.35, -0.35)
+HOLD_CYCLES = 8
 IN_RANGE = 0.45
 MINIMUM_FIT_CYCLES = 16
 SMALL_STEP = 0.2
@@ -50,17 +52,51 @@ def ideal_loop(inputs, x1=0.0, x2=0.0):
     return codes, states, (x1, x2)
 
 
+def transfer(step):
+    """Input and code (full-scale units) that move x1 by step with a1 = 1/2."""
+    if abs(2 * step) <= 0.75:
+        return 2 * step, 0
+    code = -1 if step > 0 else 1
+    return 2 * step + code, code
+
+
+def hold_segments(x1, x2):
+    """Cycles that park x2 at each hold target with x1 near zero and then hold u = 0 and code 0.
+
+    While held, x1 moves only by the resonator, the leak and the offset, which separates them.
+    Returns the cycles and the ideal states after them.
+    """
+    cycles = []
+    for target in HOLD_TARGETS:
+        while abs(target - x2 - x1) > 1e-3:
+            push = float(np.clip(target - x2 - x1, -0.4, 0.4))
+            for step in (push - x1, -push):
+                u, v = transfer(step)
+                cycles.append((u, v, False))
+                x1, x2 = x1 + step, x2 + x1
+        cycles += [(0.0, 0, False)] * HOLD_CYCLES
+        x2 += HOLD_CYCLES * x1
+    return cycles, (x1, x2)
+
+
+def forced_cycles():
+    """Forced cycles after the common-mode wait: the stepped input with the ideal loop's codes,
+    then the hold segments."""
+    inputs = [level for level in STEP_INPUTS for _ in range(STEP_CYCLES)]
+    codes, _, state = ideal_loop(inputs)
+    holds, state = hold_segments(*state)
+    return [(u, v, False) for u, v in zip(inputs, codes)] + holds, state
+
+
 def schedule():
     """Per-cycle input (full-scale units), code and phase-2 length of the forced-code run.
 
     The run starts with zero input and code 0 while the common mode settles, follows the ideal
-    loop through a stepped input, and ends with two long transfers: a small step away from zero
-    and a large step back across it.
+    loop through a stepped input, parks x2 at two levels of opposite sign, and ends with two long
+    transfers: a small step away from zero and a large step back across it.
     """
-    cycles = [(0.0, 0, False)] * COMMON_MODE_CYCLES
-    inputs = [level for level in STEP_INPUTS for _ in range(STEP_CYCLES)]
-    codes, _, (x1, x2) = ideal_loop(inputs)
-    cycles += [(u, v, False) for u, v in zip(inputs, codes)]
+    forced, (x1, _) = forced_cycles()
+    cycles = [(0.0, 0, False)] * COMMON_MODE_CYCLES + forced
 
     # transfers step x1 by a1 (u - v) with a1 = 1/2
     direction = 1.0 if x1 >= 0 else -1.0
@@ -363,6 +399,17 @@ def unsettled(step, slew, tau, window):
     return math.copysign(left, step)
 
 
+def reset_cycles(times, p2, supply, edges):
+    """Decisions after the release with no phase 2 after them, while the loop is held in reset."""
+    high = measure._array(p2, "p2", 2) > supply / 2
+    rises = times[np.flatnonzero(~high[:-1] & high[1:])]
+    rises = rises[rises > edges[0] - PERIOD]
+    if rises.size == 0:
+        raise measure.MeasurementError("phase 2 never starts after the release")
+    # the decision just before the first phase 2 is the first one that the loop takes
+    return int(np.sum(edges < rises[0])) - 1
+
+
 def transfer_window(times, p2d, p2, supply, edges):
     """Median time from the rise of p2d to the fall of p2 over the given decision edges (ns)."""
     windows = []
@@ -388,18 +435,19 @@ def loop_figures(cycles, times, columns, supply):
     edges, _ = timing(cycles)
     values = cycle_values(times, columns, edges)
     codes = np.array([v for _, v, _ in cycles], dtype=float)
-    forced = slice(COMMON_MODE_CYCLES, COMMON_MODE_CYCLES + len(STEP_INPUTS) * STEP_CYCLES + 1)
+    forced = slice(COMMON_MODE_CYCLES, len(cycles) - 2)
     found = fit_coefficients(values["input"][forced], codes[forced], values["x1"][forced], values["x2"][forced],
                              values["upper"][forced], values["lower"][forced])
 
-    settled = slice(0, COMMON_MODE_CYCLES + len(STEP_INPUTS) * STEP_CYCLES)
+    settled = slice(0, len(cycles) - 3)
     for side in ("1", "2"):
         start, ratio, residual = common_mode_fit(values[f"cm{side}"][settled], values["vcm"][settled])
         found[f"cm{side}_start"], found[f"cm{side}_ratio"], found[f"cm{side}_residual"] = start, ratio, residual
         found[f"cm{side}_settled"] = float(np.median(values[f"cm{side}"][settled][-10:]) - np.median(values["vcm"][settled][-10:]))
     found["vcm"] = float(np.mean(values["vcm"][settled]))
 
-    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[2:COMMON_MODE_CYCLES])
+    found["reset_cycles"] = reset_cycles(times, columns["p2"], supply, edges)
+    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[found["reset_cycles"]:COMMON_MODE_CYCLES])
     small_edge, large_edge = edges[-3], edges[-2]
     transfers = {
         "small": (transfer_settling(times, columns["x1"], columns["p2d"], supply, small_edge), small_edge, "x1"),
@@ -445,7 +493,7 @@ def network_figures(limits, sampling, vectors, temperature):
 PARAMETERS = ("full_scale", "a1", "a1dac", "g32", "g128", "leak1", "leak2", "a2", "w1hi", "w2hi", "thhi",
               "w1lo", "w2lo", "thlo", "slew1", "tau1", "slew2", "tau2", "transfer_ns", "vcm", "cm1_start",
               "cm1_ratio", "cm2_start", "cm2_ratio", "swing1_high", "swing1_low", "swing2_high", "swing2_low",
-              "noise128", "noise32", "seed")
+              "noise128", "noise32", "seed", "reset_cycles")
 
 
 def parameters(loop, network, other_g=None, seed=1):
@@ -468,7 +516,7 @@ def write_parameters(path, found, note):
     lines = [f"# {line}" for line in note.split("\n")]
     for name in PARAMETERS:
         value = found[name]
-        lines.append(f"{name} {int(value)}" if name == "seed" else f"{name} {value:.10g}")
+        lines.append(f"{name} {int(value)}" if name in ("seed", "reset_cycles") else f"{name} {value:.10g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -500,6 +548,7 @@ def report(loops, network, prefix=""):
                      "slew1", "tau1", "slew2", "tau2"):
             print(f"{prefix}{mode}_{name} = {loop[name]:.6g}")
         print(f"{prefix}{mode}_fit_cycles = {loop['fit_cycles']}")
+        print(f"{prefix}{mode}_reset_cycles = {loop['reset_cycles']}")
         print(f"{prefix}{mode}_fit_residual_mv = {1e3 * max(loop['residual1'], loop['residual2']):.4f}")
         print(f"{prefix}{mode}_cm_residual_mv = {1e3 * max(loop['cm1_residual'], loop['cm2_residual']):.3f}")
         print(f"{prefix}{mode}_cm1_settled_mv = {1e3 * loop['cm1_settled']:.3f}")

@@ -150,24 +150,29 @@ def run_dc(params, folder, osr32, amplitude, cycles, release=1, seed=None):
 def run_recorded(params, folder, osr32, inputs, release=1, seed=None):
     """Given inputs, one a cycle, with the model's own decisions."""
     inputs = np.asarray(inputs, dtype=float)
-    return run_replay(params, folder, osr32, inputs, np.zeros_like(inputs), release, seed, stimulus="recorded")
+    zeros = np.zeros_like(inputs)
+    return run_replay(params, folder, osr32, inputs, zeros, zeros, zeros, release, seed, stimulus="recorded")
 
 
-def run_replay(params, folder, osr32, inputs, codes, release=1, seed=None, stimulus="replay"):
-    """Inputs with the state update driven by the given codes; the code column is the model's own decision."""
-    inputs = np.asarray(inputs, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if inputs.ndim != 1 or inputs.shape != codes.shape or inputs.size == 0:
-        raise ModelRunError("replay needs as many codes as inputs, and at least one")
-    if not np.all(np.isfinite(inputs)) or not np.all(np.isin(codes, (-1, 0, 1))):
-        raise ModelRunError("replay inputs must be finite and codes -1, 0 or +1")
+def run_replay(params, folder, osr32, inputs, codes, x1, x2, release=1, seed=None, stimulus="replay"):
+    """One-cycle predictions from recorded inputs, codes and states (full-scale units).
+
+    Each cycle starts from the given x1 and x2 and integrates with the given code, so the x1 and
+    x2 columns predict the next cycle's states; the code column is the model's own decision.
+    """
+    inputs, codes, x1, x2 = (np.asarray(values, dtype=float) for values in (inputs, codes, x1, x2))
+    if inputs.ndim != 1 or inputs.size == 0 or not inputs.shape == codes.shape == x1.shape == x2.shape:
+        raise ModelRunError("replay needs as many codes and states as inputs, and at least one")
+    if not all(np.all(np.isfinite(values)) for values in (inputs, x1, x2)) or not np.all(np.isin(codes, (-1, 0, 1))):
+        raise ModelRunError("replay inputs and states must be finite and codes -1, 0 or +1")
 
     # Write the replayed cycles at full precision
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     handle, replay_name = tempfile.mkstemp(dir=folder, prefix="replay_in_", suffix=".txt")
     with os.fdopen(handle, "w") as replay_file:
-        replay_file.writelines(f"{float(value)!r} {int(code)}\n" for value, code in zip(inputs, codes))
+        replay_file.writelines(f"{float(value)!r} {int(code)} {float(state1)!r} {float(state2)!r}\n"
+                               for value, code, state1, state2 in zip(inputs, codes, x1, x2))
     data = run(params, folder, osr32, stimulus, inputs.size, release, seed,
                {"replay_in": Path(replay_name).resolve()})
     os.remove(replay_name)

@@ -55,7 +55,7 @@ def with_block_runs(folder, header, netlist, supply, temperature, deck, osr32):
         models = pool.submit(blocks.block_runs, folder / "blocks", header, netlist, supply, temperature, (osr32,))
         cpu = transistor.result()
         loops, network = models.result()
-    blocks.report(loops, network)
+    blocks.report(loops, network, prefix="block_")
     params = folder / f"model{32 if osr32 else 128}.params"
     found = blocks.parameters(loops[osr32], network, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
     blocks.write_parameters(params, found, f"Model parameters at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "

@@ -82,12 +82,34 @@ def table(sections):
     return lines
 
 
+def characteristics(sections, names):
+    """Lines of a datasheet table: minimum, typical (tt) and maximum over the corners of the named rows."""
+    lines = ["| Row | Min | Typ | Max | Limit | From |", "|---|---|---|---|---|---|"]
+    for config, values_csv in sections:
+        values = read_values(values_csv)
+        for row in rows(config):
+            if row["name"] not in names:
+                continue
+            measured = values.get(row["name"], {})
+            if not measured:
+                raise SystemExit(f"results_table.py: row {row['name']} has no figures in {values_csv}")
+            figures = [float(value) for value, _ in measured.values()]
+            typical = f"{float(measured['tt'][0]):.4g}" if "tt" in measured else ""
+            low, high = (f"{min(figures):.4g}", f"{max(figures):.4g}") if len(figures) > 1 else ("", "")
+            netlists = {netlist for _, netlist in measured.values()}
+            lines.append(f"| {row['name']} | {low} | {typical} | {high} | {limit(row)} | {source(row, netlists)} |")
+    return lines
+
+
 def main(arguments):
+    names = None
+    if arguments[:1] == ["--rows"]:
+        names, arguments = set(arguments[1].split(",")), arguments[2:]
     if len(arguments) % 2:
-        raise SystemExit("usage: results_table.py [CONFIG VALUES_CSV]...")
+        raise SystemExit("usage: results_table.py [--rows ROW,...] [CONFIG VALUES_CSV]...")
     sections = list(zip(arguments[0::2], arguments[1::2])) or [
         ("sdm", ROOT / "build/signoff/sdm/spec/values.csv"), ("integ1", ROOT / "build/signoff/integ1/spec/values.csv")]
-    print("\n".join(table(sections)))
+    print("\n".join(characteristics(sections, names) if names else table(sections)))
 
 
 if __name__ == "__main__":

@@ -17,25 +17,31 @@ DECK = modulator.ROOT / "benches" / "sine.sp"
 RELEASE = 0.95e-6
 DECISIONS = 288
 # decisions this far from either threshold (full-scale units) must agree
-MARGIN = 0.1
+MARGIN = 0.02
+# the comparison starts where conversion does
+FIRST = 32
 
 
 def replay(params, folder, inputs, codes, x1, x2):
-    """Model states driven by the transistor run's inputs and codes, against the run's own states.
+    """One-cycle predictions of the model from the transistor run, against the run's next states.
 
-    inputs, x1 and x2 are differential volts before each decision, codes the decisions. Returns the
+    Each cycle of the model starts from the run's states and takes its input and code, and its
+    decision is taken on the run's states. inputs, x1 and x2 are differential volts before each
+    decision, codes the decisions. Returns the
     rms error of x1 and x2 in % of full scale and the count of decisions that the model takes
-    otherwise while both of its summer outputs sit more than MARGIN from their thresholds.
+    otherwise while both of its summer outputs sit more than MARGIN from their thresholds, both
+    from cycle 32 on.
     """
     quiet = folder / "replay.params"
     model_run.write_params(params, quiet, noise128=0, noise32=0)
-    columns = model_run.run_replay(quiet, folder, True, inputs / measure.FULL_SCALE, codes, release=1)
+    columns = model_run.run_replay(quiet, folder, True, inputs / measure.FULL_SCALE, codes, x1 / measure.FULL_SCALE,
+                                   x2 / measure.FULL_SCALE, release=1)
     own, model_x1, model_x2, upper, lower = (columns[name] for name in ("code", "x1", "x2", "yhi", "ylo"))
     # the model prints each state after its update, the run holds it before the next decision
-    error1 = model_x1[:-1] - x1[1:] / measure.FULL_SCALE
-    error2 = model_x2[:-1] - x2[1:] / measure.FULL_SCALE
+    error1 = (model_x1[:-1] - x1[1:] / measure.FULL_SCALE)[FIRST - 1:]
+    error2 = (model_x2[:-1] - x2[1:] / measure.FULL_SCALE)[FIRST - 1:]
     clear = (np.abs(upper) > MARGIN) & (np.abs(lower) > MARGIN)
-    differ = int(np.sum((own != codes) & clear))
+    differ = int(np.sum(((own != codes) & clear)[FIRST:]))
     return 100 * float(np.sqrt(np.mean(error1 ** 2))), 100 * float(np.sqrt(np.mean(error2 ** 2))), differ
 
 

@@ -116,7 +116,16 @@ tests of the measurements, draws the first integrator's core (`make layout`, whi
 layout/sdm_integ1.py into build/gds/sdm_integ1.gds), and then runs `signoff run` on every
 configuration in signoff/, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs
 what is missing and calls `make check`. `python3 layout/plot.py` redraws doc/sdm_integ1_layout.png
-from the GDS.
+from the GDS. `make flow` runs the decimator through the stock OpenROAD flow into build/flow.
+`make datasheet` redraws the datasheet's curves from the model bench's folders of the last
+`signoff run` (it needs matplotlib, which CI does not install). doc/datasheet.rst is the user
+guide of the IP.
+
+`make long` runs outside CI. It simulates the schematic transistor modulator in the OSR 32 mode
+for 2048 cycles with a coherent -6 dBFS sine at tt, ss_cold and ff_cold side by side (about an
+hour and a half each on a shared machine), computes the SNDR over the OSR 32 band from each
+bitstream, and runs the model with the same corner's block runs on the recorded input over 20
+seeds. The figures are in the datasheet.
 
 `make crossings` runs outside CI. It simulates the settle, stability, noise, decision, bias, summer and
 phases benches and the modulator's sine and wake benches at four crossings of the specification's
@@ -168,6 +177,8 @@ high, up and dn are held low (code 0).
 | sdm_bias | mirrors of the bench current, cascode lines, boost copies at unit density |
 | sdm_phases | non-overlapping phases, latch clock, DAC decode, power-down and reset timing |
 | sdm_modulator | wiring only |
+| sdm_model | real-number model of the loop in SystemVerilog (model/sdm_model.sv), parameters from the block runs of tools/model_blocks.py |
+| sdm_cic | third-order CIC decimator in SystemVerilog (rtl/sdm_cic.sv), ratios 128 and 32, 23-bit words; flow scripts in flow/ |
 
 The modulator has 658 MOS devices in its schematics, counted by tools/count_transistors.py with
 each kit standard cell expanded from the kit's netlist, against a budget of 500. The phase
@@ -189,13 +200,15 @@ over the 12 minutes of the plan's budget.
 
 ## Tools
 
-The project needs ngspice (45 was used), Python 3 with NumPy, pytest and the klayout module, GNU
-make, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
+The project needs ngspice (45 was used), Icarus Verilog (13), Yosys with read_slang, OpenROAD
+with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module,
+GNU make, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
 `signoff run signoff/sdm.toml` judges every row of the specification at the four corners, with
-the first integrator simulated from its extracted layout. `signoff run signoff/integ1.toml` checks
-the drawn first integrator alone: DRC in the kit's KLayout deck and Magic's rules, LVS against
-cells/sdm_integ1.spice, and the settling row on the extracted core. Each run's last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
-stands in signoff/pending with its reason.
+the first integrator simulated from its extracted layout, and the decimator's bench, reset test
+and flow. `signoff run signoff/integ1.toml` checks the drawn first integrator alone: DRC in the
+kit's KLayout deck and Magic's rules, LVS against cells/sdm_integ1.spice, and the settling row on
+the extracted core. Each run's last line decides, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure stands in signoff/pending with its reason.
 
 ## Documents
 
