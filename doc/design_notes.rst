@@ -598,7 +598,8 @@ Resonator fitted in the OSR 128 mode
    g = -2.6e-4 in the OSR 128 mode, where no resonator capacitor is switched in, and the model's
    sndr128_db fell to 85.64 dB against the row's 86 dB. The schedule now adds hold segments that
    park x2 at +-0.35 FS with code 0 and u = 0 for eight cycles each, which separates the three
-   columns. The ss_cold model bench with the new schedule has not been run yet.
+   columns. The ss_cold model bench with the new schedule (signoff sim of the model bench at
+   ss_cold, commit a4035e5, extracted first integrator) fitted g = -3.2e-5 and gave 89.05 dB.
 
 Reset window missing from the model
    The first replay of the sine run started the model at the release of pd, while the phase
