@@ -172,3 +172,274 @@ means. The sine bench replays its transistor run one cycle at a time: each model
 from the transistor's states and takes its input and code, and the rms error of the predicted x1
 and x2 and the decisions that the model would take otherwise (more than 0.02 FS from a threshold)
 are held by rows.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold
+(1.98 V, 0 C). Min and max are taken over the corners where a row runs at every corner, and Typ is
+tt. Every figure is from the CI run of a clean clone of commit 03a5a48 (`signoff run
+signoff/sdm.toml` and `signoff run signoff/integ1.toml`, both SIGNOFF PASS), which the README's
+results table gives in full. In the From column, "extracted integ1" means the whole modulator in
+ngspice with the first integrator from its extracted layout and the other blocks from their
+schematics, and "model" means the real-number model with parameters from block runs of the same
+netlists at the same corner. The noise figures are estimates from .noise and kT/C, because
+ngspice has no periodic noise analysis.
+
+.. list-table:: Electrical characteristics over tt, ss_cold, ss_hot and ff_cold
+   :header-rows: 1
+
+   * - Parameter (row)
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Specification's limit
+     - From
+   * - SNDR, OSR 128 (sndr_osr128)
+     - -6 dBFS sine, 65536 cycles
+     - 88.63
+     - 88.63
+     - 90.31
+     - >= 86 dB
+     - model
+   * - SNDR, OSR 32 (sndr_osr32)
+     - -6 dBFS sine, 65536 cycles
+     - 64.87
+     - 64.87
+     - 66.15
+     - >= 64 dB
+     - model
+   * - DC error (dc_mean)
+     - quarter scale, 256 cycles after 32
+     - 0.0061
+     - 0.0061
+     - 0.0242
+     - <= 1 % FS
+     - extracted integ1
+   * - Sine tracking error (sine_track)
+     - OSR 32, 288 cycles
+     - 0.01982
+     - 0.01982
+     - 0.06051
+     - <= 0.1 % FS
+     - extracted integ1
+   * - Supply power (power)
+     - tt, 1.8 V, 27 C
+     -
+     - 2.035
+     -
+     - <= 2.8 mW
+     - extracted integ1
+   * - First OTA settling to 0.1 % (ota1_settle)
+     - 200 mV step
+     - 12.44
+     - 16.73
+     - 27.58
+     - <= 40 ns
+     - extracted integ1
+   * - OTA1 common mode 2 us after pd falls (ota1_cm_wake)
+     - worse of two releases
+     - 1.991
+     - 2.908
+     - 9.072
+     - <= 20 mV
+     - extracted integ1
+   * - OTA2 common mode 2 us after pd falls (ota2_cm_wake)
+     - worse of two releases
+     - 10.5
+     - 10.5
+     - 12.78
+     - <= 20 mV
+     - extracted integ1
+   * - Comparator offset, sigma (comparator_offset)
+     - 30 mismatch samples, tt
+     -
+     - 2.943
+     -
+     - <= 8 mV
+     - schematic
+   * - First OTA offset, sigma (ota1_offset)
+     - 30 mismatch samples, tt
+     -
+     - 0.441
+     -
+     - <= 2 mV
+     - schematic OTA1 core
+   * - First OTA noise, OSR 128 (ota1_noise_osr128)
+     - estimate from .noise and kT/C
+     - 94.6
+     - 101.1
+     - 106.8
+     - <= 120 % of 4kT/Cs1
+     - schematic OTA1 core
+   * - First OTA noise, OSR 32 (ota1_noise_osr32)
+     - estimate from .noise and kT/C
+     - 90.06
+     - 96.43
+     - 101.7
+     - <= 120 % of 4kT/Cs1
+     - schematic OTA1 core
+   * - First integrator gain (integrator1_gain)
+     -
+     - 0.4989
+     - 0.4991
+     - 0.4993
+     - 0.475 to 0.525
+     - extracted integ1
+   * - DAC to input gain ratio (integrator1_dac_ratio)
+     -
+     - 0.9982
+     - 0.9995
+     - 0.9997
+     - 0.996 to 1.004
+     - extracted integ1
+   * - Resonator g, OSR 32 (resonator_osr32)
+     -
+     - 0.002641
+     - 0.002739
+     - 0.002943
+     - 0.0022 to 0.0034
+     - extracted integ1
+   * - Model against transistors, DC (model_agreement)
+     - quarter scale
+     - 0.0061
+     - 0.0242
+     - 0.0242
+     - <= 0.5 % FS
+     - model against extracted integ1
+   * - CIC setup slack (cic_setup_slack)
+     - 10 MHz, 5 % derate
+     -
+     - 20.5
+     -
+     - >= 0 ns
+     - routed, slow and fast Liberty
+   * - CIC hold slack (cic_hold_slack)
+     - 10 MHz, 5 % derate
+     -
+     - 0.1471
+     -
+     - >= 0 ns
+     - routed, slow and fast Liberty
+
+With kT/C and without quantization noise, the noise estimate puts the thermal floor 91.9 dB below
+a -6 dBFS tone at OSR 128 and 86.0 dB at OSR 32 at tt (91.1 and 85.1 dB at ss_hot), from the
+schematic OTA core. This floor is why the stretch SNDR of 92 dB at OSR 128 is missed: the model
+reaches 88.6 to 90.3 dB over the corners.
+
+Curves
+------
+
+The curves are drawn by tools/datasheet_plots.py (`make datasheet`) from the model bench's run
+folders of the same CI run.
+
+.. image:: model_spectrum.png
+   :width: 80%
+
+The model's output spectrum at -6 dBFS at tt, 65536 cycles in a Hann window. The dashed lines
+mark the two bands. In the OSR 32 mode the resonator's notch sits inside the band.
+
+.. image:: model_sndr_amplitude.png
+   :width: 80%
+
+SNDR against input amplitude from the model at tt, in 5 dB steps. The peak SNDR is 89.6 dB at
+OSR 128 and 65.7 dB at OSR 32, both at -5 dBFS. Above that the 3-level quantizer overloads, and
+the SNDR falls to 53 dB and 40 dB at 0 dBFS. The dynamic range, taken where a line through the
+points at -40 dBFS and below reaches 0 dB, is 90.8 dB at OSR 128 and 84.2 dB at OSR 32. The
+points below -60 dBFS scatter by a few dB, so the dynamic range is an estimate.
+
+.. image:: common_mode_wake.png
+   :width: 80%
+
+Both OTAs' output common mode after the release of pd at every corner, from the model bench's
+forced-code block run with the extracted first integrator. The integrators are held in reset
+until the eighth rising edge (0.8 us), and forced codes and a stepped input drive them after it.
+In the reset window the first OTA's common mode overshoots by up to 130 mV at ss_cold and ss_hot
+while the bias lines start, and it has settled before the first transfer.
+The rows ota1_cm_wake and ota2_cm_wake come from the modulator's own wake bench instead, at the
+end of the phase 2 nearest 2 us after each release.
+
+.. image:: settling_extracted.png
+   :width: 80%
+
+The first integrator's 200 mV transfer in the same block run, as the error against its final
+value, with the extracted core. The grey line is 0.1%.
+
+Long transistor record
+----------------------
+
+A 288-cycle modulator run is too short for an SNDR, so `make long` checks the model against a
+longer transistor record outside CI. It simulates the whole modulator from its schematics in the
+OSR 32 mode for 2048 decisions with a coherent -6 dBFS sine (bin 7 of 2048, 34.18 kHz), computes
+the SNDR over the OSR 32 band from the bitstream, and runs the model with the same corner's block
+runs on the recorded input with seeds 1 to 20. A record this short varies by several dB from one
+noise realisation to the next, so the transistor figure is placed in the spread of the seeds
+rather than compared with one model run. The table is from `make long` on commit a4035e5, one
+ngspice thread a corner, three corners side by side.
+
+.. list-table:: Long record, OSR 32, 2048 decisions, schematic transistors against the model
+   :header-rows: 1
+
+   * - Corner
+     - Transistor SNDR
+     - Model SNDR, 20 seeds (min, median, max)
+     - Seeds below the transistor
+     - Transistor codes -1 / 0 / +1
+     - Model codes, mean of 20 seeds
+     - Transistor CPU time
+   * - tt
+     - 65.71 dB
+     - 63.66, 66.39, 69.94 dB
+     - 6 of 20
+     - 533 / 983 / 532
+     - 549 / 950 / 548
+     - 85 min
+   * - ss_cold
+     - 66.68 dB
+     - 63.96, 66.81, 70.69 dB
+     - 9 of 20
+     - 549 / 952 / 547
+     - 547 / 956 / 545
+     - 86 min
+   * - ff_cold
+     - 66.66 dB
+     - 62.99, 65.46, 68.91 dB
+     - 13 of 20
+     - 541 / 967 / 540
+     - 537 / 976 / 536
+     - 93 min
+
+Every transistor figure falls inside the model's spread at its corner, and its code histogram is
+within the range of the model's 20 histograms (the model's zero count spans 887 to 985 at tt,
+927 to 991 at ss_cold and 933 to 1013 at ff_cold). The extracted first integrator was not used
+in these records, because each would take about twice as long.
+
+Layout
+------
+
+.. image:: sdm_integ1_layout.png
+   :width: 60%
+
+The first integrator is drawn by layout/sdm_integ1.py (`make layout`) and measures 392 by
+421 um. Cs1 and Ci1 of both sides form one common-centroid array of 24 MIM units of 1.25 pF
+inside a ring of dummy units, with each unit's top plate taken out on met4 spines along its
+sides. The OTA's input pair is drawn A B B A around a common source in its own guard ring with
+a dummy at each end, and the mirror sinks and sources alternate by pairs of fingers. The other
+blocks are schematics only. `signoff run signoff/integ1.toml` checks the drawn core for DRC in
+the kit's KLayout deck and in Magic's rules, LVS against cells/sdm_integ1.spice, and the
+settling row on the extracted netlist.
+
+Open items
+----------
+
+Every row of the specification is met at every corner, and the planted faults in a circuit, in
+the model's parameters, in the layout and in the logic are caught. These items stay open:
+
+- The stretch SNDR of 92 dB at OSR 128 is missed (88.6 to 90.3 dB from the model), because the
+  first integrator's thermal noise floor is 91.9 dB below the tone at tt.
+- The OSR 32 SNDR has 0.9 dB of margin at tt (64.87 dB against 64 dB).
+- The schematics hold 658 MOS devices against the plan's budget of 500, most of them in the kit
+  cells of the phase generator.
+- Only the first integrator is drawn. The long transistor record runs on schematics only.
+- A clean CI run takes about 63 minutes on 8 cores, against the 30 minutes that CI aims at.

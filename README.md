@@ -24,24 +24,26 @@ power-down. Every block is a hand-written SPICE subcircuit on the kit's devices.
 
 ## Results
 
-The table below gives each row's figure at each corner from `signoff run signoff/sdm.toml` and
-`signoff run signoff/integ1.toml` on commit b9eaa5f (2026-12-23); the circuits and benches are the
-same in later commits. tools/results_table.py generated it from the two runs' spec/values.csv.
-The modulator configuration ended in SIGNOFF OPEN in 26.5 minutes on 8 cores: every row that runs
-on transistors is met at every corner, and only the rows of the parts not built yet (the
-real-number model and the decimator) stand in signoff/pending. The first-integrator configuration
-ended in SIGNOFF PASS in 4.5 minutes: DRC clean in the kit's KLayout deck and in Magic's rules, LVS
-matched, and the settling row met on the extracted core. The same two runs in CI on a clean clone
-(`.ci/run`, empty HOME) gave the same figures and took 50 minutes in all on 8 cores, with about 1.7
-times the simulator CPU time of the runs above. With the extracted core the twelve 288-cycle and
-wake runs take 20 to 30 minutes each, so they fill the 8 cores twice.
+The table below gives each row's figure at each corner from the CI run of a clean clone of
+commit 03a5a48 (2026-12-24, `.ci/run` with an empty HOME), which ran `signoff run
+signoff/sdm.toml` and `signoff run signoff/integ1.toml`. tools/results_table.py generated it from
+the two runs' spec/values.csv. Both configurations ended in SIGNOFF PASS: every row of the
+specification is met at every corner, the four planted faults are caught, and signoff/pending
+holds no row. The stretch row sndr_osr128_stretch is printed and missed (88.6 to 90.3 dB against
+92 dB), and gates nothing. The whole CI run took 63 minutes on 8 cores (the modulator's rows 48
+minutes, its planted faults 9.5 minutes, the first integrator's checks 5 minutes), against the
+30 minutes that CI aims at. With the extracted core the twelve 288-cycle and wake runs take 20 to
+30 minutes each, so they fill the 8 cores twice. The last of the `make long` runs shared the
+cores during the first eight minutes.
 
 The From column says which netlists made each figure. In the modulator configuration the first
 integrator is simulated from its extracted layout and every other block from its schematic. The
 stability and noise benches cut the first OTA's loop in a copy of its switch network, so they use
 its schematic core (the second OTA's network loads it with the extracted first integrator).
-Offsets are sigmas of 30 fixed-seed mismatch samples at tt. The SNDR rows need the real-number
-model, which is not built yet.
+Offsets are sigmas of 30 fixed-seed mismatch samples at tt. The model rows come from the
+real-number model, whose parameters the model bench fits from its own block runs at the same
+corner with the extracted first integrator. The CIC rows come from the RTL in Icarus and from the
+stock OpenROAD flow at the slow and fast Liberty corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -57,15 +59,15 @@ model, which is not built yet.
 | power | <= 2.8 mW | 2.035 |  |  |  | extracted integ1, other blocks schematic |
 | sine_track | <= 0.1 % FS | 0.01982 | 0.03434 | 0.02967 | 0.06051 | extracted integ1, other blocks schematic |
 | sine_track_tt | <= 0.05 % FS | 0.01982 |  |  |  | extracted integ1, other blocks schematic |
-| sndr_osr128 | >= 86 dB | not measured |  |  |  |  |
-| sndr_osr32 | >= 64 dB | not measured |  |  |  |  |
-| sndr_osr128_stretch (stretch) | >= 92 dB | not measured |  |  |  |  |
-| model_agreement | <= 0.5 % FS | not measured |  |  |  |  |
-| cic_bench | <= 0 | not measured |  |  |  |  |
-| cic_reset | <= 0 | not measured |  |  |  |  |
-| cic_setup_slack | >= 0 ns | not measured |  |  |  |  |
-| cic_hold_slack | >= 0 ns | not measured |  |  |  |  |
-| cic_route | <= 0 | not measured |  |  |  |  |
+| sndr_osr128 | >= 86 dB | 88.63 | 89.05 | 89.24 | 90.31 | model, from block runs of extracted integ1 and schematic blocks |
+| sndr_osr32 | >= 64 dB | 64.87 | 66.15 | 65.78 | 65.29 | model, from block runs of extracted integ1 and schematic blocks |
+| sndr_osr128_stretch (stretch) | >= 92 dB | 88.63 | 89.05 | 89.24 | 90.31 | model, from block runs of extracted integ1 and schematic blocks |
+| model_agreement | <= 0.5 % FS | 0.0242 | 0.0121 | 0.0121 | 0.0061 | model against extracted integ1, other blocks schematic |
+| cic_bench | <= 0 | 0 |  |  |  | RTL in Icarus |
+| cic_reset | <= 0 | 0 |  |  |  | RTL in Icarus |
+| cic_setup_slack | >= 0 ns | 20.5 |  |  |  | placed and routed netlist, slow and fast Liberty |
+| cic_hold_slack | >= 0 ns | 0.1471 |  |  |  | placed and routed netlist, slow and fast Liberty |
+| cic_route | <= 0 | 0 |  |  |  | placed and routed netlist, slow and fast Liberty |
 | resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002739 | 0.002732 | 0.002943 | 0.002641 | extracted integ1, other blocks schematic |
 | resonator_osr128 | >= -0.0002 and <= 0.0002 | 6.59e-06 | -7.02e-05 | -0.0001405 | -1.391e-05 | extracted integ1, other blocks schematic |
 | integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4989 | 0.4991 | extracted integ1, other blocks schematic |
@@ -78,6 +80,9 @@ model, which is not built yet.
 | summer_x2_weight_lower | >= 1.9 and <= 2.1 | 1.998 | 1.998 | 2 | 1.999 | extracted integ1, other blocks schematic |
 | threshold_upper | >= 0.34 and <= 0.46 V | 0.3999 | 0.4002 | 0.3998 | 0.3998 | extracted integ1, other blocks schematic |
 | threshold_lower | >= -0.46 and <= -0.34 V | -0.3998 | -0.3998 | -0.4001 | -0.3999 | extracted integ1, other blocks schematic |
+| replay_x1_error | <= 0.05 % FS | 0.0089 | 0.0167 | 0.0138 | 0.0105 | model against extracted integ1, other blocks schematic |
+| replay_x2_error | <= 0.05 % FS | 0.004 | 0.0085 | 0.0061 | 0.0048 | model against extracted integ1, other blocks schematic |
+| replay_decisions | <= 0 | 0 | 0 | 0 | 0 | model against extracted integ1, other blocks schematic |
 | ota1_noise_osr128 | <= 120 % | 101.1 | 94.6 | 102.4 | 106.8 | schematic OTA1 core |
 | ota1_noise_osr32 | <= 120 % | 96.43 | 90.06 | 97.73 | 101.7 | schematic OTA1 core |
 | ota1_offset | <= 2 mV | 0.441 |  |  |  | schematic OTA1 core |
@@ -87,6 +92,11 @@ model, which is not built yet.
 | phase_release | >= 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator_decision | <= 3 ns | 0.7202 | 1.272 | 1.253 | 0.4943 | schematic |
 | pd_outputs_low | <= 0.18 V | 3.753e-05 | 8.934e-05 | 5.779e-05 | 1.405e-05 | extracted integ1, other blocks schematic |
+| model_fit_residual_osr128 | <= 0.5 mV | 0.0587 | 0.0328 | 0.0466 | 0.0892 | model, from block runs of extracted integ1 and schematic blocks |
+| model_fit_residual_osr32 | <= 0.5 mV | 0.0542 | 0.0405 | 0.0648 | 0.0858 | model, from block runs of extracted integ1 and schematic blocks |
+| model_fit_cycles | >= 24 | 39 | 40 | 39 | 39 | model, from block runs of extracted integ1 and schematic blocks |
+| model_resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002782 | 0.002903 | 0.002806 | 0.002834 | model, from block runs of extracted integ1 and schematic blocks |
+| model_noise_added | <= 0.5 dB | 0.23 | 0.21 | 0.25 | 0.26 | model, from block runs of extracted integ1 and schematic blocks |
 | ota1_settle_extracted | <= 40 ns | 16.77 | 27.57 | 26.86 | 12.55 | extracted core |
 
 The first OTA's noise is an estimate from .noise and kT/C (benches/noise.sp and tools/noise.py):
