@@ -6,6 +6,7 @@
 * parameter offset puts a differential DC voltage there that drives the outputs into their limits.
 * The DC paths that the switching gives in operation are stood in by noiseless 1 Gohm resistors.
 .include cells/sdm_integ1.spice
+.include cells/sdm_integ2.spice
 .subckt network1 vcm vrefp vrefn vdd topp topn ph=2 offset=0
 .param p1l={ph==1 ? vdd : 0} p2l={ph==2 ? vdd : 0}
 vp1 p1 0 {p1l}
@@ -151,7 +152,7 @@ rcmc cmcdc cmc 1g noisy=0
 
 * next stages: both summer arrays and the resonator capacitor track x2 in phase 1 (osr32 high)
 xsummer vcm vcm vcm vcm outp outn vcm vrefp vrefn p1 p1b p2 p2b hp hn lp ln vdd 0 sdm_summer
-xinteg1 vcm vcm outp outn x1p x1n vcm vrefp vrefn p1 p1b p1 p1b p2 p2b p2 p2b low high low high p2 p2b
-+ p1 p1b high low low nbias pbias ncas pcas vdd 0 sdm_integ1
+xinteg1 vcm vcm outp outn x1p x1n vcm vrefp vrefn p1 p1b p1 p1b p2 p2b low high low high p2 p2b
++ p1 p1b p2 p2b high low low nbias pbias ncas pcas vdd 0 sdm_integ1
 .ends
 

@@ -24,7 +24,7 @@ cdonehi donehi 0 50f
 rdonelo doneloraw donelo 1k
 cdonelo donelo 0 50f
 
-xdut clk pd osr32 qhi qlo donehi donelo p1 p1b p1d p1db p2 p2b p2d p2db lat dhi dhib dlo dlob dmid dmidb p1g p1gb sleep awake boost reset resetb vdd 0 sdm_phases
+xdut clk pd osr32 qhi qlo donehi donelo p1 p1b p1d p1db p2 p2b p2d p2db lat dhi dhib dlo dlob dmid dmidb p1g p1gb p2g p2gb sleep awake boost reset resetb vdd 0 sdm_phases
 
 * load the lines with their switch gates, as estimated from the gate areas in the modulator
 cp1 p1 0 0.3p
@@ -49,9 +49,12 @@ creset reset 0 0.15p
 cresetb resetb 0 0.45p
 cp1g p1g 0 30f
 cp1gb p1gb 0 30f
+cp2g p2g 0 30f
+cp2gb p2gb 0 30f
 
-* flag p1d with p2, or any two DAC selects, above vdd/2 together
+* flag p1d with p2, the two resonator phases, or any two DAC selects, above vdd/2 together
 boverlap overlap 0 v = u(v(p1d) - {vdd/2}) * u(v(p2) - {vdd/2})
++ + u(v(p1g) - {vdd/2}) * u(v(p2g) - {vdd/2})
 + + u(v(dhi) - {vdd/2}) * u(v(dlo) - {vdd/2})
 + + u(v(dhi) - {vdd/2}) * u(v(dmid) - {vdd/2})
 + + u(v(dlo) - {vdd/2}) * u(v(dmid) - {vdd/2})
@@ -213,7 +216,7 @@ end
 * find the slowest 10-90 edge of every loaded output
 echo "measuring edges"
 let edgemax = 0
-foreach line p1 p1b p1d p1db p2 p2b p2d p2db dhi dhib dlo dlob dmid dmidb lat p1g p1gb sleep awake boost reset resetb
+foreach line p1 p1b p1d p1db p2 p2b p2d p2db dhi dhib dlo dlob dmid dmidb lat p1g p1gb p2g p2gb sleep awake boost reset resetb
   let trise = -1
   let tfall = -1
   meas tran trise trig v($line) val=$&vlo rise=1 from=240n targ v($line) val=$&vhi rise=1 from=240n

@@ -39,9 +39,9 @@ xdone lat 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
 
 xbias ibias awake sleep boost nbias pbias ncas pcas vdd 0 sdm_bias
 xphases clk pd osr32 qhi qlo done done p1 p1b p1d p1db p2 p2b p2d p2db lat
-+ dhi dhib dlo dlob dmid dmidb p1g p1gb sleep awake boost reset resetb vdd 0 sdm_phases
-xdut inp inn x2p x2n x1p x1n vcm vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
-+ dhi dhib dlo dlob dmid dmidb p1g p1gb reset resetb awake nbias pbias ncas pcas vdd 0 sdm_integ1
++ dhi dhib dlo dlob dmid dmidb p1g p1gb p2g p2gb sleep awake boost reset resetb vdd 0 sdm_phases
+xdut inp inn x2p x2n x1p x1n vcm vrefp vrefn p1 p1b p1d p1db p2 p2b
++ dhi dhib dlo dlob dmid dmidb p1g p1gb p2g p2gb reset resetb awake nbias pbias ncas pcas vdd 0 sdm_integ1
 xinteg2 x1p x1n x2p x2n vcm p1 p1b p1d p1db p2 p2b p2d p2db reset resetb awake
 + nbias pbias ncas pcas vdd 0 sdm_integ2
 xsummer inp inn x1p x1n x2p x2n vcm vrefp vrefn p1 p1b p2d p2db hp hn lp ln vdd 0 sdm_summer

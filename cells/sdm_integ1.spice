@@ -71,8 +71,8 @@ xpresetn cmc reset reference vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 
 xpresetp cmc resetb reference vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
-.subckt sdm_integ1 inp inn x2p x2n x1p x1n vcm vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
-+ dhi dhib dlo dlob dmid dmidb p1g p1gb reset resetb awake nbias pbias ncas pcas vdd vss
+.subckt sdm_integ1 inp inn x2p x2n x1p x1n vcm vrefp vrefn p1 p1b p1d p1db p2 p2b
++ dhi dhib dlo dlob dmid dmidb p1g p1gb p2g p2gb reset resetb awake nbias pbias ncas pcas vdd vss
 xota sump sumn x1p x1n cmc cmref nbias pbias ncas pcas awake vdd vss sdm_ota1
 xcmfb x1p x1n cmc vcm cmref p1 p1b p2 p2b reset resetb vdd vss sdm_cmfb1
 
@@ -119,10 +119,10 @@ xresx2pn leftp p1g x2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 xresx2pp leftp p1gb x2n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xresx2nn leftn p1g x2p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xresx2np leftn p1gb x2p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrescmpn leftp p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrescmpp leftp p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrescmnn leftn p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrescmnp leftn p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrescmpn leftp p2g vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrescmpp leftp p2gb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrescmnn leftn p2g vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrescmnp leftn p2gb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold-phase load: without it the light phase-1 network leaves under 60 degrees of margin
 xholdcap holdp holdn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF across the outputs

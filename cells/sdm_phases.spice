@@ -1,6 +1,6 @@
 * sdm_phases clock phase generator
 
-.subckt sdm_phases clk pd osr32 qhi qlo donehi donelo p1 p1b p1d p1db p2 p2b p2d p2db lat dhi dhib dlo dlob dmid dmidb p1g p1gb sleep awake boost reset resetb vdd vss
+.subckt sdm_phases clk pd osr32 qhi qlo donehi donelo p1 p1b p1d p1db p2 p2b p2d p2db lat dhi dhib dlo dlob dmid dmidb p1g p1gb p2g p2gb sleep awake boost reset resetb vdd vss
 
 * Each switch line is driven by one inverter of regular-Vt devices rather than by kit cells,
 * whose 1 um high-Vt fingers need 15 devices per 0.3 pF line and slow the modulator run.
@@ -71,6 +71,12 @@ xp2ddrvn p2d p2d_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 xp2dbinv p2d_n vss vss vdd vdd p2d_pre2 sky130_fd_sc_hd__inv_1 $ one driver input
 xp2dbdrvp p2db p2d_pre2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 pF line under 0.6 ns at ss_cold
 xp2dbdrvn p2db p2d_pre2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* gate the resonator's vcm phase
+* With osr32 low the free plate of Cg stays on vcm in both phases, because a plate left floating
+* in phase 1 couples x2 into the summing node through the open sampling switch.
+xp2gnand p2db osr32 vss vss vdd vdd p2g sky130_fd_sc_hd__nand2_1 $ 30 fF line
+xp2ginv p2g vss vss vdd vdd p2gb sky130_fd_sc_hd__inv_2 $ 30 fF line
 
 * hold p1 off until p2d has been low for the gap
 xp2dfb1 p2d vss vss vdd vdd p2d_late1 sky130_fd_sc_hd__dlygate4sd3_1 $ longest delay cell

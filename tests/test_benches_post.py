@@ -86,6 +86,7 @@ def test_settle_refuses_a_step_of_the_wrong_size(tmp_path):
         settle.settle(tmp_path)
     table[:, 1] = step / 2
     np.savetxt(tmp_path / "settle.txt", table)
-    found, size = settle.settle(tmp_path)
+    found, size, peak = settle.settle(tmp_path)
     assert size == pytest.approx(0.2, rel=1e-3)
     assert found == pytest.approx(5e-9 * np.log(1000), rel=0.02)
+    assert peak == 0.0

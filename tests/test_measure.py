@@ -159,6 +159,52 @@ def test_settle_time_refuses_bad_windows():
         measure.settle_time(times, ramp, 10e-9, 410e-9, 0.2e-3)
 
 
+def _second_order(zeta, step=0.2, start=10e-9, end=410e-9, points=40001):
+    times = np.linspace(0, end, points)
+    t = np.clip(times - start, 0, None)
+    omega = 2 * np.pi * 50e6
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * omega * t) * (np.cos(damped * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * t))
+    return times, step * response
+
+
+def test_overshoot_of_a_second_order_step():
+    # 60 degrees of phase margin in a two-pole loop, zeta = 0.614, gives 8.8%
+    for zeta in (0.3, 0.614):
+        expected = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+        found = measure.overshoot(*_second_order(zeta), 10e-9, 410e-9)
+        assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_overshoot_follows_the_sign_of_the_step():
+    times, values = _second_order(0.3)
+    rising = measure.overshoot(times, values, 10e-9, 410e-9)
+    assert measure.overshoot(times, -values, 10e-9, 410e-9) == pytest.approx(rising, rel=1e-9)
+    assert measure.overshoot(times, 1.0 - values, 10e-9, 410e-9) == pytest.approx(rising, rel=1e-9)
+
+
+def test_overshoot_of_an_exponential_is_zero():
+    assert measure.overshoot(*_step(5e-9), 10e-9, 410e-9) == 0.0
+
+
+def test_overshoot_ignores_the_step_size():
+    small = measure.overshoot(*_second_order(0.3, step=0.1), 10e-9, 410e-9)
+    large = measure.overshoot(*_second_order(0.3, step=0.4), 10e-9, 410e-9)
+    assert small == pytest.approx(large, rel=1e-9)
+
+
+def test_overshoot_refuses_bad_input():
+    times, values = _second_order(0.3)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(times, values, 10e-9, 500e-9)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(times, np.zeros(times.size), 10e-9, 410e-9)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(times[::-1], values, 10e-9, 410e-9)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(times, values[:-1], 10e-9, 410e-9)
+
+
 # phase margin
 
 def _two_pole(gain, pole1, pole2):

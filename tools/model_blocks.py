@@ -231,10 +231,11 @@ def sampling_capacitor(netlist):
 def network_run(folder, header, netlist):
     """Noise, output limits and Cs1; returns the limit sweeps, Cs1 and the noise vectors."""
     folder.mkdir(parents=True, exist_ok=True)
-    cells = ROOT / "cells" / "sdm_integ1.spice"
+    cells = ROOT / "cells"
     networks = body(ROOT / "benches" / "networks.spice")
     text = (preamble("Noise and limits for the model", header, netlist)
-            + subcircuits(cells, ["sdm_ota1", "sdm_cmfb1"]) + "\n" + networks + "\n"
+            + subcircuits(cells / "sdm_integ1.spice", ["sdm_ota1", "sdm_cmfb1"]) + "\n"
+            + subcircuits(cells / "sdm_integ2.spice", ["sdm_ota2", "sdm_cmfb2"]) + "\n" + networks + "\n"
             + sampling_capacitor(netlist) + body(ROOT / "benches" / "model_network.sp"))
     log = simulate(folder, "network", text)
     match = re.search(r"(?m)^sampling_farad = (\S+)\s*$", log)

@@ -105,6 +105,28 @@ def settle_time(times, values, start, end, band):
     return float(entry - start)
 
 
+def overshoot(times, values, start, end):
+    """Largest excursion past the final value, in the direction of the step, as a fraction of the step.
+
+    The step runs from the value at start to the value at end; a response that never passes its final
+    value gives 0."""
+    times = _array(times, "times", 2)
+    values = _array(values, "values", 2)
+    if times.size != values.size:
+        raise MeasurementError("times and values differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("times must rise")
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasurementError("the window lies outside the waveform")
+    initial, final = np.interp(start, times, values), np.interp(end, times, values)
+    step = final - initial
+    if step == 0:
+        raise MeasurementError("the waveform does not step")
+    inside = (times >= start) & (times <= end)
+    excursion = np.max((values[inside] - final) * np.sign(step))
+    return float(max(excursion, 0.0) / abs(step))
+
+
 def phase_margin(frequencies, loop_gain):
     """Phase margin in degrees (signed) of a loop gain given as complex values over rising frequencies."""
     frequencies = _array(frequencies, "frequencies", 3)

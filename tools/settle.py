@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling time of the first integrator from the settle bench's waveform."""
+"""Settling time and overshoot of an integrator transfer from a settle bench's waveform."""
 
 import os
 import sys
@@ -29,13 +29,14 @@ def settle(folder):
     step = np.interp(end, times, x1)
     if not 0.15 < step < 0.25:
         raise measure.MeasurementError(f"x1 stepped by {1e3 * step:.1f} mV, not about 200 mV")
-    return measure.settle_time(times, x1, start, end, BAND), step
+    return measure.settle_time(times, x1, start, end, BAND), step, measure.overshoot(times, x1, start, end)
 
 
 def main():
-    found, step = settle(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    found, step, peak = settle(Path(os.environ.get("SIGNOFF_DIR", ".")))
     print(f"settle_step_mv = {1e3 * step:.3f}")
     print(f"settle_ns = {1e9 * found:.3f}")
+    print(f"settle_overshoot_pct = {100 * peak:.3f}")
 
 
 if __name__ == "__main__":
