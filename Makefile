@@ -5,20 +5,20 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: test sim check crossings layout long flow datasheet
+.PHONY: test sim check crossings layout long flow datasheet compare
 
 # unit tests of the measurements
 test:
 	$(PYTHON) -m pytest -q tests
 
-# transistor modulator at the typical corner
-sim:
-	signoff sim signoff/sdm.toml modulator --corner tt
-	signoff sim signoff/sdm.toml sine --corner tt
+# transistor modulator at the typical corner, both benches side by side on the drawn integrators
+sim: layout
+	signoff sim signoff/sdm.toml modulator sine --corner tt
 
-# first-integrator layout, drawn from its script
+# integrator layouts, drawn from their scripts
 layout:
 	$(PYTHON) layout/sdm_integ1.py build/gds/sdm_integ1.gds
+	$(PYTHON) layout/sdm_integ2.py build/gds/sdm_integ2.gds
 
 # decimator place and route with the stock flow, two cores
 flow:
@@ -54,3 +54,9 @@ RUNS ?= build/signoff/sdm/spec
 datasheet:
 	$(PYTHON) tools/datasheet_plots.py $(RUNS)
 	$(PYTHON) layout/plot.py
+
+# long benches of an older commit and of the work tree side by side at one corner, outside CI
+BASE ?= 7819d40
+COMPARE_CORNER ?= ss_cold
+compare:
+	$(PYTHON) tools/compare_runs.py $(BASE) --corner $(COMPARE_CORNER)

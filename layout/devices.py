@@ -491,3 +491,140 @@ def finish(drawing, output):
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     drawing.layout.write(output)
     print(f"{name}: wrote {output}")
+
+
+def tapped_width(length, segments, gap=2000, column=500):
+    """Width of a tapped row, tap columns included."""
+    return sum(row_width(length, islands) for islands in segments) + (len(segments) + 1) * column + \
+        len(segments) * (gap - column)
+
+
+def tapped(drawing, kind, x0, y0, length, segments, net, gap=2000, reach=0, column=500):
+    """A row of segments, each a list of islands on one band, with a tap column at both ends and in
+    every gap between segments, to keep tall diffusion within the latch-up distance of a tap.
+
+    Returns one Row for all segments, whose bounding box takes in the columns."""
+    band = max([reach] + [island["w"] for islands in segments for island in islands])
+    side = (gap - column) // 2
+    row = Row()
+    x = um(x0)
+    well = "p" if KINDS[kind][0] == "nsdm" else "n"
+    for islands in segments + [None]:
+        # stop short of the band's edges, so the implant keeps its spacing to a tap row beside the band
+        strip = Box(x, um(y0) + 100, x + column, um(y0) + um(band) - 100)
+        tap(drawing, strip, well, net)
+        row.diffusion.append(strip)
+        if islands is None:
+            break
+        x += column + side
+        part = mos(drawing, kind, x / 1000, y0, length, islands, reach=band)
+        row.stripes += part.stripes
+        row.bars += part.bars
+        row.diffusion += part.diffusion
+        x += row_width(length, islands) + side
+    return row
+
+# Common-centroid capacitor arrays
+RING_GAP = 1300
+RING = 1500
+BUS = 1000
+BUS_PITCH = 1600
+
+
+class Array:
+    pass
+
+
+def capacitor_array(drawing, x0, y0, top_buses, bottom_buses, unit_size, unit_pitch, pattern, plates, sides, dummy_tab):
+    """Sampling and integrating capacitors of both sides as one common-centroid array of equal units
+    inside a ring of dummies.
+
+    unit_size and unit_pitch are the unit's plate side and pitch in um; pattern holds a row of
+    letters for each row of units, plates the (top, bottom) nets of each letter, and sides, for
+    each column, the side on which each letter's lines run ("AL BR": A left, B right); dummy_tab
+    is the width in nm that a dummy unit's tabs to the ring leave out at each end.
+
+    Each unit brings its bottom plate out on a met3 tab to a met2 line and its top plate on a met4
+    tab to a met4 line, both in the channel on its own side; the lines end on met3 buses above and
+    below the array."""
+    unit = mim_cell(drawing, unit_size)
+    plate = um(unit_size) + 280
+    pitch = um(unit_pitch)
+    columns, rows = len(pattern[0]) + 2, len(pattern) + 2
+    x0, y0 = um(x0), um(y0)
+    array = Array()
+    array.box = Box(x0, y0, x0 + (columns - 1) * pitch + plate, y0 + (rows - 1) * pitch + plate)
+    inner = array.box.grown(RING_GAP)
+    outer = inner.grown(RING)
+    for box in (Box(outer.x1, outer.y1, outer.x2, inner.y1), Box(outer.x1, inner.y2, outer.x2, outer.y2),
+                Box(outer.x1, outer.y1, inner.x1, outer.y2), Box(inner.x2, outer.y1, outer.x2, outer.y2)):
+        drawing.wire("met3", "vss", box)
+    array.ring = outer
+
+    # place the bus stacks above and below
+    array.buses = {}
+    for index, net in enumerate(top_buses):
+        y = outer.y2 + 500 + index * BUS_PITCH
+        array.buses[net] = Box(outer.x1, y, outer.x2, y + BUS)
+    for index, net in enumerate(bottom_buses):
+        y = outer.y1 - 500 - index * BUS_PITCH
+        array.buses[net] = Box(outer.x1, y - BUS, outer.x2, y)
+    spans = {}
+
+    # place the units; each active one takes its plates out on tabs to its own channel
+    for row in range(rows):
+        for column in range(columns):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            place(drawing, unit, x + 140, y + 140)
+            if 0 < row < rows - 1 and 0 < column < columns - 1:
+                letter = pattern[row - 1][column - 1]
+                top, bottom = plates[letter]
+                side = dict((entry[0], entry[1]) for entry in sides[column - 1].split())[letter]
+                edge = x if side == "L" else x + plate
+                outward = -1 if side == "L" else 1
+                drawing.wire("met3", bottom, Box(edge - outward * 140, y + 2000, edge + outward * 500, y + 5000))
+                drawing.wire("met4", top, Box(edge - outward * 1000, y + plate - 5000, edge + outward * 1800, y + plate - 2000))
+                _, low, high = spans.get((column, side), (letter, y, y))
+                spans[(column, side)] = (letter, min(low, y), max(high, y))
+            else:
+                dummy(drawing, x, y, plate, row, column, rows, columns, inner, outer, dummy_tab)
+
+    # run the channel lines to the buses
+    array.lines = []
+    for (column, side), (letter, low, high) in spans.items():
+        top, bottom = plates[letter]
+        x = x0 + column * pitch
+        edge = x if side == "L" else x + plate
+        outward = -1 if side == "L" else 1
+        xs2 = sorted((edge, edge + outward * 500))
+        xs4 = sorted((edge + outward * 800, edge + outward * 1800))
+        drawing.wire("met4", top, Box(xs4[0], low + plate - 5000, xs4[1], array.buses[top].y2))
+        array.lines.append((top, "met4", xs4))
+        if array.buses[bottom].y1 > array.box.y2:
+            drawing.wire("met2", bottom, Box(xs2[0], low + 2000, xs2[1], array.buses[bottom].y2))
+        else:
+            drawing.wire("met2", bottom, Box(xs2[0], array.buses[bottom].y1, xs2[1], high + 5000))
+        array.lines.append((bottom, "met2", xs2))
+
+    # trim the buses to their lines
+    for net, box in array.buses.items():
+        xs = [x for name, _, pair in array.lines if name == net for x in pair]
+        array.buses[net] = drawing.wire("met3", net, Box(min(xs) - 500, box.y1, max(xs) + 500, box.y2))
+    return array
+
+
+def dummy(drawing, x, y, plate, row, column, rows, columns, inner, outer, dummy_tab):
+    """Tie a dummy unit's plates together and to the vss ring."""
+    if row in (0, rows - 1):
+        upward = row == rows - 1
+        plate_edge = y + plate if upward else y
+        tab3 = Box(x + dummy_tab, plate_edge, x + plate - dummy_tab, inner.y2 if upward else inner.y1)
+        tab4 = Box(x + 140, plate_edge - (2000 if upward else -2000), x + plate - 140, outer.y2 if upward else outer.y1)
+    else:
+        rightward = column == columns - 1
+        plate_edge = x + plate if rightward else x
+        tab3 = Box(plate_edge, y + dummy_tab, inner.x2 if rightward else inner.x1, y + plate - dummy_tab)
+        tab4 = Box(plate_edge - (2000 if rightward else -2000), y + dummy_tab, outer.x2 if rightward else outer.x1,
+                   y + plate - dummy_tab)
+    drawing.box("met3", tab3, net="vss")
+    drawing.wire("met4", "vss", tab4)

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from devices import (Box, Drawing, GRID, db, extent, finish, free_places, gate_tracks, hline, mim_cell, mirror,
+from devices import (Box, capacitor_array, Drawing, GRID, db, extent, finish, free_places, gate_tracks, hline, mim_cell, mirror,
                      mos, on_top, pairs, place, poly_resistor, ring, row_width, tap, trunk, um)
 
 
@@ -13,103 +13,7 @@ PITCH = 29.6
 PATTERN = ["CDABCD", "DCBADC", "CDABCD", "DCBADC"]
 PLATES = {"A": ("topp", "botp"), "B": ("topn", "botn"), "C": ("sumn", "x1p"), "D": ("sump", "x1n")}
 SIDES = ["CL DR", "DL CR", "AL BR", "AL BR", "DL CR", "CL DR"]
-RING_GAP = 1300
-RING = 1500
-BUS = 1000
-BUS_PITCH = 1600
-
-
-class Array:
-    pass
-
-
-def capacitor_array(drawing, x0, y0, top_buses, bottom_buses):
-    """Cs1 and Ci1 of both sides as one common-centroid array of equal units inside a ring of dummies.
-
-    Each unit brings its bottom plate out on a met3 tab to a met2 line and its top plate on a met4
-    tab to a met4 line, both in the channel on its own side; the lines end on met3 buses above and
-    below the array."""
-    unit = mim_cell(drawing, UNIT)
-    plate = um(UNIT) + 280
-    pitch = um(PITCH)
-    channel = pitch - plate
-    columns, rows = len(PATTERN[0]) + 2, len(PATTERN) + 2
-    x0, y0 = um(x0), um(y0)
-    array = Array()
-    array.box = Box(x0, y0, x0 + (columns - 1) * pitch + plate, y0 + (rows - 1) * pitch + plate)
-    inner = array.box.grown(RING_GAP)
-    outer = inner.grown(RING)
-    for box in (Box(outer.x1, outer.y1, outer.x2, inner.y1), Box(outer.x1, inner.y2, outer.x2, outer.y2),
-                Box(outer.x1, outer.y1, inner.x1, outer.y2), Box(inner.x2, outer.y1, outer.x2, outer.y2)):
-        drawing.wire("met3", "vss", box)
-    array.ring = outer
-
-    # place the bus stacks above and below
-    array.buses = {}
-    for index, net in enumerate(top_buses):
-        y = outer.y2 + 500 + index * BUS_PITCH
-        array.buses[net] = Box(outer.x1, y, outer.x2, y + BUS)
-    for index, net in enumerate(bottom_buses):
-        y = outer.y1 - 500 - index * BUS_PITCH
-        array.buses[net] = Box(outer.x1, y - BUS, outer.x2, y)
-    spans = {}
-
-    # place the units; each active one takes its plates out on tabs to its own channel
-    for row in range(rows):
-        for column in range(columns):
-            x, y = x0 + column * pitch, y0 + row * pitch
-            place(drawing, unit, x + 140, y + 140)
-            if 0 < row < rows - 1 and 0 < column < columns - 1:
-                letter = PATTERN[row - 1][column - 1]
-                top, bottom = PLATES[letter]
-                side = dict((entry[0], entry[1]) for entry in SIDES[column - 1].split())[letter]
-                edge = x if side == "L" else x + plate
-                outward = -1 if side == "L" else 1
-                drawing.wire("met3", bottom, Box(edge - outward * 140, y + 2000, edge + outward * 500, y + 5000))
-                drawing.wire("met4", top, Box(edge - outward * 1000, y + plate - 5000, edge + outward * 1800, y + plate - 2000))
-                _, low, high = spans.get((column, side), (letter, y, y))
-                spans[(column, side)] = (letter, min(low, y), max(high, y))
-            else:
-                dummy(drawing, x, y, plate, row, column, rows, columns, inner, outer)
-
-    # run the channel lines to the buses
-    array.lines = []
-    for (column, side), (letter, low, high) in spans.items():
-        top, bottom = PLATES[letter]
-        x = x0 + column * pitch
-        edge = x if side == "L" else x + plate
-        outward = -1 if side == "L" else 1
-        xs2 = sorted((edge, edge + outward * 500))
-        xs4 = sorted((edge + outward * 800, edge + outward * 1800))
-        drawing.wire("met4", top, Box(xs4[0], low + plate - 5000, xs4[1], array.buses[top].y2))
-        array.lines.append((top, "met4", xs4))
-        if array.buses[bottom].y1 > array.box.y2:
-            drawing.wire("met2", bottom, Box(xs2[0], low + 2000, xs2[1], array.buses[bottom].y2))
-        else:
-            drawing.wire("met2", bottom, Box(xs2[0], array.buses[bottom].y1, xs2[1], high + 5000))
-        array.lines.append((bottom, "met2", xs2))
-
-    # trim the buses to their lines
-    for net, box in array.buses.items():
-        xs = [x for name, _, pair in array.lines if name == net for x in pair]
-        array.buses[net] = drawing.wire("met3", net, Box(min(xs) - 500, box.y1, max(xs) + 500, box.y2))
-    return array
-
-
-def dummy(drawing, x, y, plate, row, column, rows, columns, inner, outer):
-    """Tie a dummy unit's plates together and to the vss ring."""
-    if row in (0, rows - 1):
-        upward = row == rows - 1
-        plate_edge = y + plate if upward else y
-        tab3 = Box(x + 8000, plate_edge, x + plate - 8000, inner.y2 if upward else inner.y1)
-        tab4 = Box(x + 140, plate_edge - (2000 if upward else -2000), x + plate - 140, outer.y2 if upward else outer.y1)
-    else:
-        rightward = column == columns - 1
-        plate_edge = x + plate if rightward else x
-        tab3 = Box(plate_edge, y + 8000, inner.x2 if rightward else inner.x1, y + plate - 8000)
-        tab4 = Box(plate_edge - (2000 if rightward else -2000), y + 8000, outer.x2 if rightward else outer.x1, y + plate - 8000)
-    drawing.box("met3", tab3, net="vss")
-    drawing.wire("met4", "vss", tab4)
+DUMMY_TAB = 8000
 
 
 # Switch rows
@@ -505,7 +409,7 @@ BOTTOM_BUSES = ["botp", "botn"]
 
 
 def draw(drawing):
-    array = capacitor_array(drawing, 0, 0, TOP_BUSES, BOTTOM_BUSES)
+    array = capacitor_array(drawing, 0, 0, TOP_BUSES, BOTTOM_BUSES, UNIT, PITCH, PATTERN, PLATES, SIDES, DUMMY_TAB)
     pitch, plate = um(PITCH), um(UNIT) + 280
 
     ring = array.ring

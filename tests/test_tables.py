@@ -61,7 +61,7 @@ def test_table_names_the_extracted_integrator_in_modulator_rows(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\nsine_track,tt,0.02,% FS,schematic\nphase_gap_min,tt,1.7,ns,schematic\n")
     lines = results_table.table([("sdm", values)])
-    assert next(line for line in lines if line.startswith("| sine_track |")).endswith("| extracted integ1, other blocks schematic |")
+    assert next(line for line in lines if line.startswith("| sine_track |")).endswith("| extracted integ1 and integ2, other blocks schematic |")
     assert next(line for line in lines if line.startswith("| phase_gap_min |")).endswith("| schematic |")
 
 
@@ -79,10 +79,10 @@ def test_table_names_the_model_and_its_comparisons(tmp_path):
                       "model_agreement,tt,0.01,% FS,schematic\ndc_mean,tt,0.006,% FS,schematic\n")
     lines = results_table.table([("sdm", values)])
     assert next(line for line in lines if line.startswith("| sndr_osr128 |")).endswith(
-        "| model, from block runs of extracted integ1 and schematic blocks |")
+        "| model, from block runs of extracted integ1 and integ2 and schematic blocks |")
     assert next(line for line in lines if line.startswith("| model_agreement |")).endswith(
-        "| model against extracted integ1, other blocks schematic |")
-    assert next(line for line in lines if line.startswith("| dc_mean |")).endswith("| extracted integ1, other blocks schematic |")
+        "| model against extracted integ1 and integ2, other blocks schematic |")
+    assert next(line for line in lines if line.startswith("| dc_mean |")).endswith("| extracted integ1 and integ2, other blocks schematic |")
 
 
 def test_characteristics_take_the_range_over_corners_in_any_order(tmp_path):

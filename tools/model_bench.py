@@ -77,6 +77,7 @@ def main():
         if osr == 128:
             print(f"noise{osr}_gap_db = {abs(added_noise_gap(paths[osr32], folder / 'model', osr, osr32, bin)):.2f}")
     print(f"model_bench_s = {time.time() - started:.0f}")
+    print(f"model_bench_cpu_s = {blocks.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

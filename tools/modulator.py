@@ -102,6 +102,7 @@ def main():
     print(f"model_gap_pct = {100 * abs(model - mean):.4f}")
     print(f"power_mw = {1e3 * power:.4f}")
     print(f"modulator_cpu_s = {cpu:.1f}")
+    print(f"modulator_bench_cpu_s = {blocks.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

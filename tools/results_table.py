@@ -8,10 +8,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-CONFIGS = {"sdm": ("sdm.limits.toml", "sdm.toml"), "integ1": ("integ1.limits.toml", "integ1.toml")}
+CONFIGS = {"sdm": ("sdm.limits.toml", "sdm.toml"), "integ1": ("integ1.limits.toml", "integ1.toml"),
+           "integ2": ("integ2.toml",)}
 
-# Benches whose decks hold the drawn first integrator. signoff's values.csv calls a modulator run
-# "schematic" while any listed block is, so the table says which part was extracted.
+# Benches whose decks hold both drawn integrators. signoff's values.csv calls a modulator run
+# "schematic" while any listed block is, so the table says which parts were extracted.
 EXTRACTED_BENCHES = {"settle", "wake", "sine", "modulator"}
 CORE_COPY_BENCHES = {"stability", "noise", "ota_offset"}
 
@@ -51,15 +52,15 @@ def source(row, netlists):
         return "extracted core"
     bench, figure = row["figure"].split(".")
     if bench == "model":
-        return "model, from block runs of extracted integ1 and schematic blocks"
+        return "model, from block runs of extracted integ1 and integ2 and schematic blocks"
     if figure == "model_gap_pct" or figure.startswith("replay_"):
-        return "model against extracted integ1, other blocks schematic"
+        return "model against extracted integ1 and integ2, other blocks schematic"
     if bench in ("cic", "cic_reset"):
         return "RTL in Icarus"
     if bench == "cic_flow":
         return "placed and routed netlist, slow and fast Liberty"
     if bench in EXTRACTED_BENCHES:
-        return "extracted integ1, other blocks schematic"
+        return "extracted integ1 and integ2, other blocks schematic"
     if bench in CORE_COPY_BENCHES:
         # the second OTA's network loads it with the whole first integrator
         return "schematic OTA2, extracted integ1 as its load" if "ota2" in row["figure"] else "schematic OTA1 core"
@@ -108,7 +109,7 @@ def main(arguments):
     if len(arguments) % 2:
         raise SystemExit("usage: results_table.py [--rows ROW,...] [CONFIG VALUES_CSV]...")
     sections = list(zip(arguments[0::2], arguments[1::2])) or [
-        ("sdm", ROOT / "build/signoff/sdm/spec/values.csv"), ("integ1", ROOT / "build/signoff/integ1/spec/values.csv")]
+        (config, ROOT / f"build/signoff/{config}/spec/values.csv") for config in CONFIGS]
     print("\n".join(characteristics(sections, names) if names else table(sections)))
 
 

@@ -65,6 +65,7 @@ def main():
     print(f"replay_decisions = {differ}")
     print(f"track_error_pct = {measure.tracking_error(codes, inputs):.5f}")
     print(f"sine_cpu_s = {cpu:.1f}")
+    print(f"sine_bench_cpu_s = {modulator.blocks.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
