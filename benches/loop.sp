@@ -41,7 +41,10 @@ cln ln 0 20f
 
 .save v(clk) v(p2d) v(p2) v(inp) v(inn) v(x1p) v(x1n) v(x2p) v(x2n) v(hp) v(hn) v(lp) v(ln) v(vcm)
 * KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
-.options klu
+* tools/model_blocks.py sets a 2 ns maximum step. At that step the plain trapezoidal rule rang from
+* point to point at the stiff source nodes (+-1.6 mV at the input) and raised the fit residual from
+* 0.03 to 0.18 mV at ss_cold, so xmu = 0.4 damps it.
+.options klu xmu=0.4
 .control
 run
 let input = v(inp) - v(inn)

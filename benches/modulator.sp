@@ -28,8 +28,11 @@ cdn dn 0 20f
 .save v(clk) v(up) v(dn) i(vdd) i(vrp) i(vrn) i(vcm) v(vrefp) v(vrefn) v(vcm) v(ibias) v(inp) v(inn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.highp) v(xdut.highn) v(xdut.lowp) v(xdut.lown)
 * KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
-.options klu
-.tran 0.5n 29.9u 0 0.5n
+* The truncation-error control sets most steps, so a 2 ns maximum step saves time without losing
+* accuracy. At that step the plain trapezoidal rule rang from point to point at the stiff source
+* nodes (+-1.6 mV at the input), so xmu = 0.4 damps it.
+.options klu xmu=0.4
+.tran 2n 29.9u 0 2n
 .control
 run
 let input = v(inp) - v(inn)

@@ -2,18 +2,18 @@
 
 * folded-cascode core
 .subckt sdm_ota1 vip vin vop von cmc cmref nbias pbias ncas pcas awake vdd vss
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18 $ 40 units, 400 uA for settling at ss_hot
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=20 ad=58 as=63.8 pd=5.8 ps=46.38 $ 40 units, 400 uA for settling at ss_hot
 xenable common awake tail vss sky130_fd_pr__nfet_01v8 w=53 l=0.15 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ drain-side switch keeps nbias undisturbed
 xinp foldn vip common vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=16 ad=92.8 as=104.4 pd=4.64 ps=85.22 $ near weak inversion, gm 4.8 mS, so the loads add little noise
 xinn foldp vin common vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=16 ad=92.8 as=104.4 pd=4.64 ps=85.22
-xsourcen foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=880 l=4 nf=44 ad=127.6 as=133.4 pd=12.76 ps=53.34 $ 44 units, above the tail so the folding node never collapses
-xsourcep foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=880 l=4 nf=44 ad=127.6 as=133.4 pd=12.76 ps=53.34
-xpcascn von pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=69.6 as=75.4 pd=6.96 ps=47.54 $ L = 1 for 58 dB gain
-xpcascp vop pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=24 ad=69.6 as=75.4 pd=6.96 ps=47.54
-xncascn von ncas sinkn vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54 $ the bias unit's L, small gates on the sink node for less cascode noise
-xncascp vop ncas sinkp vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
-xsinkn sinkn cmc degn vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54 $ 24 units, 240 uA, common-mode control
-xsinkp sinkp cmc degp vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
+xsourcen foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=880 l=4 nf=22 ad=127.6 as=139.2 pd=6.38 ps=86.96 $ 44 units, above the tail so the folding node never collapses
+xsourcep foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=880 l=4 nf=22 ad=127.6 as=139.2 pd=6.38 ps=86.96
+xpcascn von pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=12 ad=69.6 as=81.2 pd=3.48 ps=84.06 $ L = 1 for 58 dB gain
+xpcascp vop pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=12 ad=69.6 as=81.2 pd=3.48 ps=84.06
+xncascn von ncas sinkn vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=3.48 ps=24.06 $ the bias unit's L, small gates on the sink node for less cascode noise
+xncascp vop ncas sinkp vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=3.48 ps=24.06
+xsinkn sinkn cmc degn vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=12 ad=34.8 as=40.6 pd=3.48 ps=44.06 $ 24 units, 240 uA, common-mode control
+xsinkp sinkp cmc degp vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=12 ad=34.8 as=40.6 pd=3.48 ps=44.06
 
 * sink degeneration
 * Four 1.43 kohm units a side drop 86 mV, which cuts the sinks' thermal noise by half and their
@@ -30,9 +30,9 @@ xdegp4 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 * sink replica for the common-mode reference
 * The switched-capacitor feedback sets the output common mode to vcm plus the difference of cmc
 * and cmref, so cmref must be the gate voltage of a degenerated sink unit at its current.
-xrefsource refdrain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=0.58 ps=41.16 $ two source units, 20 uA
+xrefsource refdrain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two source units, 20 uA
 xrefcascode cmref pcas refdrain vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ cascode density of the core
-xrefsink cmref cmref refdeg0 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16 $ two sink units
+xrefsink cmref cmref refdeg0 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two sink units
 xrefr1 refdeg0 refdeg1 vss sky130_fd_pr__res_high_po w=1.41 l=5 $ three units in series, the sinks' drop at a twelfth of the current
 xrefr2 refdeg1 refdeg2 vss sky130_fd_pr__res_high_po w=1.41 l=5
 xrefr3 refdeg2 vss vss sky130_fd_pr__res_high_po w=1.41 l=5

@@ -4,7 +4,7 @@ import os
 import sys
 
 from devices import (Box, capacitor_array, Drawing, GRID, db, extent, finish, free_places, gate_tracks, hline, mim_cell, mirror,
-                     mos, on_top, pairs, place, poly_resistor, ring, row_width, tap, trunk, um)
+                     mos, on_top, pairs, place, poly_resistor, ring, row_width, tap, tapped, tapped_width, trunk, um)
 
 
 # Capacitor array
@@ -24,8 +24,8 @@ for pair in ("topp topn", "sumn sump", "x1p x1n", "leftp leftn", "x2n x2p", "bot
     SWAP[first], SWAP[second] = second, first
 
 
-N_LEVEL = [200 + 900 * k for k in range(11)]
-P_LEVEL = [400 + 1800 * k for k in range(11)]
+N_LEVEL = [400 + 1800 * k for k in range(11)]
+P_LEVEL = [800 + 3600 * k for k in range(11)]
 N_GATES = ["p2", "p1", "reset", "p1g", "p2g"]
 P_GATES = ["p2b", "p1b", "resetb", "p1gb", "p2gb"]
 CENTER_GAP = 9000
@@ -33,26 +33,26 @@ CENTER_GAP = 9000
 
 def top_switch_rows():
     """Top-plate, summing-node, reset and resonator switches, and the CMFB switches."""
-    topsum = ["topp", "sumn"] * 4 + ["topp"]
+    topsum = ["topp", "sumn"] * 2 + ["topp"]
     n_half = [
         dict(w=1, nets=["leftn", "x2p"], gates=["p1g"]),
         dict(w=1, nets=["vcm", "leftn"], gates=["p2g"]),
         dict(w=1, nets=["x2n", "leftp"], gates=["p1g"]),
         dict(w=1, nets=["leftp", "vcm"], gates=["p2g"]),
-        dict(w=10, nets=["vcm", "x1p", "vcm"], gates=["reset"] * 2, gap=3000),
-        dict(w=10, nets=["vcm", "topp", "vcm"], gates=["p1"] * 2),
+        dict(w=20, nets=["vcm", "x1p"], gates=["reset"], gap=3000),
+        dict(w=20, nets=["vcm", "topp"], gates=["p1"]),
         dict(w=4, nets=["vcm", "sumn"], gates=["reset"]),
-        dict(w=10, nets=topsum, gates=["p2"] * 8),
+        dict(w=20, nets=topsum, gates=["p2"] * 4),
     ]
     p_half = [
         dict(w=2, nets=["leftn", "x2p"], gates=["p1gb"]),
         dict(w=2, nets=["vcm", "leftn"], gates=["p2gb"]),
         dict(w=2, nets=["x2n", "leftp"], gates=["p1gb"]),
         dict(w=2, nets=["leftp", "vcm"], gates=["p2gb"]),
-        dict(w=20, nets=["vcm", "x1p", "vcm"], gates=["resetb"] * 2, gap=3000),
-        dict(w=20, nets=["vcm", "topp", "vcm"], gates=["p1b"] * 2),
+        dict(w=40, nets=["vcm", "x1p"], gates=["resetb"], gap=3000),
+        dict(w=40, nets=["vcm", "topp"], gates=["p1b"]),
         dict(w=8, nets=["vcm", "sumn"], gates=["resetb"]),
-        dict(w=20, nets=topsum, gates=["p2b"] * 8),
+        dict(w=40, nets=topsum, gates=["p2b"] * 4),
     ]
     n_cmfb = [
         dict(w=4, nets=["x1p", "holdp"], gates=["p1"]),
@@ -82,8 +82,6 @@ def top_switch_rows():
     ]
     n_right = mirror(n_half[4:], SWAP)
     p_right = mirror(p_half[4:], SWAP)
-    n_right[0]["gap"] = CENTER_GAP
-    p_right[0]["gap"] = CENTER_GAP
     return n_half, n_right, n_cmfb, p_half, p_right, p_cmfb
 
 
@@ -138,16 +136,17 @@ def top_block(drawing, xc, y0):
     """Switch rows above the array, the CMFB and the capacitors beside them."""
     n_half, n_right, n_cmfb, p_half, p_right, p_cmfb = top_switch_rows()
     xc, y0 = um(xc), um(y0)
-    yp = y0 + 13000
-    n_start = xc - row_width(0.15, n_half) - CENTER_GAP // 2
-    p_start = xc - row_width(0.35, p_half) - CENTER_GAP // 2
-    n_row = mos(drawing, "nfet_lvt", n_start / 1000, y0 / 1000, 0.15, n_half + n_right, reach=10)
-    p_row = mos(drawing, "pfet_lvt", p_start / 1000, yp / 1000, 0.35, on_top(p_half + p_right), reach=20)
+    yp = y0 + 23000
+    n_start = xc - row_width(0.15, n_half) - CENTER_GAP - 250
+    p_start = xc - row_width(0.35, p_half) - CENTER_GAP - 250
+    n_row = tapped(drawing, "nfet_lvt", n_start / 1000, y0 / 1000, 0.15, [n_half, n_right], "vss", CENTER_GAP, 20)
+    p_row = tapped(drawing, "pfet_lvt", p_start / 1000, yp / 1000, 0.35, [on_top(p_half), on_top(p_right)], "vdd",
+                   CENTER_GAP, 40)
     right = max(n_row.bbox.x2, p_row.bbox.x2)
     left = min(n_row.bbox.x1, p_row.bbox.x1)
     cmfb_x = right + 6000
-    n_cmfb = mos(drawing, "nfet_lvt", cmfb_x / 1000, y0 / 1000, 0.15, n_cmfb, reach=10)
-    p_cmfb = mos(drawing, "pfet_lvt", cmfb_x / 1000, yp / 1000, 0.35, on_top(p_cmfb), reach=20)
+    n_cmfb = tapped(drawing, "nfet_lvt", cmfb_x / 1000, y0 / 1000, 0.15, [n_cmfb], "vss", reach=20)
+    p_cmfb = mos(drawing, "pfet_lvt", cmfb_x / 1000, yp / 1000, 0.35, on_top(p_cmfb), reach=40)
     far_right = max(n_cmfb.bbox.x2, p_cmfb.bbox.x2)
 
     # place the capacitors between their trunks
@@ -167,7 +166,7 @@ def top_block(drawing, xc, y0):
     join_cap(drawing, x[("ctp", "cbp")], x, "ctp", "cbp", "ctp", "cbp")
     join_cap(drawing, x[("ctn", "cbn")], x, "ctn", "cbn", "ctn", "cbn")
     cap_bottom = min(box.y1 for key, box in x.items() if isinstance(key, tuple))
-    band_top = yp + 20000
+    band_top = yp + 40000
     for name, position in list(x.items()):
         if isinstance(name, str):
             net = name.split("_")[0]
@@ -191,58 +190,57 @@ def top_block(drawing, xc, y0):
         (3, "x1p", ["x1p"], left_half), (3, "x1n", ["x1n"], right_half),
         (4, "leftp", ["leftp"], None), (5, "leftn", ["leftn"], None),
         (6, "x2n", ["x2n"], None), (7, "x2p", ["x2p"], None)]
-    tracks(n_row, N_LEVEL, y0, 500, symmetric + [(8, "topn", ["topn", "topn_l"], None)])
-    tracks(p_row, P_LEVEL, yp, 800, symmetric)
+    tracks(n_row, N_LEVEL, y0, 1000, symmetric + [(8, "topn", ["topn", "topn_l"], None)])
+    tracks(p_row, P_LEVEL, yp, 1600, symmetric)
     cmfb = [(0, "ctp", ["ctp"], None), (1, "cbp", ["cbp"], None), (2, "vcm", ["vcm_r"], None),
             (3, "x1p", ["x1p_r"], None), (4, "x1n", ["x1n_r"], None), (5, "holdp", ["holdp"], None),
             (6, "holdn", ["holdn"], None), (7, "ctn", ["ctn"], None), (8, "cbn", ["cbn"], None),
             (9, "cmref", ["cmref"], None), (10, "cmc", ["cmc"], None)]
-    tracks(n_cmfb, N_LEVEL, y0, 500, cmfb)
-    tracks(p_cmfb, P_LEVEL, yp, 800, [entry for entry in cmfb if p_cmfb.of(entry[1])])
+    tracks(n_cmfb, N_LEVEL, y0, 1000, cmfb)
+    tracks(p_cmfb, P_LEVEL, yp, 1600, [entry for entry in cmfb if p_cmfb.of(entry[1])])
 
     # add taps, wells and clock tracks
     gate_left = x["x2p"] - 3000
     gate_right = far_right + 1000
-    ptap, ntap = wells(drawing, [n_row, n_cmfb], [p_row, p_cmfb], y0 + 10600, y0 + 11900, yp + 26100)
+    ptap, ntap = wells(drawing, [n_row, n_cmfb], [p_row, p_cmfb], y0 + 20600, y0 + 21900, yp + 46100)
     clocks = {}
     for row, nets, base, step in ((n_row, N_GATES, y0 - 1100, -1000), (n_cmfb, N_GATES[:3], y0 - 1100, -1000),
-                                  (p_row, P_GATES, yp + 21100, 1000), (p_cmfb, P_GATES[:3], yp + 21100, 1000)):
+                                  (p_row, P_GATES, yp + 41100, 1000), (p_cmfb, P_GATES[:3], yp + 41100, 1000)):
         clocks.update(gate_tracks(drawing, row, nets, base, step, (gate_left, gate_right)))
-    return dict(trunks=x, clocks=clocks, left=gate_left, right=gate_right, top=yp + 27000, bottom=cap_bottom,
+    return dict(trunks=x, clocks=clocks, left=gate_left, right=gate_right, top=yp + 47000, bottom=cap_bottom,
                 cmref=(x["cmref"], y0 + N_LEVEL[9]), ptap=ptap, ntap=ntap, band_top=band_top, x=xc, y0=y0)
 
 
 def bottom_block(drawing, xc, y_top):
     """Input sampling and DAC switches on the bottom plates of Cs1, below the array."""
     n_half = [
-        dict(w=10, nets=["vrefn", "botp", "vrefn"], gates=["dlo"] * 2, kind="nfet"),
-        dict(w=10, nets=["inp", "botp", "inp"], gates=["p1d"] * 2, gap=1200),
+        dict(w=20, nets=["vrefn", "botp"], gates=["dlo"], kind="nfet"),
+        dict(w=20, nets=["inp", "botp"], gates=["p1d"], gap=1200),
         dict(w=4, nets=["vcm", "botp"], gates=["dmid"]),
-        dict(w=10, nets=["botp", "botn", "botp"], gates=["dmid"] * 2),
+        dict(w=20, nets=["botp", "botn"], gates=["dmid"]),
     ]
     p_half = [
-        dict(w=20, nets=["vrefp", "botp", "vrefp"], gates=["dhib"] * 2),
-        dict(w=20, nets=["inp", "botp", "inp"], gates=["p1db"] * 2),
+        dict(w=40, nets=["vrefp", "botp"], gates=["dhib"]),
+        dict(w=40, nets=["inp", "botp"], gates=["p1db"]),
         dict(w=8, nets=["vcm", "botp"], gates=["dmidb"]),
-        dict(w=20, nets=["botp", "botn", "botp"], gates=["dmidb"] * 2),
+        dict(w=40, nets=["botp", "botn"], gates=["dmidb"]),
     ]
     n_right, p_right = mirror(n_half, SWAP), mirror(p_half, SWAP)
-    n_right[0]["gap"] = p_right[0]["gap"] = CENTER_GAP
     n_right[-1]["gap"] = 1200
     xc = um(xc)
-    y0 = um(y_top) - 39000
-    yp = y0 + 13000
-    n_row = mos(drawing, "nfet_lvt", (xc - row_width(0.15, n_half) - CENTER_GAP // 2) / 1000, y0 / 1000, 0.15,
-                n_half + n_right, reach=10)
-    p_row = mos(drawing, "pfet_lvt", (xc - row_width(0.35, p_half) - CENTER_GAP // 2) / 1000, yp / 1000, 0.35,
-                on_top(p_half + p_right), reach=20)
+    y0 = um(y_top) - 69000
+    yp = y0 + 23000
+    n_row = tapped(drawing, "nfet_lvt", (xc - row_width(0.15, n_half) - CENTER_GAP - 250) / 1000, y0 / 1000, 0.15,
+                   [n_half, n_right], "vss", CENTER_GAP, 20)
+    p_row = tapped(drawing, "pfet_lvt", (xc - row_width(0.35, p_half) - CENTER_GAP - 250) / 1000, yp / 1000, 0.35,
+                   [on_top(p_half), on_top(p_right)], "vdd", CENTER_GAP, 40)
     left = min(n_row.bbox.x1, p_row.bbox.x1)
     right = max(n_row.bbox.x2, p_row.bbox.x2)
     x = {"botp": xc - 1500, "botn": xc + 1500, "vcm": left - 1500, "inp": left - 3500,
          "vcm_r": right + 1500, "inn": right + 3500}
     for name, position in x.items():
-        trunk(drawing, name.split("_")[0], position, y0, yp + 20000)
-    for row, levels, base, height in ((n_row, N_LEVEL, y0, 500), (p_row, P_LEVEL, yp, 800)):
+        trunk(drawing, name.split("_")[0], position, y0, yp + 40000)
+    for row, levels, base, height in ((n_row, N_LEVEL, y0, 1000), (p_row, P_LEVEL, yp, 1600)):
         reference = "vrefn" if row is n_row else "vrefp"
         entries = [(0, "botp", ["botp"], None), (1, "botn", ["botn"], None), (2, "vcm", ["vcm", "vcm_r"], None),
                    (3, "inp", ["inp"], (left - 30000, xc)), (3, "inn", ["inn"], (xc, right + 30000)),
@@ -250,12 +248,12 @@ def bottom_block(drawing, xc, y_top):
         for level, net, reach, window in entries:
             hline(drawing, net, extent(row, net, [x[name] if name in x else name for name in reach], window),
                   base + levels[level], height)
-    ptap, ntap = wells(drawing, [n_row], [p_row], y0 + 10600, y0 + 11900, yp + 25100)
+    ptap, ntap = wells(drawing, [n_row], [p_row], y0 + 20600, y0 + 21900, yp + 45100)
     clocks = {}
     xs = (left - 6000, right + 6000)
     clocks.update(gate_tracks(drawing, n_row, ["p1d", "dmid", "dlo", "dhi"], y0 - 1100, -1000, xs))
-    clocks.update(gate_tracks(drawing, p_row, ["p1db", "dmidb", "dhib", "dlob"], yp + 21100, 1000, xs))
-    return dict(trunks=x, clocks=clocks, left=xs[0], right=xs[1], bottom=y0 - 5100, top=yp + 26000, ptap=ptap, ntap=ntap, x=xc,
+    clocks.update(gate_tracks(drawing, p_row, ["p1db", "dmidb", "dhib", "dlob"], yp + 41100, 1000, xs))
+    return dict(trunks=x, clocks=clocks, left=xs[0], right=xs[1], bottom=y0 - 5100, top=yp + 46000, ptap=ptap, ntap=ntap, x=xc,
                 references={"vrefn": (xs[0], y0 + N_LEVEL[4]), "vrefp": (xs[0], yp + P_LEVEL[4])})
 
 
@@ -269,13 +267,13 @@ def ota_block(drawing, xc, y0, through):
 
     # draw the input pair, drains A B B A around the common source, dummies at both ends
     nets, gates = ["common"], []
-    for letter in "ABBA" * 8:
+    for letter in "ABBA" * 4:
         nets += ["foldn" if letter == "A" else "foldp", "common"]
         gates += ["sump" if letter == "A" else "sumn"] * 2
-    dummy = dict(w=20, nets=["vss", "vss"], gates=["vss"])
-    pair_island = [dummy, dict(w=20, nets=nets, gates=gates, top="sumn", gap=300), dict(dummy, gap=300)]
+    dummy = dict(w=40, nets=["vss", "vss"], gates=["vss"])
+    pair_island = [dummy, dict(w=40, nets=nets, gates=gates, top="sumn", gap=300), dict(dummy, gap=300)]
     pair = mos(drawing, "nfet_lvt", (xc - row_width(0.5, pair_island) // 2) / 1000, y0 / 1000, 0.5, pair_island)
-    guard = pair.bbox.grown(1100)
+    guard = pair.bbox.grown(1000, 1100)
     ring(drawing, guard, "p", "vss")
     pads = {}
     for net, side, bar in pair.bars:
@@ -290,13 +288,14 @@ def ota_block(drawing, xc, y0, through):
     x.update(free_places(taken, ["foldp", "sinkp"], guard.x2 + 1500, 500))
 
     # place the enable switch and the tail halves beside the guard ring
-    tail = [dict(w=10, nets=["vss", "tail"] * 10 + ["vss"], gates=["nbias"] * 20)]
-    enable = [dict(w=13.25, nets=["tail", "common", "tail", "common", "tail"], gates=["awake"] * 4)]
-    switch = mos(drawing, "nfet", (x["sinkp"] + 2000) / 1000, y0 / 1000, 0.15, enable, reach=20)
-    right_tail = mos(drawing, "nfet", (switch.bbox.x2 + 1500) / 1000, y0 / 1000, 4, tail)
-    left_tail = mos(drawing, "nfet", (x["sinkn"] - 2000 - row_width(4, tail)) / 1000, y0 / 1000, 4, tail)
+    tail = [[dict(w=20, nets=["vss", "tail"] * 3, gates=["nbias"] * 5)],
+            [dict(w=20, nets=["tail", "vss"] * 3, gates=["nbias"] * 5)]]
+    enable = [dict(w=26.5, nets=["tail", "common", "tail"], gates=["awake"] * 2)]
+    switch = mos(drawing, "nfet", (x["sinkp"] + 2000) / 1000, y0 / 1000, 0.15, enable, reach=40)
+    right_tail = tapped(drawing, "nfet", (switch.bbox.x2 + 1500) / 1000, y0 / 1000, 4, tail, "vss")
+    left_tail = tapped(drawing, "nfet", (x["sinkn"] - 2000 - tapped_width(4, tail)) / 1000, y0 / 1000, 4, tail, "vss")
     for row in (left_tail, right_tail):
-        tap(drawing, Box(row.bbox.x1, y0 + 10600, row.bbox.x2, y0 + 11100), "p", "vss")
+        tap(drawing, Box(row.bbox.x1, y0 + 20600, row.bbox.x2, y0 + 21100), "p", "vss")
 
     # place the degeneration and reference resistors, dummies at both ends
     order = ["vss"] + ["degn", "degp"] * 4 + ["ref1", "ref2", "ref3", "vss"]
@@ -327,10 +326,10 @@ def ota_block(drawing, xc, y0, through):
     rows = {"tail": [left_tail, switch, right_tail], "vss": [left_tail, right_tail, pair], "foldn": [pair],
             "foldp": [pair], "common": [pair, switch]}
     for net, level, reach in (("tail", 1000, ()), ("vss", 4000, span + (x["vss"],)),
-                              ("foldn", 8000, (x["foldn"],)), ("foldp", 12000, (x["foldp"],)),
-                              ("common", 16000, ())):
+                              ("foldn", 16000, (x["foldn"],)), ("foldp", 24000, (x["foldp"],)),
+                              ("common", 32000, ())):
         xs = [edge for row in rows[net] for box in row.of(net) for edge in (box.x1, box.x2)] + list(reach)
-        hline(drawing, net, (min(xs) - 500, max(xs) + 500), y0 + level, 1000)
+        hline(drawing, net, (min(xs) - 500, max(xs) + 500), y0 + level, 2000)
     for net, level in (("degn", 10500), ("degp", 11000), ("refdeg0", 11500)):
         pads_of = [box for n, box in drawing.wires["met1"] if n == net and box.x1 >= block.x1]
         hline(drawing, net, (min([b.x1 for b in pads_of] + [x[net] - 500]), max(b.x2 for b in pads_of)), y0 + level, 360)
@@ -342,20 +341,21 @@ def ota_block(drawing, xc, y0, through):
 
     # draw the sinks and the reference sink, halves alternating by pairs of fingers
     y = top + 3600
-    islands = [dict(island, w=10, gates=["cmc"] * 2) for island in pairs(("degn", "degp"), ("sinkn", "sinkp"), 24)]
-    islands.append(dict(w=10, nets=["refdeg0", "cmref", "refdeg0"], gates=["cmref"] * 2, gap=1500))
-    sinks = mos(drawing, "nfet", (xc - row_width(4, islands[:-1]) // 2) / 1000, y / 1000, 4, islands)
-    tap(drawing, Box(sinks.bbox.x1, y + 10600, sinks.bbox.x2, y + 11100), "p", "vss")
+    islands = [dict(island, w=20, gates=["cmc"] * 2) for island in pairs(("degn", "degp"), ("sinkn", "sinkp"), 12)]
+    segments = [islands[index:index + 2] for index in range(0, 12, 2)]
+    segments.append([dict(w=20, nets=["refdeg0", "cmref"], gates=["cmref"])])
+    sinks = tapped(drawing, "nfet", (xc - tapped_width(4, segments[:-1]) // 2) / 1000, y / 1000, 4, segments, "vss")
+    tap(drawing, Box(sinks.bbox.x1, y + 20600, sinks.bbox.x2, y + 21100), "p", "vss")
     low.update(gate_tracks(drawing, sinks, ["cmc", "cmref"], y - 1100, -1000,
                            (sinks.bbox.x1 - 3000, max(x["cmc"] + 500, x["cmref"] + 500, sinks.bbox.x2))))
-    for net, level in (("sinkn", 300), ("sinkp", 1900), ("degn", 3500), ("degp", 5100), ("cmref", 6700),
-                       ("refdeg0", 8300)):
-        hline(drawing, net, extent(sinks, net, [x[net]]), y + level, 1000)
+    for net, level in (("sinkn", 600), ("sinkp", 3800), ("degn", 7000), ("degp", 10200), ("cmref", 13400),
+                       ("refdeg0", 16600)):
+        hline(drawing, net, extent(sinks, net, [x[net]]), y + level, 2000)
     y_sinks = y
 
     # draw the NMOS cascodes
-    y += 15200
-    islands = [dict(island, w=5, gates=["ncas"] * 2) for island in pairs(("sinkn", "sinkp"), ("x1n", "x1p"), 24)]
+    y += 25200
+    islands = [dict(island, w=10, gates=["ncas"] * 2) for island in pairs(("sinkn", "sinkp"), ("x1n", "x1p"), 12)]
     cascodes = mos(drawing, "nfet", (xc - row_width(0.5, islands) // 2) / 1000, y / 1000, 0.5, islands, reach=10)
     tap(drawing, Box(cascodes.bbox.x1, y + 10600, cascodes.bbox.x2, y + 11100), "p", "vss")
     low.update(gate_tracks(drawing, cascodes, ["ncas"], y - 1100, -1000, (cascodes.bbox.x1 - 3000, cascodes.bbox.x2)))
@@ -365,43 +365,43 @@ def ota_block(drawing, xc, y0, through):
 
     # draw the PMOS cascodes and the reference cascode
     y = top_nmos + 2200
-    islands = [dict(island, w=20, gates=["pcas"] * 2) for island in pairs(("foldn", "foldp"), ("x1n", "x1p"), 24)]
-    islands.append(dict(w=11, nets=["refdrain", "cmref", "refdrain"], gates=["pcas"] * 2, gap=1500))
-    pcascodes = mos(drawing, "pfet_lvt", (xc - row_width(1, islands[:-1]) // 2) / 1000, y / 1000, 1, on_top(islands))
+    islands = [dict(island, w=40, gates=["pcas"] * 2) for island in pairs(("foldn", "foldp"), ("x1n", "x1p"), 12)]
+    segments = [on_top(islands[index:index + 6]) for index in range(0, 12, 6)]
+    segments.append(on_top([dict(w=22, nets=["refdrain", "cmref"], gates=["pcas"])]))
+    pcascodes = tapped(drawing, "pfet_lvt", (xc - tapped_width(1, segments[:-1]) // 2) / 1000, y / 1000, 1, segments,
+                       "vdd")
     x.update(free_places(list(x.values()), ["refdrain"], pcascodes.bbox.x2 + 1500, 500))
-    for net, level in (("foldn", 800), ("foldp", 4000), ("x1n", 7200), ("x1p", 10400), ("cmref", 13600),
-                       ("refdrain", 16800)):
-        hline(drawing, net, extent(pcascodes, net, [x[net]]), y + level, 1000)
-    high = gate_tracks(drawing, pcascodes, ["pcas"], y + 21100, 1000, (pcascodes.bbox.x1 - 3000, pcascodes.bbox.x2))
-    y_tap = y + 22100
+    for net, level in (("foldn", 1600), ("foldp", 8000), ("x1n", 14400), ("x1p", 20800), ("cmref", 27200),
+                       ("refdrain", 33600)):
+        hline(drawing, net, extent(pcascodes, net, [x[net]]), y + level, 2000)
+    high = gate_tracks(drawing, pcascodes, ["pcas"], y + 41100, 1000, (pcascodes.bbox.x1 - 3000, pcascodes.bbox.x2))
+    y_tap = y + 42100
 
-    # draw the PMOS sources, interleaved around shared vdd, and the reference source
-    y += 23300
-    nets = ["foldn"]
-    for index in range(44):
-        nets += ["vdd", "foldp" if index % 2 == 0 else "foldn"]
-    islands = [dict(w=20, nets=nets, gates=["pbias"] * 88), dict(w=20, nets=["vdd", "refdrain", "vdd"],
-                                                                  gates=["pbias"] * 2, gap=1500)]
-    sources = mos(drawing, "pfet_lvt", (xc - row_width(4, islands[:1]) // 2) / 1000, y / 1000, 4, on_top(islands))
-    for net, level in (("foldn", 2000), ("foldp", 6000), ("vdd", 10000), ("refdrain", 14000)):
-        hline(drawing, net, extent(sources, net, [x[net]]), y + level, 1000)
-    high.update(gate_tracks(drawing, sources, ["pbias"], y + 21100, 1000, (sources.bbox.x1 - 3000, sources.bbox.x2)))
+    # draw the PMOS sources in A B B A groups between well taps, and the reference source
+    y += 43300
+    unit = dict(w=40, nets=["foldn", "vdd", "foldp", "vdd", "foldn"], gates=["pbias"] * 4)
+    segments = [on_top([unit]) for _ in range(11)] + [on_top([dict(w=40, nets=["vdd", "refdrain"], gates=["pbias"])])]
+    sources = tapped(drawing, "pfet_lvt", (xc - tapped_width(4, segments[:-1]) // 2) / 1000, y / 1000, 4, segments,
+                     "vdd")
+    for net, level in (("foldn", 4000), ("foldp", 12000), ("vdd", 20000), ("refdrain", 28000)):
+        hline(drawing, net, extent(sources, net, [x[net]]), y + level, 2000)
+    high.update(gate_tracks(drawing, sources, ["pbias"], y + 41100, 1000, (sources.bbox.x1 - 3000, sources.bbox.x2)))
     left, right = sources.bbox.x1, sources.bbox.x2
     tap(drawing, Box(pcascodes.bbox.x1, top_nmos + 800, pcascodes.bbox.x2, top_nmos + 1300), "n", "vdd")
-    for y1 in (y_tap, y + 22100):
+    for y1 in (y_tap, y + 42100):
         tap(drawing, Box(left, y1, right, y1 + 500), "n", "vdd")
-    drawing.box("nwell", Box(left - 400, y_tap - 400, right + 400, y + 23000))
+    drawing.box("nwell", Box(left - 400, y_tap - 400, right + 400, y + 43000))
     drawing.box("nwell", Box(pcascodes.bbox.x1 - 400, top_nmos + 400, pcascodes.bbox.x2 + 400, y_tap + 900))
 
     # join the rows with trunks
-    reach = {"foldn": (y0, y + 20000), "foldp": (y0, y + 20000), "sinkn": (y_sinks, top_nmos),
-             "sinkp": (y_sinks, top_nmos), "degn": (y0 + 10300, y_sinks + 7000), "degp": (y0 + 10300, y_sinks + 7000),
-             "refdeg0": (y0 + 10300, y_sinks + 9500), "refdrain": (top_nmos, y + 20000)}
+    reach = {"foldn": (y0, y + 40000), "foldp": (y0, y + 40000), "sinkn": (y_sinks, top_nmos),
+             "sinkp": (y_sinks, top_nmos), "degn": (y0 + 10300, y_sinks + 12200), "degp": (y0 + 10300, y_sinks + 12200),
+             "refdeg0": (y0 + 10300, y_sinks + 18600), "refdrain": (top_nmos, y + 40000)}
     for net, (y1, y2) in reach.items():
         trunk(drawing, net, x[net], y1, y2)
-    ends = {"vss": top_nmos, "vdd": y + 22600, "x1p": y - 3000, "x1n": y - 3000, "sump": pads["sump"].y2,
+    ends = {"vss": top_nmos, "vdd": y + 42600, "x1p": y - 3000, "x1n": y - 3000, "sump": pads["sump"].y2,
             "sumn": pads["sumn"].y2, "cmc": y_sinks - 1000, "cmref": y - 3000}
-    return dict(x=x, ends=ends, low=low, high=high, bottom=y0 - 4100, top=y + 23000)
+    return dict(x=x, ends=ends, low=low, high=high, bottom=y0 - 4100, top=y + 43000)
 
 
 TOP_BUSES = ["sumn", "topp", "topn", "sump", "x1p", "x1n"]

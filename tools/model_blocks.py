@@ -24,9 +24,9 @@ PERIOD = 100e-9
 FIRST_DECISION = 1.0e-6
 LEAD = 3e-9
 LONG_PHASE = 450e-9
-COMMON_MODE_CYCLES = 16
+COMMON_MODE_CYCLES = 12
 STEP_INPUTS = (0.25, -0.4, 0.1, 0.45, -0.15, -0.5)
-STEP_CYCLES = 4
+STEP_CYCLES = 3
 HOLD_TARGETS = (0.35, -0.35)
 HOLD_CYCLES = 8
 IN_RANGE = 0.45
@@ -150,7 +150,7 @@ def sources(cycles, supply, osr32):
         f"vqhi qhi0 0 pwl({pwl(upper)})",
         f"vqlo qlo0 0 pwl({pwl(lower)})",
         f"vosr osr32 0 {supply if osr32 else 0.0}",
-        f".tran 0.5n {stop:.4e} 0 0.5n",
+        f".tran 2n {stop:.4e} 0 2n",
     ]
     return "\n".join("\n+ ".join(wrap(line)) for line in lines) + "\n"
 
