@@ -138,6 +138,31 @@ DAC gain below the input gain
    were not kept. The ratio is held by the project row integrator1_dac_ratio (0.996 to 1.004),
    fitted in the sine bench at every corner.
 
+Resonator residual in the OSR 128 mode
+   The running modulator fitted a resonator gain of -7.0e-5 at ss_cold and -1.4e-4 at ss_hot in
+   the OSR 128 mode, where no Cg is meant to act, and the project's row on it is now +-5e-5.
+   The plan traced it to Cg's free plate, which floated in phase 1 while osr32 was low. The phase
+   generator now gives the resonator's vcm switches their own gate p2g (p2d while osr32 is high,
+   on while it is low), in the schematic and in the drawn core. That is not the cause of the
+   figure on the drawn core. Runs of the modulator bench (`signoff sim`, quarter-scale DC):
+
+   - schematic blocks at ss_hot with a 0.5 ns step: +1.8e-5 before the change (7819d40) and
+     -4.9e-6 after it (0a9a66f), both inside the bound;
+   - extracted first integrator at ss_cold: -7.0e-5 on 7819d40, -7.8e-5 on 48f9365 (the change,
+     the second integrator drawn, the old fingers and settings), -9.2e-5 on f38eb89; at ss_hot
+     -1.4e-4 on 7819d40 (its CI run) and -1.2e-4 on f38eb89;
+   - four runs at ss_hot on f38eb89's extraction with Gear integration at 2 ns (which itself
+     inflated the figure to -5.3e-4 with both integrators extracted): -6.7e-4 with the first
+     integrator's coupling capacitances between x2 and its own signal nets removed, -6.7e-4 with
+     the second integrator from its schematic, and -1.1e-5 with the first integrator from its
+     schematic.
+
+   So the residual lives in the extracted first integrator, grows with temperature and is not
+   the coupling of x2 into its nets. The forced-code run of the same netlists fits -2.8e-5 at
+   ss_cold and -2.0e-5 at ss_hot, inside the bound, so what the running modulator's fit takes
+   for a resonator is a term that appears only in closed loop, correlated with x2. Its cause is
+   not found yet, and the row stays on the pending list with its figures.
+
 First-integrator layout
 -----------------------
 
@@ -207,10 +232,51 @@ Reference line across the capacitor band
    shorted to holdn and then to x1p. The trunk is now placed clear of the other trunks and
    starts above the capacitor band.
 
+Every finger a device
+   Magic lists every finger of a drawn transistor as its own device, so the first drawn core
+   extracted as 526 devices and 671 capacitors against 75 in the schematic, and the modulator's
+   288-cycle run took twice its schematic time. The OTA rows now use half as many fingers of
+   twice the width (the tail 20 fingers, the sources 22 a side, the cascodes and sinks 12 a
+   side), still interleaved A B B A where a pair must match, and the reset and top-plate
+   switches have one finger where they had two and the summing switches four where they had
+   eight, each twice as wide. The
+   taller diffusion put parts of the switch rows beyond the latch-up distance of the tap rows, so
+   those rows carry a tap column at each end and in every gap. The core now extracts as 318
+   devices and 611 capacitors and measures 244 by 551 um. The settling row on the extracted
+   core (`signoff run signoff/integ1.toml` on the work tree before the commit that brought the
+   change) reads 16.52, 27.58, 26.74 and 12.00 ns at tt, ss_cold, ss_hot and ff_cold, against
+   16.77, 27.57, 26.86 and 12.55 ns before.
+
 Resistor implants
    The degeneration resistors at a 2.41 um pitch left 0.6 um between their rpm markers (rpm.2,
    0.84 um), and the substrate tap under them came 0.375 um from their psdm (psdm.1, 0.38 um).
    One rpm and psdm box now covers the whole resistor row, and the tap sits 0.1 um lower.
+
+Second-integrator layout
+------------------------
+
+The core is drawn by layout/sdm_integ2.py with the helpers of layout/devices.py, which writes
+build/gds/sdm_integ2.gds (`make layout`), and signed off alone by `signoff run
+signoff/integ2.toml`: DRC in the kit's KLayout deck and Magic's rules, LVS against
+cells/sdm_integ2.spice, and the project's settling and overshoot rows on the extracted core. Cs2
+and Ci2 are one common-centroid array of eight 0.25 pF units (A C D B over B D C A) inside a
+ring of dummy units; the input pair is drawn A B B A between dummy fingers in its own guard ring;
+the sinks, the cascodes and the sources are interleaved rows. The core is 133 by 274 um.
+Figures in this section are from Magic's extraction of that GDS unless an entry says otherwise.
+
+Output wiring over its estimate
+   The schematic carried 60 fF a side on x2 as a wiring estimate. The drawn core extracts 110
+   and 115 fF on x2p and x2n (31 and 33 fF to vss, 19 fF between the two, 9 fF each to vdd and
+   vcm) and 48 fF on each summing node. With the second OTA at 50 uA the extracted transfer
+   settled in 42.3 ns at ss_cold and 42.4 ns at ss_hot against the row's 40 ns (`signoff run
+   signoff/integ2.toml`); the schematic without the estimate gave 36.1 and 34.9 ns (`signoff
+   sim signoff/integ2.toml settle --schematic`). Moving the x2p and x2n buses apart above the
+   array took only 3 fF off their coupling, which sits mostly in the OTA and CMFB rows, so the
+   buses stay as drawn. The estimate is gone from the schematic, and the OTA runs at 70 uA: seven
+   tail units, eight source units and four sink units, which keeps the 5 uA of excess at the
+   common-mode preset that the 50 uA design had. A first step to 60 uA (six, seven and four
+   units) settled in 38.6 ns at ss_cold and 37.9 ns at ss_hot, too close to the row; at 70 uA
+   the ss_cold run gives 36.1 ns. The OTA draws 40 uA more from the supply, 72 uW at 1.8 V.
 
 Bias generator
 --------------
@@ -531,6 +597,33 @@ Settling measured on drifting bias lines
    and code 0 until 4.55 us and steps the input for the transfer then; the figure is 34.8 ns at
    ss_hot. The slow recovery of the bias lines (pbias about 500 ns, from its 50 pF on a 20 uA
    diode) stays a weakness of the wake-up; the wake rows are met.
+
+Ringing of the trapezoidal rule at a 2 ns step
+   With the maximum step of the modulator, sine, wake and forced-code runs raised from 0.5 to
+   2 ns, the forced-code fit's residual at ss_cold rose from 0.033 to 0.181 mV (row limit 0.5 mV).
+   The residual sat on single cycles whose measured input was 1 mV off its source: the input
+   nodes, fed from 100 ohm, rang from one time point to the next by +-1.6 mV, which the
+   trapezoidal rule does not damp once the step is far above a node's time constant (+-0.04 mV at
+   0.5 ns). Four reruns of the ss_cold forced-code deck of that run, while other runs shared the
+   cores: the trapezoidal rule at 2 ns, 213 CPU s and 0.181 mV; at 1 ns, 295 s and 0.118 mV;
+   Gear at 2 ns, 316 s and 0.019 mV, with OTA1's fitted time constant at 2.82 ns against 3.37 ns
+   at 0.5 ns; the trapezoidal rule damped with xmu = 0.4 at 2 ns, 178 s and 0.024 mV, with 3.47 ns.
+   The long decks and the forced-code deck now run at 2 ns with xmu = 0.4.
+
+Power-down window of the wake bench
+   The wake bench held pd high for 10 us before its second release. Every bias line and state of
+   the schematic modulator was within 1 mV of its power-down value 1.3 us after pd rose, at
+   ss_cold and ff_cold, except the common-mode reference, which drifts for about 10 us, and the
+   first release starts from the settled power-down state. The second window is now 1.95 us
+   (pd set at 3 us, released at 4.95 us), and the run is 7.1 us instead of 16.1 us.
+
+Forced-code schedule
+   The forced-code run spent 16 cycles with zero input and code 0 before its forced cycles and
+   held each input step for four cycles, 67 cycles in all. The common-mode wait is now 12 cycles
+   (four after the reset window) and each step three cycles, 57 cycles in all; at ss_cold the fit
+   takes 42 cycles in each mode against the row's 24, where it took 48 and 40. Starting the same
+   fit 4 or 8 cycles later moved its residual by less than 0.02 mV, so the shorter wait leaves no
+   common-mode tail in the fit.
 
 Real-number model and its block runs
 ------------------------------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second review of the plan later added cases R1 to R3. A review of the plan for
 the model, the decimator and the layout added DR11 to DR15, and a review of the landed transistor
-modulator, rerun on a clean clone, added DR16 to DR20. Each finding below gives
+modulator, rerun on a clean clone, added DR16 to DR20, and a review of the plan beyond the
+specification (simulation cost, the second-integrator layout and a fourth-order mode) added DR21
+to DR28. Each finding below gives
 the failing case, its severity, the fix taken in this design and the test or run that covers it
 here.
 
@@ -197,3 +199,69 @@ here.
      - Every weight is built from separate 50 fF units (15 a side), with every weight doubled
        so that the threshold is one unit.
      - Summer weight and threshold rows in the ``sine`` bench at every corner.
+   * - DR21
+     - The cancelled output of a 2-2 cascade spans +-19.01, but the plan gave it 5 signed bits,
+       so 8 to 11% of the cycles at -6 dBFS would wrap.
+     - serious
+     - 6 signed integer bits and about 15 fraction bits for g, with the CIC registers sized
+       from that word.
+     - Fourth-order mode, not built yet. Its cancellation filter's self-checking bench with the
+       +-19 extremes is planned with it.
+   * - DR22
+     - In the OSR 128 mode the running modulator showed a resonator gain of up to -1.4e-4,
+       because Cg's free plate floated in phase 1 while osr32 was low and coupled x2 into the
+       summing node through the open switch. A cascade that cancels with g = 0 would leak that
+       error unshaped.
+     - serious
+     - The phase generator gives the resonator's vcm switches their own gate p2g, which follows
+       p2d while osr32 is high and stays on while it is low, so the free plate sits on vcm in
+       both phases. The project's row on the OSR 128 residual is tightened to +-5e-5.
+     - ``modulator`` bench, own row ``resonator_osr128`` at every corner; ``model`` bench, own
+       row ``model_resonator_osr128``; the ``phases`` bench flags p1g and p2g high together.
+       The schematic runs at ss_hot confirm a small change (+1.8e-5 to -4.9e-6), but the
+       residual on the extracted first integrator stays (-9.2e-5 at ss_cold) and has another
+       cause, not found yet; the row stands on the pending list (design notes, "Resonator
+       residual in the OSR 128 mode").
+   * - DR23
+     - The plan's options for 92 dB at OSR 128 give thermal floors of 93.0 to 93.3 dB, not the
+       94 dB that the fourth-order mode needs.
+     - serious
+     - 92 dB stays a goal. It needs a floor of at least 94.5 dB at ss_hot, with power and
+       settling shown on the schematic before the first integrator is redrawn.
+     - Fourth-order mode, not built yet. The model's SNDR in that mode at every corner is
+       planned with it.
+   * - DR24
+     - A drawn second integrator and a fourth-order mode would each add to every transistor run,
+       which already took 411 CPU minutes in CI.
+     - serious
+     - A budget per run and for CI, met by fewer, wider fingers in the drawn cores, a 2 ns
+       maximum step, a shorter power-down window in the wake bench and a shorter forced-code
+       schedule (design notes, "Simulation cost").
+     - CI prints its wall and summed CPU time; the modulator bench prints its transistor run's
+       CPU time (``modulator_cpu_s``); ``make compare`` runs the long benches of an older
+       commit beside the work tree.
+   * - DR25
+     - The fourth-order rows need the cancelled output and its sinc5, planned a step later than
+       the cascade run.
+     - minor
+     - The cancellation filter's RTL comes with stage 2, and the cascade run's codes go through
+       it in Icarus.
+     - Fourth-order mode, not built yet.
+   * - DR26
+     - The stage-2 states reach 0.64 FS and 0.66 FS at -3 dBFS, not the 0.61 and 0.54 FS the
+       plan gave.
+     - minor
+     - Figures corrected. Both stay inside the second OTA's swing of about 0.875 FS.
+     - Fourth-order mode, not built yet. Stage 2's replay and swing limits are planned with it.
+   * - DR27
+     - The cascade's signal transfer is 2 z^-1 - z^-2, which a tracking reference must include.
+     - minor
+     - The input goes through the same transfer and sinc5 as the output.
+     - Fourth-order mode, not built yet. The cascade's tracking row is planned with it.
+   * - DR28
+     - Once sdm_integ2 runs from its extraction, its file's other subcircuits, sdm_ota2 and
+       sdm_cmfb2, are no longer defined for the benches that use them.
+     - minor
+     - benches/networks.spice includes cells/sdm_integ2.spice itself, and the model's network
+       run takes both subcircuits from that file.
+     - ``stability`` bench and the model's network run, with both integrators extracted.

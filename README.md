@@ -22,6 +22,24 @@ power-down. Every block is a hand-written SPICE subcircuit on the kit's devices.
    bias (mirrors ibias), phases (non-overlapping clocks, DAC decode, power-down) feed every block
 ```
 
+## Commands
+
+On a fresh clone, with the tools of the Tools section below installed, two commands do all the
+set-up:
+
+- `make sim` draws both integrators (layout/sdm_integ1.py and layout/sdm_integ2.py write
+  build/gds/) and runs the transistor modulator at the typical corner in one `signoff sim` call,
+  which extracts both drawn integrators and runs its two benches side by side: quarter-scale DC
+  in the OSR 128 mode (`modulator`) and a -6 dBFS sine in the OSR 32 mode (`sine`), each with
+  its model block runs. It prints every figure and row verdict of the two benches; it is not a
+  sign-off. It needs ngspice, Magic, Netgen, the klayout Python module, the kit under $PDK_ROOT
+  and `signoff`, and two free cores; SIM_TIME.
+- `make check` runs the unit tests of the measurements, draws both layouts, and runs `signoff
+  run` on signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, failing on SIGNOFF
+  FAIL or ERROR. It also needs pytest, NumPy, Icarus Verilog, Yosys and OpenROAD with
+  OpenROAD-flow-scripts in $FLOW_HOME; CHECK_TIME. CI runs it through `.ci/run`, which installs
+  what is missing and prints the run's wall time and summed CPU time at its end.
+
 ## Results
 
 The table below gives each row's figure at each corner from the CI run of a clean clone of
@@ -113,23 +131,33 @@ below the input gain"), and the row integrator1_dac_ratio bounds it.
 
 ![First integrator layout](doc/sdm_integ1_layout.png)
 
-The drawn first integrator is 392 by 421 um. Cs1 and Ci1 are one common-centroid array of 24
+The drawn first integrator is 244 by 551 um. Cs1 and Ci1 are one common-centroid array of 24
 units of 1.25 pF inside a ring of dummy units, the input pair is interdigitated in its own guard
-ring, and the sources and sinks are interleaved rows. The extraction adds about 280 fF to each
-summing node and 440 fF to each output.
+ring, and the sources and sinks are interleaved rows of fingers twice as wide as in the first
+drawing, so that it extracts as 318 devices instead of 526.
+
+![Second integrator layout](doc/sdm_integ2_layout.png)
+
+The drawn second integrator is 133 by 274 um. Cs2 and Ci2 are one common-centroid array of 8
+units of 0.25 pF inside a ring of dummy units, with the OTA above its switches, the input pair
+drawn A B B A between dummy fingers in its own guard ring, and interleaved sink, cascode and
+source rows. It extracts as 114 devices, with 110 and 115 fF of wiring on its outputs and 48 fF
+on each summing node.
 
 ## Use
 
-`make sim` runs the transistor modulator at the typical corner (quarter-scale DC in the OSR 128
-mode, then a -6 dBFS sine in the OSR 32 mode) and prints its figures. `make check` runs the unit
-tests of the measurements, draws the first integrator's core (`make layout`, which runs
-layout/sdm_integ1.py into build/gds/sdm_integ1.gds), and then runs `signoff run` on every
-configuration in signoff/, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs
-what is missing and calls `make check`. `python3 layout/plot.py` redraws doc/sdm_integ1_layout.png
-from the GDS. `make flow` runs the decimator through the stock OpenROAD flow into build/flow.
-`make datasheet` redraws the datasheet's curves from the model bench's folders of the last
-`signoff run` (it needs matplotlib, which CI does not install). doc/datasheet.rst is the user
-guide of the IP.
+`make layout` draws both integrators into build/gds/, and `python3 layout/plot.py` redraws
+doc/sdm_integ1_layout.png and doc/sdm_integ2_layout.png from them. `make flow` runs the
+decimator through the stock OpenROAD flow into build/flow. `make datasheet` redraws the
+datasheet's curves from the model bench's folders of the last `signoff run` (it needs
+matplotlib, which CI does not install). doc/datasheet.rst is the user guide of the IP.
+
+`make compare` runs outside CI. It runs the modulator, sine, wake and model benches at ss_cold
+(COMPARE_CORNER) in a worktree of an older commit (BASE, by default the design before the cuts of
+the simulation cost) and in the work tree, each bench as its own `signoff sim` with one ngspice
+thread a run, and writes every printed figure of both sides with its move against the margin to
+its row's limit into build/compare/table.rst. It exits non-zero when a figure moves by a tenth
+of its margin or more. doc/design_notes.rst records the last table.
 
 `make long` runs outside CI. It simulates the schematic transistor modulator in the OSR 32 mode
 for 2048 cycles with a coherent -6 dBFS sine at tt, ss_cold and ff_cold side by side (about an
@@ -181,7 +209,7 @@ high, up and dn are held low (code 0).
 | Cell | Contents |
 |---|---|
 | sdm_integ1 | folded-cascode OTA (400 uA tail, poly-degenerated sinks, common-mode reference from a sink replica), switched-capacitor CMFB preset in reset, Cs1 = 5 pF, Ci1 = 10 pF, Cg = 28 fF, switches; drawn by layout/sdm_integ1.py |
-| sdm_integ2 | the same topology at 50 uA, Cs2 = Ci2 = 0.5 pF |
+| sdm_integ2 | the same topology at 70 uA, Cs2 = Ci2 = 0.5 pF; drawn by layout/sdm_integ2.py |
 | sdm_summer | two charge-sharing arrays with weights 1 : 4 : 2 : 1/2 (input, x1, x2, threshold), 15 separate 50 fF units a side (2, 8, 4 and 1) |
 | sdm_comparator | resistor-loaded preamp with clamps, StrongARM latch, SR latch cleared in power-down, decision flag |
 | sdm_bias | mirrors of the bench current, cascode lines, boost copies at unit density |
@@ -190,13 +218,12 @@ high, up and dn are held low (code 0).
 | sdm_model | real-number model of the loop in SystemVerilog (model/sdm_model.sv), parameters from the block runs of tools/model_blocks.py |
 | sdm_cic | third-order CIC decimator in SystemVerilog (rtl/sdm_cic.sv), ratios 128 and 32, 23-bit words; flow scripts in flow/ |
 
-The modulator has 658 MOS devices in its schematics, counted by tools/count_transistors.py with
+The modulator has 666 MOS devices in its schematics, counted by tools/count_transistors.py with
 each kit standard cell expanded from the kit's netlist, against a budget of 500. The phase
-generator's kit cells account for most of it. The drawn first integrator extracts as 526 devices,
-because Magic lists every finger, so the modulator benches simulate about 1,100. The 288-cycle
-modulator run took 1,276 s of CPU at ss_cold with the extracted core (`signoff sim` of the
-modulator bench while other runs shared the cores), against 616 s on the schematic before, and
-over the 12 minutes of the plan's budget.
+generator's kit cells account for most of it. Magic lists every finger of a drawn device, so the
+extracted first integrator has 318 devices (249 MOS) and 611 capacitors against 75 MOS devices
+in its schematic, and the extracted second integrator 114 devices (84 MOS) and 340 capacitors
+against 53. doc/design_notes.rst, "Simulation cost", gives the CPU time of every bench.
 
 | Block | Instances | MOS devices |
 |---|---|---|
@@ -205,20 +232,22 @@ over the 12 minutes of the plan's budget.
 | sdm_summer | 1 | 72 |
 | sdm_comparator | 2 | 84 |
 | sdm_bias | 1 | 30 |
-| sdm_phases | 1 | 344 |
-| total | | 658 |
+| sdm_phases | 1 | 352 |
+| total | | 666 |
 
 ## Tools
 
 The project needs ngspice (45 was used), Icarus Verilog (13), Yosys with read_slang, OpenROAD
 with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with NumPy, pytest and the klayout module,
-GNU make, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
+GNU make, Magic and Netgen (extraction and LVS), KLayout, the SKY130 PDK under $PDK_ROOT, and
+`signoff`, the project's sign-off command.
 `signoff run signoff/sdm.toml` judges every row of the specification at the four corners, with
-the first integrator simulated from its extracted layout, and the decimator's bench, reset test
-and flow. `signoff run signoff/integ1.toml` checks the drawn first integrator alone: DRC in the
-kit's KLayout deck and Magic's rules, LVS against cells/sdm_integ1.spice, and the settling row on
-the extracted core. Each run's last line decides, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure stands in signoff/pending with its reason.
+both integrators simulated from their extracted layouts, and the decimator's bench, reset test
+and flow. `signoff run signoff/integ1.toml` and `signoff run signoff/integ2.toml` check each drawn
+integrator alone: DRC in the kit's KLayout deck and Magic's rules, LVS against its schematic in
+cells/, and the settling and overshoot rows on the extracted core. Each run's last line decides,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+signoff/pending with its reason.
 
 ## Documents
 
