@@ -1,11 +1,8 @@
 Common mode of both OTAs after power-down release
 * The modulator converts a quarter-scale DC input. Power-down is released at 0.95 us from the
-* initial state, set again at 3 us and released after 1.95 us, at 4.95 us. Each release is
+* initial state, set again at 4 us and released after 10 us, at 13.95 us. Each release is
 * followed by 2 us and then measured at the end of that phase 2 (1 ns before the rising edge).
 * The outputs up and dn must stay low through both power-down periods.
-* The initial state is the settled power-down, so the second period only needs to be long
-* enough for the preset: every bias line and state is within 1 mV of its power-down value
-* 1.3 us after pd rises, except the drift of the common-mode reference.
 .include cells/sdm_modulator.spice
 
 vdd vdd 0 {vdd}
@@ -22,7 +19,7 @@ vinn inn0 0 0.8
 rinn inn0 inn 100
 vclk clk0 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk0 clk 50
-vpd pd 0 pwl(0 {vdd} 0.95u {vdd} 0.951u 0 3u 0 3.001u {vdd} 4.95u {vdd} 4.951u 0)
+vpd pd 0 pwl(0 {vdd} 0.95u {vdd} 0.951u 0 4u 0 4.001u {vdd} 13.95u {vdd} 13.951u 0)
 vosr osr32 0 0
 
 xdut inp inn vrefp vrefn vcm ibias clk pd osr32 up dn vdd 0 sdm_modulator
@@ -30,18 +27,15 @@ cup up 0 20f
 cdn dn 0 20f
 
 * KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
-* The truncation-error control sets most steps, so a 2 ns maximum step saves time without losing
-* accuracy. At that step the plain trapezoidal rule rang from point to point at the stiff source
-* nodes (+-1.6 mV at the input), so xmu = 0.4 damps it.
-.options klu xmu=0.4
-.tran 2n 7.1u 0 2n
+.options klu
+.tran 0.5n 16.1u 0 0.5n
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(up) v(dn)
 .control
 run
 
 * Fail a short run, because a max over a window past its end reads the last point
 let stop = time[length(time) - 1]
-if stop < 6.95u
+if stop < 15.95u
   echo "transient ended early"
   quit 1
 end
@@ -61,8 +55,8 @@ let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2 - v(vcm)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vcm)
 meas tran first1 find cm1 at=2.949u
 meas tran first2 find cm2 at=2.949u
-meas tran second1 find cm1 at=6.949u
-meas tran second2 find cm2 at=6.949u
+meas tran second1 find cm1 at=15.949u
+meas tran second2 find cm2 at=15.949u
 
 * Find the largest output while pd is high
 * The second window opens 10 ns after pd rises, because a decision started on that clock edge
@@ -71,8 +65,8 @@ let upmagnitude = abs(v(up))
 let dnmagnitude = abs(v(dn))
 meas tran upstart max upmagnitude from=0 to=0.95u
 meas tran dnstart max dnmagnitude from=0 to=0.95u
-meas tran upsleep max upmagnitude from=3.01u to=4.95u
-meas tran dnsleep max dnmagnitude from=3.01u to=4.95u
+meas tran upsleep max upmagnitude from=4.01u to=13.95u
+meas tran dnsleep max dnmagnitude from=4.01u to=13.95u
 
 * Stop on any measure that was not made
 let unset = (abs(first1) ge 1e9) + (abs(first2) ge 1e9) + (abs(second1) ge 1e9) + (abs(second2) ge 1e9)

@@ -155,7 +155,8 @@ Resonator residual in the OSR 128 mode
      inflated the figure to -5.3e-4 with both integrators extracted): -6.7e-4 with the first
      integrator's coupling capacitances between x2 and its own signal nets removed, -6.7e-4 with
      the second integrator from its schematic, and -1.1e-5 with the first integrator from its
-     schematic.
+     schematic. The first integrator drawn with the old fingers (48f9365's extraction) gave
+     -2.4e-4 in the same Gear run.
 
    So the residual lives in the extracted first integrator, grows with temperature and is not
    the coupling of x2 into its nets. The forced-code run of the same netlists fits -2.8e-5 at
@@ -608,14 +609,15 @@ Ringing of the trapezoidal rule at a 2 ns step
    cores: the trapezoidal rule at 2 ns, 213 CPU s and 0.181 mV; at 1 ns, 295 s and 0.118 mV;
    Gear at 2 ns, 316 s and 0.019 mV, with OTA1's fitted time constant at 2.82 ns against 3.37 ns
    at 0.5 ns; the trapezoidal rule damped with xmu = 0.4 at 2 ns, 178 s and 0.024 mV, with 3.47 ns.
-   The long decks and the forced-code deck now run at 2 ns with xmu = 0.4.
+   The modulator, sine and forced-code decks now run at 2 ns with xmu = 0.4; the wake bench
+   went back to 0.5 ns (entry "Simulation cost").
 
 Power-down window of the wake bench
-   The wake bench held pd high for 10 us before its second release. Every bias line and state of
-   the schematic modulator was within 1 mV of its power-down value 1.3 us after pd rose, at
-   ss_cold and ff_cold, except the common-mode reference, which drifts for about 10 us, and the
-   first release starts from the settled power-down state. The second window is now 1.95 us
-   (pd set at 3 us, released at 4.95 us), and the run is 7.1 us instead of 16.1 us.
+   The wake bench holds pd high for 10 us before its second release. A schematic probe at
+   ss_cold and ff_cold found every bias line and state within 1 mV of its power-down value 1.3 us
+   after pd rose, except the common-mode reference, which drifts for about 10 us, so a 1.95 us
+   window was tried together with the 2 ns step. It was taken back with the step (entry
+   "Simulation cost"), since the probe had left out ss_hot.
 
 Forced-code schedule
    The forced-code run spent 16 cycles with zero input and code 0 before its forced cycles and
@@ -624,6 +626,144 @@ Forced-code schedule
    takes 42 cycles in each mode against the row's 24, where it took 48 and 40. Starting the same
    fit 4 or 8 cycles later moved its residual by less than 0.02 mV, so the shorter wait leaves no
    common-mode tail in the fit.
+
+Simulation cost
+---------------
+
+Figures in this section are from the CI run of a clean clone of commit 07a0d8e (`.ci/run` with an
+empty HOME, alone on the 8 cores), from its run folders under build/signoff/ and its logs;
+tools/run_times.py wrote the table. Each cell is the wall time of one run in seconds, from its
+command line to the last file it wrote, with the CPU time that a command bench prints. Up to
+eight runs shared the cores, one ngspice thread each. The 30 offset samples at tt are summed.
+The wake runs in this table had the 2 ns step and the 1.95 us window, which were taken back
+(cut 3 below); the old wake bench took 635 CPU s at ss_cold in the comparison below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (signoff/sdm.toml)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - modulator (transistor run alone)
+     - 1478 (1405 CPU, 1121)
+     - 1427 (1393 CPU, 1098)
+     - 1319 (1276 CPU, 1010)
+     - 1622 (1574 CPU, 1224)
+   * - sine (transistor run alone)
+     - 1536 (1458 CPU, 1168)
+     - 1482 (1417 CPU, 1119)
+     - 1298 (1276 CPU, 1000)
+     - 1696 (1649 CPU, 1283)
+   * - model
+     - 335 (434 CPU)
+     - 298 (403 CPU)
+     - 298 (405 CPU)
+     - 276 (453 CPU)
+   * - settle
+     - 330
+     - 326
+     - 341
+     - 354
+   * - wake
+     - 147
+     - 143
+     - 160
+     - 159
+   * - phases
+     - 111
+     - 98
+     - 93
+     - 83
+   * - stability, decision, noise
+     - 30
+     - 38
+     - 36
+     - 40
+   * - offset (30 samples), ota_offset
+     - 819
+     -
+     -
+     -
+   * - cic_flow, cic, cic_reset
+     - 252
+     -
+     -
+     -
+
+The first integrator's configuration ran its settle bench in 335, 320, 337 and 372 s (tt,
+ss_cold, ss_hot, ff_cold) and the second's in 238, 240, 242 and 266 s; the modulator's three
+planted faults took 360 s. The whole run took 53.7 minutes and 347.1 CPU minutes (345.6 user,
+1.5 system), against 62.9 and 411 on 7819d40. The 288-cycle modulator and sine runs are 55% of
+the CPU time.
+
+Devices that each block simulates (MOS devices; the extracted netlists also hold the MIM
+capacitors and resistors as devices, and Magic's wiring capacitors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Schematic MOS
+     - Extracted devices (MOS)
+     - Extracted capacitors
+   * - sdm_integ1
+     - 75
+     - 318 (249), 526 before the fingers were halved
+     - 611, 671 before
+   * - sdm_integ2
+     - 53
+     - 114 (84)
+     - 340
+   * - sdm_summer, 2 x sdm_comparator, sdm_bias, sdm_phases
+     - 538
+     - schematics
+     -
+
+The cuts, in the order tried:
+
+1. Fewer, wider fingers in the drawn first integrator (entry "Every finger a device"): 526 to
+   318 extracted devices.
+2. A 2 ns maximum step in the modulator, sine and forced-code runs, with xmu = 0.4 against
+   the ringing of the trapezoidal rule (the wake bench tried it too, see 3) (entry "Ringing of the trapezoidal rule at a 2 ns step").
+3. Shorter runs: the forced-code schedule from 67 to 57 cycles, kept; the wake bench's second
+   power-down window from 10 to 1.95 us, taken back with its 2 ns step. CI on 07a0d8e read
+   ota1_cm_wake at 21.04 mV at ss_hot against 20 mV. Reruns of that wake deck at ss_hot gave
+   -20.8 mV with the 10 us window at 2 ns, -20.8 mV with the first integrator from its
+   schematic, -18.0 and -20.5 mV with the second integrator's schematic at 50 and 70 uA, and
+   -10.4 mV with the 10 us window and the old 0.5 ns step without xmu (9.1 mV on 7819d40). The
+   common mode right after a release moves fast, and the 2 ns step does not hold it, so the wake
+   bench is back to its old window and step.
+
+With both integrators extracted, the modulator's transistor run took 1098 CPU s at ss_cold
+against the budget of 600 s, and CI 53.7 minutes and 347 CPU minutes against 30 minutes and 200.
+The three budgets stand on the pending list with these figures. The second integrator's
+extraction added to every long run what the cuts took off; the next levers are the extracted
+capacitor count (Magic's coupling capacitors outnumber the devices) and a coarser
+truncation-error tolerance, each to be shown with ``make compare``.
+
+Old settings against new
+   ``make compare`` ran the modulator, sine, wake and model benches at ss_cold on 48f9365 (the
+   second integrator drawn, the old fingers, a 0.5 ns step, the 67-cycle schedule and the 10 us
+   wake window) and on f38eb89 (the cuts), every bench as its own `signoff sim`, about twelve
+   runs sharing the eight cores. The table below holds every printed figure. The bench CPU fell
+   from 2432 to 1394 s (modulator), 2451 to 1393 s (sine), 635 to 165 s (wake, before the window
+   was taken back) and 970 to 501 s (model). Six figures moved by a tenth of their margin or
+   more: the sine tracking error fell from 0.0347 to 0.0295% FS (0.34 of its margin); the model
+   bench's noise gap from 0.30 to 0.24 dB (0.30), an average over eight seeds; its fitted g from
+   -1.2e-5 to -2.8e-5 at OSR 128 (0.42) and from 2.884e-3 to 2.812e-3 at OSR 32 (0.14), against
+   standard errors of the fit of 2 to 3.4e-5 and 1.9 to 7.2e-5 from the same runs; its OSR 32
+   fit from 39 to 42 cycles (0.20), the shorter schedule itself; and sndr128 from 88.73 to 87.92
+   dB (0.30). The model's SNDR at OSR 128 over seeds 1 to 8 spans 88.70 to 90.30 dB (mean 89.33)
+   with the old parameters and 87.92 to 90.00 dB (mean 88.80) with the new, so the seed-1 move is
+   inside the figure's own spread. Forced-code reruns that swapped the netlists and the settings
+   at ss_cold put the OSR 128 g move on the settings (-1.2e-5 to -3.0e-5 on the old netlists)
+   rather than on the fingers (-1.2e-5 to 0.0 with the old settings). The running modulator's
+   resonator_osr128 figure had no margin to share: it was outside its row on both sides
+   (-7.8e-5 and -9.2e-5).
+
+   .. include:: compare_ss_cold.rst
 
 Real-number model and its block runs
 ------------------------------------

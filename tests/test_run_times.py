@@ -53,3 +53,12 @@ def test_missing_log_or_folder_fails(tmp_path):
     (tmp_path / "spec" / "wake" / "tt").mkdir(parents=True)
     with pytest.raises(RunTimeError):
         run_times.runs(tmp_path)
+
+
+def test_samples_sum_into_one_column_and_corners_stay_apart():
+    found = {("offset", "tt_sample_1"): (10.0, None), ("offset", "tt_sample_2"): (30.0, None),
+             ("offset", "tt"): (5.0, None), ("sine", "ss_cold"): (100.0, 80.0)}
+    merged = run_times.merge_samples(found)
+    assert merged[("offset", "tt samples")] == (40.0, None)
+    assert merged[("offset", "tt")] == (5.0, None)
+    assert merged[("sine", "ss_cold")] == (100.0, 80.0)

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # Hold the outputs high while converting and on the edge where pd rises, both outside the windows.
-BUSY = [(2.0e-6, 2.99e-6, 1.8), (3.0e-6, 3.005e-6, 1.8), (5.5e-6, 6e-6, 1.8)]
+BUSY = [(2.0e-6, 3.0e-6, 1.8), (4.0e-6, 4.005e-6, 1.8), (14.5e-6, 15e-6, 1.8)]
 
 
 def pulses(bumps):
@@ -23,9 +23,9 @@ def pulses(bumps):
 
 
 def steps(first, second, offset):
-    """PWL text of offset plus an error that reads first at 2.949 us and second at 6.949 us."""
+    """PWL text of offset plus an error that reads first at 2.949 us and second at 15.949 us."""
     levels = [offset, offset + first, offset + first, offset, offset + second, offset + second]
-    times = ["0", "2.5u", "3u", "3.5u", "6.5u", "7.1u"]
+    times = ["0", "2.5u", "3u", "3.5u", "15.5u", "16.1u"]
     return "pwl(" + " ".join(f"{time} {level:.6g}" for time, level in zip(times, levels)) + ")"
 
 
@@ -43,13 +43,11 @@ def stand_in(up, dn, cm1, cm2, x2_name="x2p"):
     ])
 
 
-def run_wake(folder, modulator, stop="7.1u"):
+def run_wake(folder, modulator, stop="16.1u"):
     """Run benches/wake.sp around the stand-in; return the exit code and the printed figures."""
     deck = (ROOT / "benches" / "wake.sp").read_text()
     deck = deck.replace(".include cells/sdm_modulator.spice", ".param vdd=1.8\n" + modulator, 1)
-    if ".tran 2n 7.1u" not in deck:
-        raise AssertionError("the wake bench's .tran line has changed")
-    deck = deck.replace(".tran 2n 7.1u", f".tran 2n {stop}", 1)
+    deck = deck.replace(".tran 0.5n 16.1u", f".tran 0.5n {stop}", 1)
     (folder / "wake.sp").write_text(deck)
     (folder / ".spiceinit").write_text(INIT)
     done = subprocess.run(["ngspice", "-b", "wake.sp"], cwd=folder, capture_output=True, text=True,
@@ -59,9 +57,9 @@ def run_wake(folder, modulator, stop="7.1u"):
 
 
 @pytest.mark.parametrize("up, dn, cm1, cm2, expected", [
-    ([(0.5e-6, 0.6e-6, 0.3)], [(4e-6, 4.1e-6, 0.1)], (5e-3, -8e-3), (3e-3, 12e-3), (0.3, 8, 12)),
-    ([(0.5e-6, 0.6e-6, 0.1)], [(4e-6, 4.1e-6, 0.3)], (-8e-3, 5e-3), (12e-3, 3e-3), (0.3, 8, 12)),
-    ([(4.5e-6, 4.6e-6, 0.1)], [(0.2e-6, 0.3e-6, -0.25)], (2e-3, 1e-3), (-1e-3, -4e-3), (0.25, 2, 4)),
+    ([(0.5e-6, 0.6e-6, 0.3)], [(6e-6, 6.1e-6, 0.1)], (5e-3, -8e-3), (3e-3, 12e-3), (0.3, 8, 12)),
+    ([(0.5e-6, 0.6e-6, 0.1)], [(6e-6, 6.1e-6, 0.3)], (-8e-3, 5e-3), (12e-3, 3e-3), (0.3, 8, 12)),
+    ([(9e-6, 9.1e-6, 0.1)], [(0.2e-6, 0.3e-6, -0.25)], (2e-3, 1e-3), (-1e-3, -4e-3), (0.25, 2, 4)),
 ])
 def test_known_outputs_read_back(tmp_path, up, dn, cm1, cm2, expected):
     print(f"running the wake measures on a stand-in, expecting {expected}", flush=True)
@@ -73,8 +71,8 @@ def test_known_outputs_read_back(tmp_path, up, dn, cm1, cm2, expected):
 
 
 def test_short_run_fails(tmp_path):
-    print("running the wake measures on a transient that ends at 6 us", flush=True)
-    code, figures, log = run_wake(tmp_path, stand_in(BUSY, [], (0, 0), (0, 0)), stop="6u")
+    print("running the wake measures on a transient that ends at 10 us", flush=True)
+    code, figures, log = run_wake(tmp_path, stand_in(BUSY, [], (0, 0), (0, 0)), stop="10u")
     assert code != 0, log
     assert "pd_output_max_v" not in figures
 

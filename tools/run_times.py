@@ -42,8 +42,20 @@ def runs(config_folder):
     return found
 
 
+def merge_samples(found):
+    """Mismatch samples (CORNER_sample_N) summed into one column, CORNER samples."""
+    merged = {}
+    for (bench, corner), (wall, cpu) in found.items():
+        match = re.fullmatch(r"(\w+?)_sample_\d+", corner)
+        key = (bench, f"{match.group(1)} samples") if match else (bench, corner)
+        old_wall, old_cpu = merged.get(key, (0.0, None))
+        merged[key] = (old_wall + wall, None if cpu is None and old_cpu is None else (old_cpu or 0.0) + (cpu or 0.0))
+    return merged
+
+
 def table(found):
     """RST list-table: one row a bench, one column a corner, wall seconds with CPU where printed."""
+    found = merge_samples(found)
     corners = sorted({corner for _, corner in found})
     benches = sorted({bench for bench, _ in found})
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench"] + [f"     - {corner}" for corner in corners]

@@ -33,89 +33,96 @@ set-up:
   in the OSR 128 mode (`modulator`) and a -6 dBFS sine in the OSR 32 mode (`sine`), each with
   its model block runs. It prints every figure and row verdict of the two benches; it is not a
   sign-off. It needs ngspice, Magic, Netgen, the klayout Python module, the kit under $PDK_ROOT
-  and `signoff`, and two free cores; SIM_TIME.
+  and `signoff`, and two free cores; the two runs take about 26 minutes side by side (1478 and
+  1536 s each at tt in CI on 07a0d8e, with six other runs beside them).
 - `make check` runs the unit tests of the measurements, draws both layouts, and runs `signoff
   run` on signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, failing on SIGNOFF
   FAIL or ERROR. It also needs pytest, NumPy, Icarus Verilog, Yosys and OpenROAD with
-  OpenROAD-flow-scripts in $FLOW_HOME; CHECK_TIME. CI runs it through `.ci/run`, which installs
+  OpenROAD-flow-scripts in $FLOW_HOME; it took 54 minutes on 8 cores and 347 CPU minutes on
+  07a0d8e. CI runs it through `.ci/run`, which installs
   what is missing and prints the run's wall time and summed CPU time at its end.
 
 ## Results
 
 The table below gives each row's figure at each corner from the CI run of a clean clone of
-commit 03a5a48 (2026-12-24, `.ci/run` with an empty HOME), which ran `signoff run
-signoff/sdm.toml` and `signoff run signoff/integ1.toml`. tools/results_table.py generated it from
-the two runs' spec/values.csv. Both configurations ended in SIGNOFF PASS: every row of the
-specification is met at every corner, the four planted faults are caught, and signoff/pending
-holds no row. The stretch row sndr_osr128_stretch is printed and missed (88.6 to 90.3 dB against
-92 dB), and gates nothing. The whole CI run took 63 minutes on 8 cores (the modulator's rows 48
-minutes, its planted faults 9.5 minutes, the first integrator's checks 5 minutes), against the
-30 minutes that CI aims at. With the extracted core the twelve 288-cycle and wake runs take 20 to
-30 minutes each, so they fill the 8 cores twice. The last of the `make long` runs shared the
-cores during the first eight minutes.
+commit 07a0d8e (2026-12-24, `.ci/run` with an empty HOME), which ran `signoff run` on
+signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml; tools/results_table.py generated
+it from the three runs' spec/values.csv. The two integrator configurations ended in SIGNOFF PASS.
+The modulator's ended in SIGNOFF FAIL on two rows: resonator_osr128, the project's own row,
+which stands on signoff/pending (the cause of the residual on the extracted first integrator is
+not found), and ota1_cm_wake at ss_hot (21.04 mV against 20 mV). That run's wake bench had a
+2 ns step, which does not hold the common mode right after a release; the bench is back at its
+0.5 ns step, which gave 10.4 mV at ss_hot on the same netlists (doc/design_notes.rst,
+"Simulation cost"), so the ota1_cm_wake column below is from the 2 ns bench. The stretch row
+sndr_osr128_stretch is printed and missed, and gates nothing. The run took 53.7 minutes on 8
+cores and 347.1 CPU minutes, against CI's aim of 30 minutes and 200 CPU minutes; both budgets
+stand on signoff/pending.
 
-The From column says which netlists made each figure. In the modulator configuration the first
-integrator is simulated from its extracted layout and every other block from its schematic. The
-stability and noise benches cut the first OTA's loop in a copy of its switch network, so they use
-its schematic core (the second OTA's network loads it with the extracted first integrator).
-Offsets are sigmas of 30 fixed-seed mismatch samples at tt. The model rows come from the
-real-number model, whose parameters the model bench fits from its own block runs at the same
-corner with the extracted first integrator. The CIC rows come from the RTL in Icarus and from the
+The From column says which netlists made each figure. In the modulator configuration both
+integrators are simulated from their extracted layouts and every other block from its
+schematic. The stability and noise benches cut the first OTA's loop in a copy of its switch
+network, so they use its schematic core. Offsets are sigmas of 30 fixed-seed mismatch samples at
+tt. The model rows come from the real-number model, whose parameters the model bench fits from
+its own block runs at the same corner. The CIC rows come from the RTL in Icarus and from the
 stock OpenROAD flow at the slow and fast Liberty corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
-| ota1_settle | <= 40 ns | 16.73 | 27.58 | 26.67 | 12.44 | extracted integ1, other blocks schematic |
-| ota1_cm_wake | <= 20 mV | 2.908 | 1.991 | 9.072 | 5.126 | extracted integ1, other blocks schematic |
-| ota2_cm_wake | <= 20 mV | 10.5 | 12.76 | 12.78 | 10.93 | extracted integ1, other blocks schematic |
-| ota1_pm | >= 60 deg | 71.71 | 66.55 | 70.82 | 65.45 | schematic OTA1 core |
-| ota1_cm_pm | >= 45 deg | 97.6 | 101.9 | 102.9 | 97.28 | schematic OTA1 core |
-| ota2_pm | >= 60 deg | 83.88 | 94.8 | 90.91 | 78.98 | schematic OTA2, extracted integ1 as its load |
-| ota2_cm_pm | >= 45 deg | 83.08 | 84.46 | 84.3 | 82.73 | schematic OTA2, extracted integ1 as its load |
+| ota1_settle | <= 40 ns | 16.5 | 27.53 | 26.69 | 12.09 | extracted integ1 and integ2, other blocks schematic |
+| ota1_cm_wake | <= 20 mV | 2.406 | 4.853 | 21.04 | 4.345 | extracted integ1 and integ2, other blocks schematic |
+| ota2_cm_wake | <= 20 mV | 12.34 | 9.689 | 7.35 | 9.918 | extracted integ1 and integ2, other blocks schematic |
+| ota1_pm | >= 60 deg | 71.98 | 66.71 | 70.92 | 65.69 | schematic OTA1 core |
+| ota1_cm_pm | >= 45 deg | 97.4 | 101.7 | 102.7 | 97.02 | schematic OTA1 core |
+| ota2_pm | >= 60 deg | 82.51 | 93.63 | 90.33 | 76.64 | schematic OTA2, extracted integ1 as its load |
+| ota2_cm_pm | >= 45 deg | 83.67 | 84.75 | 84.82 | 83.49 | schematic OTA2, extracted integ1 as its load |
 | comparator_offset | <= 8 mV | 2.943 |  |  |  | schematic |
-| dc_mean | <= 1 % FS | 0.0061 | 0.0061 | 0.0061 | 0.0242 | extracted integ1, other blocks schematic |
-| power | <= 2.8 mW | 2.035 |  |  |  | extracted integ1, other blocks schematic |
-| sine_track | <= 0.1 % FS | 0.01982 | 0.03434 | 0.02967 | 0.06051 | extracted integ1, other blocks schematic |
-| sine_track_tt | <= 0.05 % FS | 0.01982 |  |  |  | extracted integ1, other blocks schematic |
-| sndr_osr128 | >= 86 dB | 88.63 | 89.05 | 89.24 | 90.31 | model, from block runs of extracted integ1 and schematic blocks |
-| sndr_osr32 | >= 64 dB | 64.87 | 66.15 | 65.78 | 65.29 | model, from block runs of extracted integ1 and schematic blocks |
-| sndr_osr128_stretch (stretch) | >= 92 dB | 88.63 | 89.05 | 89.24 | 90.31 | model, from block runs of extracted integ1 and schematic blocks |
-| model_agreement | <= 0.5 % FS | 0.0242 | 0.0121 | 0.0121 | 0.0061 | model against extracted integ1, other blocks schematic |
+| dc_mean | <= 1 % FS | 0 | 0.0061 | 0 | 0.0061 | extracted integ1 and integ2, other blocks schematic |
+| power | <= 2.8 mW | 2.107 |  |  |  | extracted integ1 and integ2, other blocks schematic |
+| sine_track | <= 0.1 % FS | 0.0216 | 0.02952 | 0.02753 | 0.0191 | extracted integ1 and integ2, other blocks schematic |
+| sine_track_tt | <= 0.05 % FS | 0.0216 |  |  |  | extracted integ1 and integ2, other blocks schematic |
+| sndr_osr128 | >= 86 dB | 88.98 | 87.92 | 87.87 | 88.28 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| sndr_osr32 | >= 64 dB | 66.21 | 65.47 | 65.16 | 64.82 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| sndr_osr128_stretch (stretch) | >= 92 dB | 88.98 | 87.92 | 87.87 | 88.28 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_agreement | <= 0.5 % FS | 0.0182 | 0 | 0.0061 | 0.0182 | model against extracted integ1 and integ2, other blocks schematic |
 | cic_bench | <= 0 | 0 |  |  |  | RTL in Icarus |
 | cic_reset | <= 0 | 0 |  |  |  | RTL in Icarus |
 | cic_setup_slack | >= 0 ns | 20.5 |  |  |  | placed and routed netlist, slow and fast Liberty |
 | cic_hold_slack | >= 0 ns | 0.1471 |  |  |  | placed and routed netlist, slow and fast Liberty |
 | cic_route | <= 0 | 0 |  |  |  | placed and routed netlist, slow and fast Liberty |
-| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002739 | 0.002732 | 0.002943 | 0.002641 | extracted integ1, other blocks schematic |
-| resonator_osr128 | >= -0.0002 and <= 0.0002 | 6.59e-06 | -7.02e-05 | -0.0001405 | -1.391e-05 | extracted integ1, other blocks schematic |
-| integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4989 | 0.4991 | extracted integ1, other blocks schematic |
-| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.4989 | 0.4991 | 0.4987 | 0.4982 | extracted integ1, other blocks schematic |
-| integrator1_dac_ratio | >= 0.996 and <= 1.004 | 0.9995 | 0.9996 | 0.9997 | 0.9982 | extracted integ1, other blocks schematic |
-| integrator2_gain | >= 0.95 and <= 1.05 | 0.9974 | 0.9982 | 0.997 | 0.9976 | extracted integ1, other blocks schematic |
-| summer_x1_weight | >= 3.8 and <= 4.2 | 3.998 | 4.002 | 3.998 | 4 | extracted integ1, other blocks schematic |
-| summer_x2_weight | >= 1.9 and <= 2.1 | 1.998 | 2.001 | 1.998 | 2 | extracted integ1, other blocks schematic |
-| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 3.998 | 3.998 | 4 | 3.999 | extracted integ1, other blocks schematic |
-| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 1.998 | 1.998 | 2 | 1.999 | extracted integ1, other blocks schematic |
-| threshold_upper | >= 0.34 and <= 0.46 V | 0.3999 | 0.4002 | 0.3998 | 0.3998 | extracted integ1, other blocks schematic |
-| threshold_lower | >= -0.46 and <= -0.34 V | -0.3998 | -0.3998 | -0.4001 | -0.3999 | extracted integ1, other blocks schematic |
-| replay_x1_error | <= 0.05 % FS | 0.0089 | 0.0167 | 0.0138 | 0.0105 | model against extracted integ1, other blocks schematic |
-| replay_x2_error | <= 0.05 % FS | 0.004 | 0.0085 | 0.0061 | 0.0048 | model against extracted integ1, other blocks schematic |
-| replay_decisions | <= 0 | 0 | 0 | 0 | 0 | model against extracted integ1, other blocks schematic |
-| ota1_noise_osr128 | <= 120 % | 101.1 | 94.6 | 102.4 | 106.8 | schematic OTA1 core |
-| ota1_noise_osr32 | <= 120 % | 96.43 | 90.06 | 97.73 | 101.7 | schematic OTA1 core |
-| ota1_offset | <= 2 mV | 0.441 |  |  |  | schematic OTA1 core |
-| phase_gap_min | >= 1 ns | 1.735 | 2.088 | 2.084 | 1.22 | schematic |
-| phase_gap_max | <= 3 ns | 1.9 | 2.18 | 2.242 | 1.337 | schematic |
+| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002693 | 0.002752 | 0.002901 | 0.002571 | extracted integ1 and integ2, other blocks schematic |
+| resonator_osr128 | >= -5e-05 and <= 5e-05 | 1.49e-05 | -9.202e-05 | -0.0001153 | -0.0001272 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4989 | 0.4991 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.4989 | 0.4991 | 0.4987 | 0.4987 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_dac_ratio | >= 0.996 and <= 1.004 | 0.9995 | 0.9997 | 0.9997 | 0.999 | extracted integ1 and integ2, other blocks schematic |
+| integrator2_gain | >= 0.95 and <= 1.05 | 0.9971 | 0.9979 | 0.9964 | 0.9969 | extracted integ1 and integ2, other blocks schematic |
+| summer_x1_weight | >= 3.8 and <= 4.2 | 3.999 | 4 | 3.998 | 3.998 | extracted integ1 and integ2, other blocks schematic |
+| summer_x2_weight | >= 1.9 and <= 2.1 | 1.999 | 1.999 | 1.999 | 1.998 | extracted integ1 and integ2, other blocks schematic |
+| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 4 | 3.998 | 3.999 | 3.999 | extracted integ1 and integ2, other blocks schematic |
+| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 2 | 1.998 | 1.999 | 1.999 | extracted integ1 and integ2, other blocks schematic |
+| threshold_upper | >= 0.34 and <= 0.46 V | 0.3999 | 0.4001 | 0.3998 | 0.3999 | extracted integ1 and integ2, other blocks schematic |
+| threshold_lower | >= -0.46 and <= -0.34 V | -0.3999 | -0.3999 | -0.3999 | -0.3999 | extracted integ1 and integ2, other blocks schematic |
+| replay_x1_error | <= 0.05 % FS | 0.0066 | 0.0171 | 0.014 | 0.0188 | model against extracted integ1 and integ2, other blocks schematic |
+| replay_x2_error | <= 0.05 % FS | 0.0024 | 0.0059 | 0.0083 | 0.0043 | model against extracted integ1 and integ2, other blocks schematic |
+| replay_decisions | <= 0 | 0 | 0 | 0 | 0 | model against extracted integ1 and integ2, other blocks schematic |
+| ota1_noise_osr128 | <= 120 % | 101 | 94.42 | 102.2 | 106.7 | schematic OTA1 core |
+| ota1_noise_osr32 | <= 120 % | 96.36 | 89.91 | 97.62 | 101.7 | schematic OTA1 core |
+| ota1_offset | <= 2 mV | 0.4408 |  |  |  | schematic OTA1 core |
+| phase_gap_min | >= 1 ns | 1.735 | 2.073 | 2.084 | 1.231 | schematic |
+| phase_gap_max | <= 3 ns | 1.878 | 2.176 | 2.224 | 1.331 | schematic |
 | phase_overlap | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | phase_release | >= 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator_decision | <= 3 ns | 0.7202 | 1.272 | 1.253 | 0.4943 | schematic |
-| pd_outputs_low | <= 0.18 V | 3.753e-05 | 8.934e-05 | 5.779e-05 | 1.405e-05 | extracted integ1, other blocks schematic |
-| model_fit_residual_osr128 | <= 0.5 mV | 0.0587 | 0.0328 | 0.0466 | 0.0892 | model, from block runs of extracted integ1 and schematic blocks |
-| model_fit_residual_osr32 | <= 0.5 mV | 0.0542 | 0.0405 | 0.0648 | 0.0858 | model, from block runs of extracted integ1 and schematic blocks |
-| model_fit_cycles | >= 24 | 39 | 40 | 39 | 39 | model, from block runs of extracted integ1 and schematic blocks |
-| model_resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002782 | 0.002903 | 0.002806 | 0.002834 | model, from block runs of extracted integ1 and schematic blocks |
-| model_noise_added | <= 0.5 dB | 0.23 | 0.21 | 0.25 | 0.26 | model, from block runs of extracted integ1 and schematic blocks |
-| ota1_settle_extracted | <= 40 ns | 16.77 | 27.57 | 26.86 | 12.55 | extracted core |
+| pd_outputs_low | <= 0.18 V | 3.855e-06 | 2.24e-07 | 6.831e-06 | 3.81e-06 | extracted integ1 and integ2, other blocks schematic |
+| model_fit_residual_osr128 | <= 0.5 mV | 0.0064 | 0.024 | 0.0429 | 0.0132 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_fit_residual_osr32 | <= 0.5 mV | 0.0058 | 0.0246 | 0.0445 | 0.0118 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_fit_cycles | >= 24 | 42 | 42 | 42 | 42 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002711 | 0.002812 | 0.002819 | 0.00258 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_resonator_osr128 | >= -5e-05 and <= 5e-05 | -2.081e-06 | -2.822e-05 | -1.996e-05 | -8.432e-06 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_noise_added | <= 0.5 dB | 0.27 | 0.24 | 0.24 | 0.28 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| ota1_settle_extracted | <= 40 ns | 16.52 | 27.59 | 26.74 | 12.01 | extracted core |
+| ota1_overshoot_extracted | <= 8.8 % | 0 | 0 | 0 | 0.014 | extracted core |
+| integ2_settle_extracted | <= 40 ns | 21.79 | 36.13 | 34.83 | 17.49 | extracted core |
+| integ2_overshoot_extracted | <= 8.8 % | 0 | 0 | 0 | 0 | extracted core |
 
 The first OTA's noise is an estimate from .noise and kT/C (benches/noise.sp and tools/noise.py):
 OTA, CMFB and bias noise across the Cs1 top plates, folded over the OSR and added to the in-band
