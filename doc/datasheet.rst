@@ -23,8 +23,8 @@ feedback is preset in power-down, and the decimator discards the codes of the wa
 
 The loop has STF = 1 and NTF = (1 - z^-1)^2. In the OSR 32 mode a 28 fF capacitor feeds -x2 back
 into the first integrator (g = Cg/Ci1 = 2.8e-3), which moves the NTF zeros to about 84 kHz. The
-first integrator (Cs1 = 5 pF, Ci1 = 10 pF) sets the thermal noise and is drawn by a script and
-simulated from its extracted layout.
+first integrator (Cs1 = 5 pF, Ci1 = 10 pF) sets the thermal noise. Both integrators are drawn by
+scripts and simulated from their extracted layouts.
 
 Ports
 -----
@@ -421,25 +421,43 @@ Layout
 .. image:: sdm_integ1_layout.png
    :width: 60%
 
-The first integrator is drawn by layout/sdm_integ1.py (`make layout`) and measures 392 by
-421 um. Cs1 and Ci1 of both sides form one common-centroid array of 24 MIM units of 1.25 pF
+The first integrator is drawn by layout/sdm_integ1.py (`make layout`) and measures 244 by
+551 um. Cs1 and Ci1 of both sides form one common-centroid array of 24 MIM units of 1.25 pF
 inside a ring of dummy units, with each unit's top plate taken out on met4 spines along its
 sides. The OTA's input pair is drawn A B B A around a common source in its own guard ring with
-a dummy at each end, and the mirror sinks and sources alternate by pairs of fingers. The other
-blocks are schematics only. `signoff run signoff/integ1.toml` checks the drawn core for DRC in
-the kit's KLayout deck and in Magic's rules, LVS against cells/sdm_integ1.spice, and the
-settling row on the extracted netlist.
+a dummy at each end, and the mirror sinks and sources alternate by pairs of fingers.
+
+.. image:: sdm_integ2_layout.png
+   :width: 40%
+
+The second integrator is drawn by layout/sdm_integ2.py and measures 133 by 274 um: Cs2 and Ci2
+as one common-centroid array of eight 0.25 pF units inside a ring of dummy units, the input
+pair A B B A between dummy fingers in its own guard ring, and interleaved sink, cascode and
+source rows. Its OTA runs at 70 uA, because the drawn core's 110 fF of output wiring took the
+50 uA design past the 40 ns settling row. The other blocks are schematics only. `signoff run
+signoff/integ1.toml` and `signoff run signoff/integ2.toml` check each drawn core for DRC in the
+kit's KLayout deck and in Magic's rules, LVS against its schematic, and its settling and
+overshoot rows on the extracted netlist.
 
 Open items
 ----------
 
-Every row of the specification is met at every corner, and the planted faults in a circuit, in
-the model's parameters, in the layout and in the logic are caught. These items stay open:
+The electrical characteristics above are from the CI run of 03a5a48, before the second
+integrator was drawn; the README's results table gives the CI run of 07a0d8e with both drawn.
+In that run ota1_cm_wake read 21.04 mV at ss_hot against 20 mV with a wake bench at a 2 ns
+step, which does not hold the common mode right after a release; the bench is back at 0.5 ns,
+which gave 10.4 mV on the same netlists. The planted faults in a circuit, in the model's
+parameters, in the layout and in the logic are caught. These items stay open:
 
-- The stretch SNDR of 92 dB at OSR 128 is missed (88.6 to 90.3 dB from the model), because the
-  first integrator's thermal noise floor is 91.9 dB below the tone at tt.
-- The OSR 32 SNDR has 0.9 dB of margin at tt (64.87 dB against 64 dB).
-- The schematics hold 658 MOS devices against the plan's budget of 500, most of them in the kit
+- The stretch SNDR of 92 dB at OSR 128 is missed (87.9 to 89.0 dB from the model in CI on
+  07a0d8e), because the first integrator's thermal noise floor is 91.9 dB below the tone at tt.
+- The OSR 32 SNDR has 0.8 dB of margin at ff_cold (64.82 dB against 64 dB, CI on 07a0d8e).
+- The schematics hold 666 MOS devices against the plan's budget of 500, most of them in the kit
   cells of the phase generator.
-- Only the first integrator is drawn. The long transistor record runs on schematics only.
-- A clean CI run takes about 63 minutes on 8 cores, against the 30 minutes that CI aims at.
+- The OSR 128 resonator residual on the extracted first integrator (-9.2e-5 to -1.27e-4 at
+  ss_cold, ss_hot and ff_cold in CI on 07a0d8e) is outside the project's +-5e-5, with its cause
+  not found yet.
+- The long transistor record runs on schematics only.
+- A clean CI run took 53.7 minutes on 8 cores and 347 CPU minutes on 07a0d8e, against the 30
+  minutes and 200 CPU minutes that CI aims at, and the 288-cycle modulator run 1098 CPU s at
+  ss_cold against 600 s.

@@ -277,7 +277,9 @@ Output wiring over its estimate
    tail units, eight source units and four sink units, which keeps the 5 uA of excess at the
    common-mode preset that the 50 uA design had. A first step to 60 uA (six, seven and four
    units) settled in 38.6 ns at ss_cold and 37.9 ns at ss_hot, too close to the row; at 70 uA
-   the ss_cold run gives 36.1 ns. The OTA draws 40 uA more from the supply, 72 uW at 1.8 V.
+   the ss_cold run gives 36.1 ns. The OTA draws 40 uA more from the supply, 72 uW at 1.8 V. In
+   CI on 07a0d8e the extracted transfer settled in 21.79, 36.13, 34.83 and 17.49 ns at tt,
+   ss_cold, ss_hot and ff_cold with no overshoot, and the modulator drew 2.107 mW at tt.
 
 Bias generator
 --------------
