@@ -158,11 +158,57 @@ Resonator residual in the OSR 128 mode
      schematic. The first integrator drawn with the old fingers (48f9365's extraction) gave
      -2.4e-4 in the same Gear run.
 
-   So the residual lives in the extracted first integrator, grows with temperature and is not
-   the coupling of x2 into its nets. The forced-code run of the same netlists fits -2.8e-5 at
-   ss_cold and -2.0e-5 at ss_hot, inside the bound, so what the running modulator's fit takes
-   for a resonator is a term that appears only in closed loop, correlated with x2. Its cause is
-   not found yet, and the row stays on the pending list with its figures.
+   So the residual is not the coupling of x2 into the first integrator's nets. The forced-code
+   run of the same netlists fits -2.8e-5 at ss_cold and -2.0e-5 at ss_hot, inside the bound, so
+   what the running modulator's fit takes for a resonator is a term that appears only in closed
+   loop, correlated with x2.
+
+Previous DAC level read as a resonator
+   With a DC input the running fit regresses the x1 step on the code, x2, x1 and a constant,
+   which move together in the loop's limit cycle. tools/residual_terms.py runs a per-cycle loop
+   of its own with g = 0 and no noise, adds one candidate term at a time, sized by adding that
+   term's column to the forced-code fit of a modulator bench run, and fits the loop as the
+   modulator bench did. On the ss_cold run of 59bbefa with both integrators extracted (`signoff
+   sim signoff/sdm.toml modulator --corner ss_cold`, running fit -9.20e-5):
+
+   ========================== =========== ============ ==================================
+   Candidate term             Size        Loop g       Transistor g with the term's column
+   ========================== =========== ============ ==================================
+   previous DAC level         6.21e-5     -1.24e-4     +1.07e-5
+   previous x1 step           -1.19e-4    -2.00e-4     +1.07e-5
+   code times x1              6.1e-6      0            -1.36e-4
+   code magnitude times x1    1.45e-4     +1.2e-5      -9.5e-5
+   x1 squared                 4.3e-5      0            -1.17e-4
+   x1 cubed                   3.1e-3      0            -9.1e-5
+   code magnitude             6.4e-6      0            -1.36e-4
+   ========================== =========== ============ ==================================
+
+   Only the previous DAC level (or the previous step, which is the same term in closed loop,
+   because the step is about -a1 times the DAC level) reproduces the residual. It is a share of
+   the previous cycle's DAC level that Cs1 still holds when it samples u. A scratch deck of one
+   side of Cs1's sampling network (its input, top-plate, DAC and summing switches as drawn in
+   the schematic, ideal phases, 100 and 50 ohm sources, not kept in the project) left 1.6e-4 of
+   the previous DAC level on Cs1 at ss_cold, 3.5e-5 at ss_hot and none at tt and ff_cold: the
+   re-tracking through the input and vcm switches has a time constant of about 5 ns at ss_cold,
+   where the lvt switches at vcm have the least overdrive. The x1 step then carries
+   a1 times that share of the previous DAC level, 6.2e-5 in the fit.
+
+   The term is linear and leaves the zeros of the noise transfer at DC. With e = 6.2e-5 of the
+   previous DAC level in the x1 step (in full-scale units) the loop gives
+   NTF = (1 - z^-1)^2 / (1 - 2 e (2 z^-2 - z^-3)), so a cascade that cancels with
+   (1 - z^-1)^2 leaks a second-order-shaped error of 2 e, about 1.2e-4 of stage 1's shaped
+   noise. The model leaves it out. Both fits, the running one in tools/sdm_measure.py and the
+   forced-code one in tools/model_blocks.py, now take the previous DAC level as a regressor of
+   its own and print it as dac_memory. tests/test_residual_terms.py holds the loop with 6e-5 of
+   the term and a planted g of 0 and +-1e-4, which the fit recovers within 1e-5, while the
+   plain fit reads the term as a resonator.
+
+   With that regressor the running fit reads +1.07e-5 +- 1.4e-5 at ss_cold and -5.2e-5 +- 3.8e-5
+   at ss_hot (standard errors from the fit's residual, 13.5 and 31.4 uV rms), where it read
+   -9.20e-5 and -1.153e-4 before. The forced-code fits read -5.2e-6 and -9e-7. At ss_hot the
+   residual of the running fit is twice that at ss_cold, and other code-dependent terms (the
+   code magnitude, code times x1) each lower it by a fifth while moving g by up to 1e-4, so a
+   256-cycle DC record cannot pin g to +-5e-5 there.
 
 First-integrator layout
 -----------------------

@@ -353,6 +353,6 @@ def test_coefficients_from_a_dc_input():
         x1, x2 = x1 + 0.5 * (0.25 - code) - 1e-4 * x2, x2 + x1
     u, codes, s1, s2, high, low = (0.8 * np.array(column) if k != 1 else np.array(column) for k, column in enumerate(zip(*rows)))
     found = measure.loop_coefficients(u, codes, s1, s2, high, low)
-    assert set(found) == {"a1_dac", "g", "leak1", "a2", "leak2"}
+    assert set(found) == {"a1_dac", "g", "dac_memory", "leak1", "a2", "leak2"}
     assert found["g"] == pytest.approx(1e-4, rel=1e-3)
     assert found["a1_dac"] == pytest.approx(0.5, rel=1e-6)

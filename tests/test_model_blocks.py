@@ -13,18 +13,20 @@ import model_blocks as blocks
 import sdm_measure as measure
 
 FS = measure.FULL_SCALE
-TRUE = {"a1": 0.4987, "a1dac": 0.4979, "g": 2.7e-3, "leak1": 4e-4, "a2": 1.01, "leak2": 9e-4}
+TRUE = {"a1": 0.4987, "a1dac": 0.4979, "g": 2.7e-3, "dac_memory": 6e-5, "leak1": 4e-4, "a2": 1.01, "leak2": 9e-4}
 
 
 def forced_states(inputs, codes, clip=None):
     """States in volts of a loop with the TRUE coefficients, driven by forced codes."""
-    x1 = x2 = 0.0
+    x1 = x2 = previous = 0.0
     s1, s2 = [], []
     for u, v in zip(inputs, codes):
         s1.append(x1)
         s2.append(x2)
-        x1, x2 = ((1 - TRUE["leak1"]) * x1 + TRUE["a1"] * u - TRUE["a1dac"] * FS * v - TRUE["g"] * x2 + 1e-4,
+        x1, x2 = ((1 - TRUE["leak1"]) * x1 + TRUE["a1"] * u - TRUE["a1dac"] * FS * v - TRUE["g"] * x2 + 1e-4
+                  + TRUE["dac_memory"] * FS * previous,
                   (1 - TRUE["leak2"]) * x2 + TRUE["a2"] * x1)
+        previous = v
         if clip is not None:
             x1, x2 = float(np.clip(x1, -clip, clip)), float(np.clip(x2, -clip, clip))
     return np.array(s1), np.array(s2)

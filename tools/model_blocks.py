@@ -293,12 +293,12 @@ def cycle_values(times, columns, edges):
     return found
 
 
-def fit_coefficients(inputs, codes, x1, x2, upper, lower):
+def fit_coefficients(inputs, codes, x1, x2, upper, lower, previous_code=0):
     """Loop coefficients from a forced-code run, fitted on the cycles whose states stay in range.
 
     inputs, x1, x2, upper and lower are differential volts before each decision, codes are the
-    forced decisions. Only steps that start and end with both states inside +-0.45 FS enter the
-    fits, and fewer than 16 such steps raise.
+    forced decisions, and previous_code is the code of the cycle before the first. Only steps that
+    start and end with both states inside +-0.45 FS enter the fits, and fewer than 16 such steps raise.
     """
     arrays = [measure._array(values, label, 2) for values, label in
               ((inputs, "inputs"), (codes, "codes"), (x1, "x1"), (x2, "x2"), (upper, "upper"), (lower, "lower"))]
@@ -310,15 +310,19 @@ def fit_coefficients(inputs, codes, x1, x2, upper, lower):
     if steps.size < MINIMUM_FIT_CYCLES:
         raise measure.MeasurementError(f"only {steps.size} steps stay in range, {MINIMUM_FIT_CYCLES} needed")
 
-    regressors1 = [u[steps], FULL_SCALE * v[steps], s2[steps], s1[steps]]
+    # the previous DAC level, which a share of Cs1 still holds, apart from the resonator
+    previous = FULL_SCALE * np.concatenate(([previous_code], v[:-1]))
+    regressors1 = [u[steps], FULL_SCALE * v[steps], s2[steps], s1[steps], previous[steps]]
     target1 = s1[steps + 1] - s1[steps]
-    gain_u, gain_v, gain_x2, loss1, offset1 = measure._fit(target1, regressors1, "first integrator")
+    gain_u, gain_v, gain_x2, loss1, memory, offset1 = measure._fit(target1, regressors1, "first integrator")
     regressors2 = [s1[steps], s2[steps]]
     target2 = s2[steps + 1] - s2[steps]
     gain_x1, loss2, offset2 = measure._fit(target2, regressors2, "second integrator")
-    residual1 = target1 - np.column_stack(regressors1 + [np.ones(steps.size)]) @ [gain_u, gain_v, gain_x2, loss1, offset1]
+    residual1 = target1 - np.column_stack(regressors1 + [np.ones(steps.size)]) @ [gain_u, gain_v, gain_x2, loss1, memory,
+                                                                                  offset1]
     residual2 = target2 - np.column_stack(regressors2 + [np.ones(steps.size)]) @ [gain_x1, loss2, offset2]
-    found = {"a1": gain_u, "a1dac": -gain_v, "g": -gain_x2, "leak1": -loss1, "a2": gain_x1, "leak2": -loss2,
+    found = {"a1": gain_u, "a1dac": -gain_v, "g": -gain_x2, "dac_memory": memory, "leak1": -loss1, "a2": gain_x1,
+             "leak2": -loss2,
              "offset1": offset1 / FULL_SCALE, "offset2": offset2 / FULL_SCALE,
              "residual1": float(np.sqrt(np.mean(residual1 ** 2))), "residual2": float(np.sqrt(np.mean(residual2 ** 2))),
              "fit_cycles": int(steps.size)}
@@ -445,7 +449,7 @@ def loop_figures(cycles, times, columns, supply):
     codes = np.array([v for _, v, _ in cycles], dtype=float)
     forced = slice(COMMON_MODE_CYCLES, len(cycles) - 2)
     found = fit_coefficients(values["input"][forced], codes[forced], values["x1"][forced], values["x2"][forced],
-                             values["upper"][forced], values["lower"][forced])
+                             values["upper"][forced], values["lower"][forced], codes[forced.start - 1])
 
     settled = slice(0, len(cycles) - 3)
     for side in ("1", "2"):
@@ -551,8 +555,8 @@ def report(loops, network, prefix=""):
     """Print the figures of the block runs."""
     for osr32, loop in loops.items():
         mode = "osr32" if osr32 else "osr128"
-        for name in ("a1", "a1dac", "g", "leak1", "leak2", "a2", "w1hi", "w2hi", "thhi", "w1lo", "w2lo", "thlo",
-                     "offset1", "offset2", "cm1_start", "cm1_ratio", "cm2_start", "cm2_ratio", "transfer_ns",
+        for name in ("a1", "a1dac", "g", "dac_memory", "leak1", "leak2", "a2", "w1hi", "w2hi", "thhi", "w1lo", "w2lo",
+                     "thlo", "offset1", "offset2", "cm1_start", "cm1_ratio", "cm2_start", "cm2_ratio", "transfer_ns",
                      "slew1", "tau1", "slew2", "tau2"):
             print(f"{prefix}{mode}_{name} = {loop[name]:.6g}")
         print(f"{prefix}{mode}_fit_cycles = {loop['fit_cycles']}")

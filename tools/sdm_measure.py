@@ -261,23 +261,33 @@ def loop_coefficients(inputs, codes, x1, x2, upper, lower, first=32):
     inputs, x1 and x2 are differential volts at each decision, codes are -1, 0 or +1, and upper and
     lower are the differential voltages of the two summer arrays at the decision. Returns a1 (input
     gain of the first integrator), a1_dac (its DAC gain), dac_ratio (a1_dac / a1), g (resonator, positive when it subtracts
-    x2), leak1 and leak2 (the share of each state lost per cycle), a2, the summer weights of x1 and
-    x2 relative to u, and the two thresholds in input volts.
+    x2), dac_memory (the x1 step per volt of the previous cycle's DAC level), leak1 and leak2 (the
+    share of each state lost per cycle), a2, the summer weights of x1 and x2 relative to u, and the
+    two thresholds in input volts.
     """
     arrays = [_array(values, label, first + 16) for values, label in
               ((inputs, "inputs"), (codes, "codes"), (x1, "x1"), (x2, "x2"), (upper, "upper"), (lower, "lower"))]
     if len({values.size for values in arrays}) != 1:
         raise MeasurementError("the per-cycle series differ in length")
+    if first < 1:
+        raise MeasurementError("the fit needs the code before its first cycle")
     u, v, s1, s2, high, low = (values[first:] for values in arrays)
+    previous = FULL_SCALE * arrays[1][first - 1:-2]
     step1, step2 = np.diff(s1), np.diff(s2)
     gain_x1, loss2, _ = _fit(step2, [s1[:-1], s2[:-1]], "second integrator")
+
+    # The previous DAC level is a regressor of its own, because in closed loop it moves with x2
+    # and would otherwise read as a resonator gain of about -1e-4.
     if np.ptp(u) < 1e-3 * FULL_SCALE:
         # a DC input folds into the constant term, so only the DAC, resonator and a2 are seen
-        gain_v, gain_x2, loss1, _ = _fit(step1, [FULL_SCALE * v[:-1], s2[:-1], s1[:-1]], "first integrator")
-        return {"a1_dac": -gain_v, "g": -gain_x2, "leak1": -loss1, "a2": gain_x1, "leak2": -loss2}
-    gain_u, gain_v, gain_x2, loss1, _ = _fit(step1, [u[:-1], FULL_SCALE * v[:-1], s2[:-1], s1[:-1]], "first integrator")
-    found = {"a1": gain_u, "a1_dac": -gain_v, "dac_ratio": -gain_v / gain_u, "g": -gain_x2, "leak1": -loss1,
-             "a2": gain_x1, "leak2": -loss2}
+        gain_v, gain_x2, loss1, memory, _ = _fit(step1, [FULL_SCALE * v[:-1], s2[:-1], s1[:-1], previous],
+                                                 "first integrator")
+        return {"a1_dac": -gain_v, "g": -gain_x2, "dac_memory": memory, "leak1": -loss1, "a2": gain_x1,
+                "leak2": -loss2}
+    gain_u, gain_v, gain_x2, loss1, memory, _ = _fit(step1, [u[:-1], FULL_SCALE * v[:-1], s2[:-1], s1[:-1], previous],
+                                                     "first integrator")
+    found = {"a1": gain_u, "a1_dac": -gain_v, "dac_ratio": -gain_v / gain_u, "g": -gain_x2, "dac_memory": memory,
+             "leak1": -loss1, "a2": gain_x1, "leak2": -loss2}
     for label, values in (("upper", high), ("lower", low)):
         weight_u, weight_x1, weight_x2, offset = _fit(values, [u, s1, s2], f"{label} summer")
         if weight_u <= 0:
