@@ -55,9 +55,9 @@ datasheet:
 	$(PYTHON) tools/datasheet_plots.py $(RUNS)
 	$(PYTHON) layout/plot.py
 
-# long benches of an older commit and of the work tree side by side at one corner, outside CI;
-# the default base is the design before the cuts of the simulation cost (0.5 ns step, longer runs, finer fingers)
-BASE ?= 48f9365
+# long and settle benches of an older commit and of the work tree side by side at one corner, outside CI;
+# the default base is the design before the merged extraction, the lean phase generator and the short settle runs
+BASE ?= 59bbefa
 COMPARE_CORNER ?= ss_cold
 compare:
 	$(PYTHON) tools/compare_runs.py $(BASE) --corner $(COMPARE_CORNER)

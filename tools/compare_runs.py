@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Long benches of two commits side by side at one corner, with each figure's move against its margin."""
+"""Long and settle benches of two commits side by side at one corner, with each figure's move against its margin."""
 
 import argparse
 import os
@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ("modulator", "sine", "wake", "model")
+BENCHES = ("modulator", "sine", "wake", "model", "settle")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 SHARE = 0.1
