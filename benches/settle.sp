@@ -1,7 +1,8 @@
 First integrator settling, 200 mV differential step
 * The modulator's first integrator runs from power-down release with u = 0 and the DAC at code 0,
-* so x1 stays at zero while the bias lines settle. At 4.55 us the input steps to u = +0.4 V for one
-* phase 1, and the clock then stays low for 450 ns, so one transfer steps x1 by 200 mV from zero.
+* so x1 stays at zero while the bias lines and the common modes settle. At 3.55 us the input steps to
+* u = +0.4 V for one phase 1, and the clock then stays low for 450 ns, so one transfer steps x1 by 200 mV
+* from zero. The run ends 530 ns after that phase 1 (4.08 us).
 * The comparators are replaced by their held decisions (code 0) and a done flag that follows the
 * latch clock through a kit buffer.
 .include cells/sdm_bias.spice
@@ -18,15 +19,15 @@ rrp vrefp0 vrefp 50
 vrn vrefn0 0 0.5
 rrn vrefn0 vrefn 50
 ib vdd ibias 10u
-vinp inp0 0 pwl(0 0.9 4.551u 0.9 4.552u 1.1)
+vinp inp0 0 pwl(0 0.9 3.551u 0.9 3.552u 1.1)
 rinp inp0 inp 100
-vinn inn0 0 pwl(0 0.9 4.551u 0.9 4.552u 0.7)
+vinn inn0 0 pwl(0 0.9 3.551u 0.9 3.552u 0.7)
 rinn inn0 inn 100
 
-* clock: 10 MHz until 4.6 us, then low for 450 ns
+* clock: 10 MHz until 3.6 us, then low for 450 ns
 vclk clk0 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-vlong clk1 0 pwl(0 {vdd} 4.6u {vdd} 4.601u 0 5.05u 0 5.051u {vdd})
-vsel sel 0 pwl(0 0 4.575u 0 4.576u {vdd})
+vlong clk1 0 pwl(0 {vdd} 3.6u {vdd} 3.601u 0 4.05u 0 4.051u {vdd})
+vsel sel 0 pwl(0 0 3.575u 0 3.576u {vdd})
 xmux clk0 clk1 sel 0 0 vdd vdd clkm sky130_fd_sc_hd__mux2_1
 rclk clkm clk 50
 vpd pd 0 pwl(0 {vdd} 0.95u {vdd} 0.951u 0)
@@ -52,8 +53,9 @@ cln ln 0 20f
 
 * KLU runs this transient about a third faster; .noise decks do without it, because it breaks them.
 .options klu
-.tran 0.2n 5.15u 4.5u 0.2n
+.tran 0.2n 4.08u 3.5u 0.2n
 .control
+set num_threads=1
 run
 let x1 = v(x1p) - v(x1n)
 wrdata settle.txt x1 v(p2d) v(p2)

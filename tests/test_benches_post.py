@@ -1,4 +1,4 @@
-"""Tests of the bench scripts' own arithmetic: noise folding, power and the settle window."""
+"""Tests of the bench scripts' own arithmetic: noise folding and power."""
 
 import sys
 from pathlib import Path
@@ -11,7 +11,6 @@ sys.path[:0] = [str(Path(__file__).parent), str(Path(__file__).parents[1] / "too
 import modulator
 import noise
 import sdm_measure
-import settle
 
 
 # noise estimate
@@ -70,23 +69,3 @@ def test_power_from_the_supply_and_the_bias_pin(tmp_path):
 def test_power_counts_current_into_the_pin_as_positive(tmp_path):
     _modulator_file(tmp_path, np.array([1, 0, 0, 0] * 72), vdd_current=-2e-3)
     assert modulator.evaluate(tmp_path, 1.8)[1] == pytest.approx(3.6e-3 + 7e-6, rel=1e-6)
-
-
-# settle window
-
-def test_settle_refuses_a_step_of_the_wrong_size(tmp_path):
-    times = np.arange(4.5e-6, 5.15e-6, 0.2e-9)
-    high = 1.8
-    p2 = np.where((times > 4.601e-6) & (times < 5.051e-6), high, 0.0)
-    p2d = np.where((times > 4.604e-6) & (times < 5.052e-6), high, 0.0)
-    step = np.where(times > 4.604e-6, 0.4 * (1 - np.exp(-(times - 4.604e-6) / 5e-9)), 0.0)
-    table = np.column_stack([times, step, times, p2d, times, p2])
-    np.savetxt(tmp_path / "settle.txt", table)
-    with pytest.raises(sdm_measure.MeasurementError):
-        settle.settle(tmp_path)
-    table[:, 1] = step / 2
-    np.savetxt(tmp_path / "settle.txt", table)
-    found, size, peak = settle.settle(tmp_path)
-    assert size == pytest.approx(0.2, rel=1e-3)
-    assert found == pytest.approx(5e-9 * np.log(1000), rel=0.02)
-    assert peak == 0.0

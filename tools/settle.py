@@ -12,24 +12,47 @@ sys.path.insert(0, str(Path(__file__).parent))
 import sdm_measure as measure
 
 BAND = 0.2e-3
-LONG_PHASE = (4.6e-6, 5.1e-6)
+SHORTEST_HELD_PHASE = 400e-9
+
+
+def held_phase(times, phase2, supply):
+    """Sample indices of the rise and fall of the one phase 2 that lasts longer than a held clock's minimum.
+
+    A phase that the record cuts at either end does not count."""
+    high = phase2 >= supply / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    held = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size and times[later[0]] - times[rise + 1] > SHORTEST_HELD_PHASE:
+            held.append((rise, later[0]))
+    if len(held) != 1:
+        raise measure.MeasurementError(f"the record holds {len(held)} long phases 2, not one")
+    return held[0]
 
 
 def settle(folder):
-    times, (x1, transfer, phase2) = measure.read_columns(folder / "settle.txt", 3)
-    inside = (times > LONG_PHASE[0]) & (times < LONG_PHASE[1])
+    times, (x, transfer, phase2) = measure.read_columns(folder / "settle.txt", 3)
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasurementError("the record's times do not rise")
     supply = max(np.max(transfer), np.max(phase2))
-    rises = np.flatnonzero(inside[1:] & (transfer[:-1] < supply / 2) & (transfer[1:] >= supply / 2))
-    falls = np.flatnonzero(inside[1:] & (phase2[:-1] >= supply / 2) & (phase2[1:] < supply / 2))
-    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
-        raise measure.MeasurementError("the long phase 2 has no single p2d rise before the p2 fall")
-    start, end = times[rises[0] + 1], times[falls[0]] - 1e-9
-    if end - start < 400e-9:
+
+    # transfer window: the p2d rise inside the held phase 2, up to 1 ns before p2 falls
+    phase_rise, phase_fall = held_phase(times, phase2, supply)
+    inside = (np.arange(times.size - 1) >= phase_rise) & (np.arange(times.size - 1) < phase_fall)
+    rises = np.flatnonzero(inside & (transfer[:-1] < supply / 2) & (transfer[1:] >= supply / 2))
+    if rises.size != 1:
+        raise measure.MeasurementError(f"the long phase 2 holds {rises.size} p2d rises, not one")
+    start, end = times[rises[0] + 1], times[phase_fall] - 1e-9
+    if end - start < SHORTEST_HELD_PHASE:
         raise measure.MeasurementError(f"the transfer phase lasts only {1e9 * (end - start):.0f} ns")
-    step = np.interp(end, times, x1)
+
+    # one transfer from zero
+    step = np.interp(end, times, x)
     if not 0.15 < step < 0.25:
-        raise measure.MeasurementError(f"x1 stepped by {1e3 * step:.1f} mV, not about 200 mV")
-    return measure.settle_time(times, x1, start, end, BAND), step, measure.overshoot(times, x1, start, end)
+        raise measure.MeasurementError(f"x stepped by {1e3 * step:.1f} mV, not about 200 mV")
+    return measure.settle_time(times, x, start, end, BAND), step, measure.overshoot(times, x, start, end)
 
 
 def main():
