@@ -598,7 +598,8 @@ Settling measured on drifting bias lines
    ss_hot (ncas moved by 40 mV over 400 ns). That tail alone cost 3 ns at ss_hot, and raising
    the OTA current made it worse (61 and 131 ns). The bench now runs the integrator with u = 0
    and code 0 until 4.55 us and steps the input for the transfer then; the figure is 34.8 ns at
-   ss_hot. The slow recovery of the bias lines (pbias about 500 ns, from its 50 pF on a 20 uA
+   ss_hot. The transfer has since moved to 3.55 us, once the bias lines and the common modes
+   have settled (entry "Transfer start of the settle benches"). The slow recovery of the bias lines (pbias about 500 ns, from its 50 pF on a 20 uA
    diode) stays a weakness of the wake-up; the wake rows are met.
 
 Ringing of the trapezoidal rule at a 2 ns step
@@ -766,6 +767,204 @@ Old settings against new
    (-7.8e-5 and -9.2e-5).
 
    .. include:: compare_ss_cold.rst
+
+Transfer start of the settle benches
+   The settle benches held the loop at u = 0 and code 0 until 4.55 us and ran to 5.15 us at a
+   0.2 ns maximum step for one 45 ns transfer. A copy of benches/settle.sp in the modulator
+   configuration (both integrators extracted), run to 4.55 us at ss_cold and ss_hot, followed the
+   bias lines and both output common modes from the release of pd at 0.95 us. The reset window
+   ends at 1.75 us. The table gives the first rising clock edge from which each quantity stays
+   within its bound of its value at 4.55 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Quantity
+        - Bound
+        - ss_cold (us)
+        - ss_hot (us)
+      * - nbias
+        - 0.1%
+        - 1.95
+        - 1.95
+      * - ncas
+        - 0.1%
+        - 2.15
+        - 2.05
+      * - pcas
+        - 0.1%
+        - 2.25
+        - 2.75
+      * - pbias
+        - 0.1%
+        - 2.45
+        - 2.65
+      * - OTA2 output common mode
+        - 3 mV
+        - 2.35
+        - 2.35
+      * - OTA1 output common mode
+        - 3 mV
+        - 3.35
+        - 3.55
+
+   OTA1's common mode is the last to settle. About half a microsecond after the reset ends it is
+   34 mV (ss_cold) and 31 mV (ss_hot) below its settled value, and the error then falls by a
+   ratio of 0.77 to 0.79 a cycle. The transfer's phase 1 now starts at 3.55 us, the first edge
+   at which every bias line is within 0.1% and both common modes are within 3 mV at both
+   corners. That is 18 clock periods after the end of the reset window, so the timing does not
+   depend on the phase generator's detail. The run ends at 4.08 us, 30 ns after the clock
+   resumes (p2 falls about 1.5 ns after it), and the second integrator's deck steps its input at
+   3.45 us. Every run is now 4.08 us long, 79% of the old 5.15 us.
+
+   The whole run keeps the 0.2 ns step, because ngspice takes the maximum step once for each
+   analysis. A later tstart changes no step (a small deck gave the same count of time points),
+   and in ngspice's source every breakpoint cuts the integration order to one and the next step
+   to a tenth, so a breakpoint schedule would change the figure.
+
+   The table holds every settle figure, old against new, with the share of its margin that it
+   moved (limits 40 ns and 8.8%). The old figures at ss_cold and ss_hot, and for the modulator
+   configuration at every corner, are from runs of the old decks on 59bbefa. The old figures of
+   the other cells are from CI on 07a0d8e, which the ss_cold and ss_hot runs reproduce within
+   0.01 ns. The CPU seconds are those of the ngspice process. Two runs of this comparison at a
+   time shared the eight cores with other simulations, so a run's CPU time varies with the load
+   (the eight runs of the old decks took 216 to 314 s). Those eight took 2191 CPU s with the old
+   decks and 1589 s with the new (73%), and the twelve new runs 2341 s. The largest move is 0.6%
+   of a margin (integ2_settle_extracted at ss_hot).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Corner
+        - settle_ns old
+        - settle_ns new
+        - Share of margin
+        - Overshoot old (%)
+        - Overshoot new (%)
+        - Share of margin
+        - CPU s old
+        - CPU s new
+      * - sdm
+        - tt
+        - 16.499
+        - 16.507
+        - 0.03%
+        - 0.000
+        - 0.000
+        - 0.00%
+        - 293
+        - 221
+      * - sdm
+        - ss_cold
+        - 27.534
+        - 27.556
+        - 0.18%
+        - 0.000
+        - 0.000
+        - 0.00%
+        - 253
+        - 185
+      * - sdm
+        - ss_hot
+        - 26.693
+        - 26.719
+        - 0.20%
+        - 0.000
+        - 0.000
+        - 0.00%
+        - 255
+        - 176
+      * - sdm
+        - ff_cold
+        - 12.094
+        - 12.097
+        - 0.01%
+        - 0.013
+        - 0.013
+        - 0.00%
+        - 304
+        - 245
+      * - integ1
+        - tt
+        - 16.52 (CI)
+        - 16.528
+        - 0.03%
+        - 0.000 (CI)
+        - 0.000
+        - 0.00%
+        -
+        - 199
+      * - integ1
+        - ss_cold
+        - 27.593
+        - 27.611
+        - 0.15%
+        - 0.000
+        - 0.000
+        - 0.00%
+        - 297
+        - 245
+      * - integ1
+        - ss_hot
+        - 26.743
+        - 26.757
+        - 0.11%
+        - 0.000
+        - 0.000
+        - 0.00%
+        - 314
+        - 225
+      * - integ1
+        - ff_cold
+        - 12.01 (CI)
+        - 12.014
+        - 0.01%
+        - 0.014 (CI)
+        - 0.014
+        - 0.00%
+        -
+        - 207
+      * - integ2
+        - tt
+        - 21.79 (CI)
+        - 21.801
+        - 0.06%
+        - 0.000 (CI)
+        - 0.000
+        - 0.00%
+        -
+        - 172
+      * - integ2
+        - ss_cold
+        - 36.129
+        - 36.113
+        - 0.41%
+        - 0.000
+        - 0.000
+        - 0.00%
+        - 259
+        - 123
+      * - integ2
+        - ss_hot
+        - 34.831
+        - 34.861
+        - 0.58%
+        - 0.000
+        - 0.000
+        - 0.00%
+        - 216
+        - 169
+      * - integ2
+        - ff_cold
+        - 17.49 (CI)
+        - 17.475
+        - 0.07%
+        - 0.000 (CI)
+        - 0.000
+        - 0.00%
+        -
+        - 174
 
 Real-number model and its block runs
 ------------------------------------
