@@ -38,7 +38,7 @@ def settle(folder):
         raise measure.MeasurementError("the record's times do not rise")
     supply = max(np.max(transfer), np.max(phase2))
 
-    # transfer window: the p2d rise inside the held phase 2, up to 1 ns before p2 falls
+    # find the transfer: the p2d rise inside the held phase 2, up to 1 ns before p2 falls
     phase_rise, phase_fall = held_phase(times, phase2, supply)
     inside = (np.arange(times.size - 1) >= phase_rise) & (np.arange(times.size - 1) < phase_fall)
     rises = np.flatnonzero(inside & (transfer[:-1] < supply / 2) & (transfer[1:] >= supply / 2))
@@ -48,7 +48,7 @@ def settle(folder):
     if end - start < SHORTEST_HELD_PHASE:
         raise measure.MeasurementError(f"the transfer phase lasts only {1e9 * (end - start):.0f} ns")
 
-    # one transfer from zero
+    # check for one transfer from zero
     step = np.interp(end, times, x)
     if not 0.15 < step < 0.25:
         raise measure.MeasurementError(f"x stepped by {1e3 * step:.1f} mV, not about 200 mV")
