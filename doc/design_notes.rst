@@ -207,8 +207,13 @@ Previous DAC level read as a resonator
    at ss_hot (standard errors from the fit's residual, 13.5 and 31.4 uV rms), where it read
    -9.20e-5 and -1.153e-4 before. The forced-code fits read -5.2e-6 and -9e-7. At ss_hot the
    residual of the running fit is twice that at ss_cold, and other code-dependent terms (the
-   code magnitude, code times x1) each lower it by a fifth while moving g by up to 1e-4, so a
-   256-cycle DC record cannot pin g to +-5e-5 there.
+   code magnitude, code times x1) each lower it by a fifth while moving g by up to 1e-4. At
+   ff_cold (same commit and run) there is no memory (the forced-code fit sizes it at 7e-7), the
+   forced-code fit reads g = -8.2e-6 with a residual of 13 uV, and the running fit reads
+   -1.57e-4 +- 1.0e-4 with a residual of 116 uV rms. That residual repeats with the limit cycle
+   (up to +80 uV on the cycles that step x1 down from +200 mV) and none of the candidates above
+   explains it. So a 256-cycle DC record cannot pin g to +-5e-5 at ss_hot and ff_cold, and the
+   modulator bench prints the running fit's standard error beside it (osr128_g_error).
 
 First-integrator layout
 -----------------------

@@ -353,6 +353,27 @@ def test_coefficients_from_a_dc_input():
         x1, x2 = x1 + 0.5 * (0.25 - code) - 1e-4 * x2, x2 + x1
     u, codes, s1, s2, high, low = (0.8 * np.array(column) if k != 1 else np.array(column) for k, column in enumerate(zip(*rows)))
     found = measure.loop_coefficients(u, codes, s1, s2, high, low)
-    assert set(found) == {"a1_dac", "g", "dac_memory", "leak1", "a2", "leak2"}
+    assert set(found) == {"a1_dac", "g", "g_error", "dac_memory", "leak1", "a2", "leak2"}
+    assert found["g_error"] < 1e-9
     assert found["g"] == pytest.approx(1e-4, rel=1e-3)
     assert found["a1_dac"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_resonator_error_follows_the_residual():
+    print("DC loop with 30 and 60 uV of white error on the x1 steps")
+    errors = []
+    for sigma in (30e-6, 60e-6):
+        noise = np.random.default_rng(7).standard_normal(288) * sigma
+        x1 = x2 = 0.0
+        rows = []
+        for k in range(288):
+            y = 0.25 + 4 * x1 + 2 * x2
+            code = float(y > 0.5) - float(y < -0.5)
+            rows.append((0.2, code, 0.8 * x1, 0.8 * x2))
+            x1, x2 = x1 + 0.5 * (0.25 - code) - 1e-4 * x2 + noise[k] / 0.8, x2 + x1
+        u, codes, s1, s2 = (np.array(column) for column in zip(*rows))
+        found = measure.loop_coefficients(u, codes, s1, s2, s1, s2)
+        assert abs(found["g"] - 1e-4) < 4 * found["g_error"]
+        errors.append(found["g_error"])
+    assert 5e-6 < errors[0] < 1e-4
+    assert errors[1] == pytest.approx(2 * errors[0], rel=0.2)

@@ -255,15 +255,27 @@ def _fit(target, columns, name):
     return solution
 
 
+def _standard_errors(target, columns, solution):
+    """Standard error of each coefficient of a least-squares fit, from the rms of its residual."""
+    matrix = np.column_stack(columns + [np.ones_like(target)])
+    residual = target - matrix @ solution
+    freedom = target.size - matrix.shape[1]
+    if freedom < 1:
+        raise MeasurementError("the fit has no degree of freedom left for its error")
+    covariance = np.sum(residual ** 2) / freedom * np.linalg.inv(matrix.T @ matrix)
+    return np.sqrt(np.diag(covariance))
+
+
 def loop_coefficients(inputs, codes, x1, x2, upper, lower, first=32):
     """Loop coefficients fitted from per-cycle states of a running modulator.
 
     inputs, x1 and x2 are differential volts at each decision, codes are -1, 0 or +1, and upper and
     lower are the differential voltages of the two summer arrays at the decision. Returns a1 (input
-    gain of the first integrator), a1_dac (its DAC gain), dac_ratio (a1_dac / a1), g (resonator, positive when it subtracts
-    x2), dac_memory (the x1 step per volt of the previous cycle's DAC level), leak1 and leak2 (the
-    share of each state lost per cycle), a2, the summer weights of x1 and x2 relative to u, and the
-    two thresholds in input volts.
+    gain of the first integrator), a1_dac (its DAC gain), dac_ratio (a1_dac / a1), g (resonator,
+    positive when it subtracts x2, with its standard error g_error for a DC input), dac_memory
+    (the x1 step per volt of the previous cycle's DAC level), leak1 and leak2 (the share of each
+    state lost per cycle), a2, the summer weights of x1 and x2 relative to u, and the two
+    thresholds in input volts.
     """
     arrays = [_array(values, label, first + 16) for values, label in
               ((inputs, "inputs"), (codes, "codes"), (x1, "x1"), (x2, "x2"), (upper, "upper"), (lower, "lower"))]
@@ -280,10 +292,11 @@ def loop_coefficients(inputs, codes, x1, x2, upper, lower, first=32):
     # and would otherwise read as a resonator gain of about -1e-4.
     if np.ptp(u) < 1e-3 * FULL_SCALE:
         # a DC input folds into the constant term, so only the DAC, resonator and a2 are seen
-        gain_v, gain_x2, loss1, memory, _ = _fit(step1, [FULL_SCALE * v[:-1], s2[:-1], s1[:-1], previous],
-                                                 "first integrator")
-        return {"a1_dac": -gain_v, "g": -gain_x2, "dac_memory": memory, "leak1": -loss1, "a2": gain_x1,
-                "leak2": -loss2}
+        columns = [FULL_SCALE * v[:-1], s2[:-1], s1[:-1], previous]
+        solution = _fit(step1, columns, "first integrator")
+        gain_v, gain_x2, loss1, memory, _ = solution
+        return {"a1_dac": -gain_v, "g": -gain_x2, "g_error": _standard_errors(step1, columns, solution)[1],
+                "dac_memory": memory, "leak1": -loss1, "a2": gain_x1, "leak2": -loss2}
     gain_u, gain_v, gain_x2, loss1, memory, _ = _fit(step1, [u[:-1], FULL_SCALE * v[:-1], s2[:-1], s1[:-1], previous],
                                                      "first integrator")
     found = {"a1": gain_u, "a1_dac": -gain_v, "dac_ratio": -gain_v / gain_u, "g": -gain_x2, "dac_memory": memory,
