@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand. A second review of the plan later added cases R1 to R3. A review of the plan for
 the model, the decimator and the layout added DR11 to DR15, and a review of the landed transistor
-modulator, rerun on a clean clone, added DR16 to DR20, and a review of the plan beyond the
+modulator, rerun on a clean clone, added DR16 to DR20, a review of the plan beyond the
 specification (simulation cost, the second-integrator layout and a fourth-order mode) added DR21
-to DR28. Each finding below gives
+to DR28, and a review of the landed second-integrator layout and cost cuts, with a hand check of
+the next two work items, added DR29 to DR44. Each finding below gives
 the failing case, its severity, the fix taken in this design and the test or run that covers it
 here.
 
@@ -220,8 +221,7 @@ here.
        row ``model_resonator_osr128``; the ``phases`` bench flags p1g and p2g high together.
        The schematic runs at ss_hot confirm a small change (+1.8e-5 to -4.9e-6), but the
        residual on the extracted first integrator stays (-9.2e-5 at ss_cold) and has another
-       cause, not found yet; the row stands on the pending list (design notes, "Resonator
-       residual in the OSR 128 mode").
+       cause, traced under DR30.
    * - DR23
      - The plan's options for 92 dB at OSR 128 give thermal floors of 93.0 to 93.3 dB, not the
        94 dB that the fourth-order mode needs.
@@ -265,3 +265,122 @@ here.
      - benches/networks.spice includes cells/sdm_integ2.spice itself, and the model's network
        run takes both subcircuits from that file.
      - ``stability`` bench and the model's network run, with both integrators extracted.
+   * - DR29
+     - A 288-cycle modulator run cannot reach 600 CPU s by extraction alone, because its cost
+       follows the device count: 949.8 CPU s at ss_cold with every finger a device (878 MOS),
+       752.3 s with parallel fingers merged (672 MOS) and 605.8 s on the schematics (670 MOS).
+       sdm_phases held 356 of the 670.
+     - serious
+     - The project's own extraction of both drawn integrators with parallel fingers merged,
+       named by the ``extracted`` key of each drawn cell, and a phase generator with far fewer
+       devices.
+     - ``modulator_cpu_s`` of the ``modulator`` bench at every corner; the phase rows at every
+       corner and ``make crossings`` on the ``phases`` bench; LVS of both drawn cores on the
+       merged netlists.
+   * - DR30
+     - The OSR 128 residual is not only the drawn core's: the schematics fit -8.28e-5 at
+       ss_cold in the running modulator, while the forced-code run of the same netlists fits
+       -2.34e-5. With a DC input the running fit's regressors move together in the limit cycle,
+       so a term that the fit lacks can land on g.
+     - serious
+     - The term was found with a per-cycle loop of its own (DR34): a share of the previous
+       cycle's DAC level that Cs1 still holds when it samples u, 1.2e-4 at ss_cold. Both fits take
+       it as a regressor of its own, and the running fit prints its standard error.
+     - tests/test_residual_terms.py; own row ``resonator_osr128`` at every corner, which stays
+       on the pending list at ss_hot and ff_cold, where the running fit's standard error is
+       3.8e-5 and 1.0e-4 (design notes, "Previous DAC level read as a resonator").
+   * - DR31
+     - Each settle run simulated 5.15 us at a 0.2 ns step for one 45 ns transfer, twelve runs
+       in CI.
+     - minor
+     - The transfer starts at 3.55 us, the first edge at which the bias lines are within 0.1%
+       and both common modes within 3 mV at ss_cold and ss_hot, and the run ends at 4.08 us.
+     - Settle rows of all three configurations at every corner, old against new within 0.6% of
+       their margins (design notes, "Transfer start of the settle benches").
+   * - DR32
+     - The halves of the matched pairs in the second OTA's schematic carried different junction
+       areas, an asymmetry that the layout does not have.
+     - minor
+     - Both halves of every matched pair carry the drawn geometry.
+     - ``stability`` bench at every corner.
+   * - DR33
+     - A machine here may have 2 cores. The landed CI took 288.6 CPU minutes, about 145 minutes
+       on 2 cores against CI's limit of 120.
+     - serious
+     - The cuts of DR29 and DR31; CI is budgeted in CPU minutes.
+     - ``.ci/run`` prints its wall and summed CPU time; the budgets stand on the pending list
+       until met.
+   * - DR34
+     - A fit on the real-number model's records cannot show the residual, because with a
+       constant input the model's x1 step lies in the span of the fit's regressors.
+     - serious
+     - tools/residual_terms.py runs a per-cycle loop with g = 0 and one candidate term at a
+       time, sized from the forced-code run, and fits it as the modulator bench does. Only the
+       previous DAC level reproduces the ss_cold residual.
+     - tests/test_residual_terms.py, with planted g of 0 and +-1e-4 recovered within 1e-5 with
+       the term present.
+   * - DR35
+     - A plain tracking row on the cascade cannot see a dead stage 2 or an error of the wrong
+       sign.
+     - serious
+     - Gain and offset fitted out, the residual bounded by the ideal cascade's, and a row that
+       D's residual is at most a quarter of V1's; a forced-code run of stage 2 prints k a3.
+     - Fourth-order mode, not built yet.
+   * - DR36
+     - Stage 2 needs about 25 internal nets of sdm_modulator, and sharing them as they are
+       draws current with order4 low and loads the phase lines.
+     - serious
+     - sdm_cascade wires the leaves itself, with gated phase buffers and cells of its own for
+       stage 2.
+     - Fourth-order mode, not built yet. The phase generator's drivers are kept at their sizes
+       for today's loads, and stage 2 gets buffers of its own.
+   * - DR37
+     - The phase bench printed timeout_ns, p2d_delay_min_ns, boost_periods and
+       powerdown_state_ok without rows, so a leaner generator could cut the timeout below the
+       slowest comparator decision and pass.
+     - minor
+     - Own rows on all four: the timeout at least the comparator_decision row's 3 ns, the DAC
+       select at least 3 ns after p1 falls, exactly 8 boost periods, and the power-down state.
+     - ``phases`` bench at every corner and at the crossings.
+   * - DR38
+     - Comparing x1 and x2 of two closed loops within 1 mV fails on a flipped decision.
+     - serious
+     - The comparison is made open loop, with one forced-code schedule into stage 1 with and
+       without stage 2.
+     - Fourth-order mode, not built yet.
+   * - DR39
+     - Four cascade runs with stage 2 from the extracted second integrator would bring CI to
+       at least 238 CPU minutes.
+     - serious
+     - Stage 2 from light cells of its own, its fault aimed at a short forced-code run, and the
+       three model-fitting benches folded into one at the review before the fourth-order mode.
+     - Fourth-order mode, not built yet. CI's summed CPU time is printed.
+   * - DR40
+     - Stage 2's common mode read from the 288-cycle run at a 2 ns step misreads the wake.
+     - minor
+     - Read it from a 0.5 ns wake run with both releases.
+     - Fourth-order mode, not built yet.
+   * - DR41
+     - Every figure within a tenth of its margin cannot hold for a changed circuit, and some
+       figures move inside their own seed or fit spread.
+     - minor
+     - Old against new within a tenth of the margin or within the figure's stated spread; a
+       changed circuit is judged by its rows at every corner and at the crossings.
+     - ``make compare`` table in the design notes, with the spread stated where it applies.
+   * - DR42
+     - The run budget was set at ss_cold, but ff_cold cost 11 to 17% more.
+     - minor
+     - The 288-cycle budget is read at the costliest corner.
+     - ``modulator_cpu_s`` at every corner of the CI run, on the pending list until met.
+   * - DR43
+     - The sinc5's length and the outputs that the cascade row uses were undefined, and the
+       OSR 32 digital g sat 8% above ff_cold's fit.
+     - minor
+     - The length is stated and the filter's g is set from the corners' fits.
+     - Fourth-order mode, not built yet.
+   * - DR44
+     - The reset window followed the simulator's time steps: on the schematics at tt the
+       forced-code run held the loop in reset two cycles longer than with the extractions.
+     - serious
+     - PHASES_FIX_PENDING
+     - ``modulator`` bench at tt with ``--schematic``; own row ``boost_periods`` at every corner.
