@@ -84,3 +84,14 @@ def test_a_missed_row_keeps_the_run_and_an_error_does_not():
     assert not compare_runs.missed_only("row power, met: 1.9 mW\nNot a sign-off. Runs in x\n")
     assert not compare_runs.missed_only("Traceback (most recent call last):\nrow a, missed: 1\nNot a sign-off.\n")
     assert not compare_runs.missed_only("row a, missed: 1\n")
+
+
+def test_figures_of_a_post_script_count(tmp_path):
+    print("a deck bench whose figures come from its post script")
+    run = tmp_path / "spec" / "settle" / "ss_cold"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Circuit: settle\nNo. of Data Rows : 2901\n")
+    with pytest.raises(compare_runs.CompareError):
+        compare_runs.bench_figures(tmp_path, "settle", "ss_cold")
+    (run / "post.log").write_text("settle ss_cold: settle_step_mv=198.65\nsettle_ns = 27.534\nsettle_overshoot_pct = 0\n")
+    assert compare_runs.bench_figures(tmp_path, "settle", "ss_cold") == {"settle_ns": 27.534, "settle_overshoot_pct": 0.0}

@@ -38,10 +38,13 @@ def figures(text):
 def bench_figures(folder, bench, corner):
     """Figures of one bench run in a signoff sim output folder."""
     run = Path(folder) / "spec" / bench / corner
-    logs = [run / name for name in ("command.log", "run.log") if (run / name).is_file()]
+    logs = [run / name for name in ("command.log", "run.log", "post.log") if (run / name).is_file()]
     if not logs:
         raise CompareError(f"no log of {bench} at {corner} in {run}")
-    found = figures(logs[0].read_text(errors="replace"))
+    # a deck bench with a post script prints its figures in the post's log
+    found = {}
+    for log in logs:
+        found.update(figures(log.read_text(errors="replace")))
     if not found:
         raise CompareError(f"the {bench} run at {corner} printed no figure")
     return found
