@@ -154,9 +154,11 @@ end
 
 * check that each release ends the reset on a rising edge, starts with a whole phase 1, and
 * counts eight rising edges from the first one after pd falls
+* boost_periods counts the rising edges up to the fall of boost, and keeps the release farther
+* from eight.
 echo "checking releases"
 let releaseok = 1
-let boostperiods = 0
+let boostperiods = 8
 let releases = vector(2)
 let releases[0] = 222e-9
 let releases[1] = 2170e-9
@@ -190,7 +192,10 @@ while k < 2
   if (tfirstp2 < tfirstp1) | (tfirstp2d < tfirstp1)
     let releaseok = 0
   end
-  let boostperiods = (tboostfall - te) / 100e-9 + 1
+  let periods = floor((tboostfall - te) / 100e-9) + 1
+  if abs(periods - 8) > abs(boostperiods - 8)
+    let boostperiods = periods
+  end
   let k = k + 1
 end
 
