@@ -193,3 +193,36 @@ def test_reset_cycles_count_decisions_before_the_first_phase_2():
     assert blocks.reset_cycles(times, p2, 1.8, edges) == 2
     with pytest.raises(measure.MeasurementError):
         blocks.reset_cycles(times, np.zeros_like(times), 1.8, edges)
+
+
+def phase_2_after(release, edges, times):
+    """p2 high in every phase 2 from the decision at index release on."""
+    p2 = np.zeros_like(times)
+    for edge in edges[release:]:
+        p2[(times > edge + 3e-9) & (times < edge + 45e-9)] = 1.8
+    return p2
+
+
+def test_schedule_waits_for_the_reset():
+    print("forced cycles after a reset of 8 and of 10 decisions")
+    designed, late = blocks.schedule(), blocks.schedule(10)
+    assert len(late) == len(designed) + 2
+    assert late[:14] == [(0.0, 0, False)] * 14
+    assert late[14:] == designed[12:]
+    assert designed[12] != (0.0, 0, False)
+    with pytest.raises(ValueError):
+        blocks.schedule(-1)
+
+
+def test_forced_start_follows_the_measured_release():
+    print("forced start from a synthetic p2, planned and measured release in both orders")
+    times = np.arange(0, 4.0e-6, 0.5e-9)
+    edges, _ = blocks.timing(blocks.schedule(10))
+    assert blocks.forced_start(times, phase_2_after(8, edges, times), 1.8, edges, 8) == 12
+    assert blocks.forced_start(times, phase_2_after(10, edges, times), 1.8, edges, 10) == 14
+    with pytest.raises(measure.MeasurementError):
+        blocks.forced_start(times, phase_2_after(10, edges, times), 1.8, edges, 8)
+    with pytest.raises(measure.MeasurementError):
+        blocks.forced_start(times, phase_2_after(8, edges, times), 1.8, edges, 10)
+    with pytest.raises(measure.MeasurementError):
+        blocks.forced_start(times, np.zeros_like(times), 1.8, edges, 8)

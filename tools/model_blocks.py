@@ -24,7 +24,9 @@ PERIOD = 100e-9
 FIRST_DECISION = 1.0e-6
 LEAD = 3e-9
 LONG_PHASE = 450e-9
-COMMON_MODE_CYCLES = 12
+RESET_CYCLES = 8
+CYCLES_AFTER_RESET = 4
+COMMON_MODE_CYCLES = RESET_CYCLES + CYCLES_AFTER_RESET
 STEP_INPUTS = (0.25, -0.4, 0.1, 0.45, -0.15, -0.5)
 STEP_CYCLES = 3
 HOLD_TARGETS = (0.35, -0.35)
@@ -89,15 +91,18 @@ def forced_cycles():
     return [(u, v, False) for u, v in zip(inputs, codes)] + holds, state
 
 
-def schedule():
+def schedule(reset=RESET_CYCLES):
     """Per-cycle input (full-scale units), code and phase-2 length of the forced-code run.
 
-    The run starts with zero input and code 0 while the common mode settles, follows the ideal
-    loop through a stepped input, parks x2 at two levels of opposite sign, and ends with two long
-    transfers: a small step away from zero and a large step back across it.
+    The run starts with zero input and code 0 while the loop is held in reset (reset decisions
+    after the release) and for four cycles after it while the common mode settles, follows the
+    ideal loop through a stepped input, parks x2 at two levels of opposite sign, and ends with two
+    long transfers: a small step away from zero and a large step back across it.
     """
+    if reset < 0:
+        raise ValueError(f"a reset of {reset} decisions is not possible")
     forced, (x1, _) = forced_cycles()
-    cycles = [(0.0, 0, False)] * COMMON_MODE_CYCLES + forced
+    cycles = [(0.0, 0, False)] * (reset + CYCLES_AFTER_RESET) + forced
 
     # transfers step x1 by a1 (u - v) with a1 = 1/2
     direction = 1.0 if x1 >= 0 else -1.0
@@ -198,17 +203,37 @@ def body(path):
     return "\n".join(line for line in lines if not line.startswith(".include cells/"))
 
 
+def done_buffer(netlist):
+    """The kit buffer that stands in for the comparators' done flags, unless the netlist has it."""
+    buffer = "sky130_fd_sc_hd__buf_2"
+    return "" if re.search(rf"(?im)^\.subckt\s+{buffer}\b", Path(netlist).read_text()) else subcircuits(STANDARD_CELLS, buffer) + "\n"
+
+
+def release_run(folder, header, netlist, supply):
+    """Decisions that the phase generator alone holds in reset with the forced-code run's clock."""
+    cycles = [(0.0, 0, False)] * (RESET_CYCLES + CYCLES_AFTER_RESET + 4)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop_sources.spice").write_text(sources(cycles, supply, False))
+    simulate(folder, "release", preamble("Release of the forced-code run", header, netlist) + done_buffer(netlist)
+             + body(ROOT / "benches" / "loop_release.sp"))
+    times, columns = measure.read_columns(folder / "release.txt", 1)
+    edges, _ = timing(cycles)
+    return reset_cycles(times, columns[0], supply, edges)
+
+
 def loop_run(folder, header, netlist, supply, osr32):
-    """Forced-code run of both integrators and the summer; returns the waveform columns."""
-    cycles = schedule()
+    """Forced-code run of both integrators and the summer; returns the schedule, the waveform
+    columns and the reset decisions that the schedule waits for."""
+    # the forced codes wait for the release that the phase generator gives at this corner
+    reset = release_run(folder / "release", header, netlist, supply)
+    print(f"the phase generator releases the loop after {reset} decisions", flush=True)
+    cycles = schedule(reset)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop_sources.spice").write_text(sources(cycles, supply, osr32))
-    buffer = "sky130_fd_sc_hd__buf_2"
-    extra = "" if re.search(rf"(?im)^\.subckt\s+{buffer}\b", Path(netlist).read_text()) else subcircuits(STANDARD_CELLS, buffer) + "\n"
-    simulate(folder, "loop", preamble("Forced-code run", header, netlist) + extra + body(ROOT / "benches" / "loop.sp"))
+    simulate(folder, "loop", preamble("Forced-code run", header, netlist) + done_buffer(netlist) + body(ROOT / "benches" / "loop.sp"))
     times, columns = measure.read_columns(folder / "loop.txt", 11)
     names = ("clock", "p2d", "p2", "input", "x1", "x2", "cm1", "cm2", "upper", "lower", "vcm")
-    return cycles, times, dict(zip(names, columns))
+    return cycles, times, dict(zip(names, columns)), reset
 
 
 def subcircuits(path, names):
@@ -438,12 +463,27 @@ def transfer_window(times, p2d, p2, supply, edges):
     return float(np.median(windows) * 1e9)
 
 
-def loop_figures(cycles, times, columns, supply):
-    """Every model parameter that the forced-code run sets."""
+def forced_start(times, p2, supply, edges, planned):
+    """First forced cycle of a run whose schedule waited for planned reset decisions.
+
+    The reset read from the run's own p2 must be the planned one, or the forced codes would meet
+    a loop still held in reset (or leave it idle longer than the fit assumes).
+    """
+    measured = reset_cycles(times, p2, supply, edges)
+    if measured != planned:
+        raise measure.MeasurementError(f"the loop left reset after {measured} decisions, "
+                                       f"the schedule waited for {planned}")
+    return measured + CYCLES_AFTER_RESET
+
+
+def loop_figures(cycles, times, columns, supply, reset=RESET_CYCLES):
+    """Every model parameter that the forced-code run sets; reset is the number of decisions
+    that its schedule waited for."""
     edges, _ = timing(cycles)
+    start = forced_start(times, columns["p2"], supply, edges, reset)
     values = cycle_values(times, columns, edges)
     codes = np.array([v for _, v, _ in cycles], dtype=float)
-    forced = slice(COMMON_MODE_CYCLES, len(cycles) - 2)
+    forced = slice(start, len(cycles) - 2)
     found = fit_coefficients(values["input"][forced], codes[forced], values["x1"][forced], values["x2"][forced],
                              values["upper"][forced], values["lower"][forced])
 
@@ -454,8 +494,8 @@ def loop_figures(cycles, times, columns, supply):
         found[f"cm{side}_settled"] = float(np.median(values[f"cm{side}"][settled][-10:]) - np.median(values["vcm"][settled][-10:]))
     found["vcm"] = float(np.mean(values["vcm"][settled]))
 
-    found["reset_cycles"] = reset_cycles(times, columns["p2"], supply, edges)
-    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[found["reset_cycles"]:COMMON_MODE_CYCLES])
+    found["reset_cycles"] = reset
+    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[reset:start])
     small_edge, large_edge = edges[-3], edges[-2]
     transfers = {
         "small": (transfer_settling(times, columns["x1"], columns["p2d"], supply, small_edge), small_edge, "x1"),
@@ -540,8 +580,8 @@ def block_runs(folder, header, netlist, supply, temperature, modes=(False, True)
     loops = {}
     for osr32 in modes:
         name = "loop32" if osr32 else "loop128"
-        cycles, times, columns = results[name]
-        loops[osr32] = loop_figures(cycles, times, columns, supply)
+        cycles, times, columns, reset = results[name]
+        loops[osr32] = loop_figures(cycles, times, columns, supply, reset)
         loops[osr32]["osr32"] = osr32
     network = network_figures(*results["network"], temperature)
     return loops, network
