@@ -333,6 +333,70 @@ Gaps and time-out
    cell in each feedback path, and feeding p1 back from p2db made the gap depend on the DAC
    code, so it is taken from the p2d line itself.
 
+Reset window that followed the time step
+   The forced-code run at tt on the schematics held the loop in reset two cycles longer than the
+   extracted run, and a 2.2 us cut of the same deck released it on time. The counter was eight
+   set-only latches enabled in turn by the divided clock and by its NOR copy, which overlap for
+   one gate delay at every edge, so a latch that set on the new level could reach the next
+   latch before that latch's enable fell. The old block alone, with the forced-code run's clock
+   and pd at tt, gave 8 periods with the damped trapezoidal rule (xmu = 0.4) or Gear at 0.5, 2
+   and 5 ns of maximum step, but 6 periods with the plain trapezoidal rule at 2 ns and 4 at 5 ns,
+   where one edge set count1, count2 and count3 within 0.4 ns. The sweep reproduces the race but
+   not the longer window of the forced-code run. The counter is now a ripple divider whose
+   window ends on a latch armed two periods before the edge that releases the loop, so no two
+   paths race at that edge. The same 24-run sweep of the new block (four integration settings,
+   three steps, two stop times) released the loop at 1.7510 to 1.7512 us in every run, eight
+   periods after the first rising edge.
+
+Charge sharing in the ripple counter
+   The first ripple stage read its own slave node through the master's pass gate. Both nodes
+   float while the master is open, so they shared their charge and sat at 1.4 V and 0.6 V at
+   ff_cold. The window came out one period short, the held state check failed and the supply
+   current rose from 98 to 137 uA. The master now reads a driven copy of the stage's output.
+
+Generator of its own gates
+   Every transistor run pays for the generator's devices, so the kit cells (320 of its 352 MOS)
+   are gone. Each delay is one long-channel inverter, and the three that drive a line driver or a
+   phase gate are followed by a sharpening inverter. The two gap delays are slow on their NMOS edge only, because at ss, 1.62 V and 0 C a long PMOS is 1.8
+   times slower than at tt and a long NMOS 1.3 times (inverters of L = 4 um alone).
+   The time-out is one long PMOS that raises the timeout node a few ns after p2 and drops it at
+   once. Each complement line is driven from its own phase line, and the 18 line drivers keep
+   their sizes. The block has 164 MOS devices, counted by tools/count_transistors.py:
+
+   =============================================  ===========
+   Group                                          MOS devices
+   =============================================  ===========
+   Line drivers and latch clock                   38
+   Divider, ripple stages and reset latches       46
+   Boost gate                                     4
+   Phase gates, delays, time-out and resonator    48
+   DAC decode                                     28
+   Total                                          164
+   =============================================  ===========
+
+   The phases bench at the four corners on the schematic, against the generator of kit cells:
+
+   ==============  =============  ==============  =============  =============  ===========
+   Corner          Gaps (ns)      p2d delay (ns)  Time-out (ns)  p1d lag (ns)   Supply (uA)
+   ==============  =============  ==============  =============  =============  ===========
+   tt              1.68 to 1.77   4.85            6.05           1.29 to 1.44   87.5
+   ss_cold         2.47 to 2.56   7.03            9.05           1.76 to 2.13   78.0
+   ss_hot          2.42 to 2.50   6.94            8.98           1.85 to 2.04   78.6
+   ff_cold         1.23 to 1.28   3.53            4.20           0.95 to 1.02   97.3
+   tt, kit cells   1.74 to 1.88   5.14            6.28           1.34 to 1.44   87.8
+   ss_cold, kit    2.07 to 2.18   6.19            8.28           1.53 to 1.57   79.1
+   ss_hot, kit     2.08 to 2.22   6.20            8.04           1.52 to 1.66   82.8
+   ff_cold, kit    1.23 to 1.33   3.61            4.37           0.93 to 0.97   97.9
+   ==============  =============  ==============  =============  =============  ===========
+
+   No phase overlapped, every release was a whole phase 1 and the reset and boost window was 8
+   periods after both releases, with every line held in power-down, at each corner. ``python3
+   tools/crossings.py --bench phases`` met every phase row at the four crossings: the gaps were
+   2.47 to 2.56 ns at ss_cold_rclow, 2.42 to 2.50 ns at ss_hot_rclow, 1.74 to 1.86 ns at
+   ff_hot_rchigh and 1.23 to 1.28 ns at ff_cold_rchigh, and p2d came 3.53 ns after p1 at the
+   least. The long devices spread more than the kit's delay cells did, so p2d comes 0.8 ns later
+   at ss_cold than before, and the transfer window is shorter by as much there.
+
 Summer
 ------
 

@@ -220,14 +220,13 @@ high, up and dn are held low (code 0).
 | sdm_summer | two charge-sharing arrays with weights 1 : 4 : 2 : 1/2 (input, x1, x2, threshold), 15 separate 50 fF units a side (2, 8, 4 and 1) |
 | sdm_comparator | resistor-loaded preamp with clamps, StrongARM latch, SR latch cleared in power-down, decision flag |
 | sdm_bias | mirrors of the bench current, cascode lines, boost copies at unit density |
-| sdm_phases | non-overlapping phases, latch clock, DAC decode, power-down and reset timing |
+| sdm_phases | non-overlapping phases from long-channel delays, latch clock, DAC decode, power-down, and a ripple counter for the eight-period reset window, all of its own gates |
 | sdm_modulator | wiring only |
 | sdm_model | real-number model of the loop in SystemVerilog (model/sdm_model.sv), parameters from the block runs of tools/model_blocks.py |
 | sdm_cic | third-order CIC decimator in SystemVerilog (rtl/sdm_cic.sv), ratios 128 and 32, 23-bit words; flow scripts in flow/ |
 
-The modulator has 666 MOS devices in its schematics, counted by tools/count_transistors.py with
-each kit standard cell expanded from the kit's netlist, against a budget of 500. The phase
-generator's kit cells account for most of it. Magic lists every finger of a drawn device, so the
+The modulator has 478 MOS devices in its schematics, counted by tools/count_transistors.py with
+each kit standard cell expanded from the kit's netlist, against a budget of 500. Magic lists every finger of a drawn device, so the
 extracted first integrator has 318 devices (249 MOS) and 611 capacitors against 75 MOS devices
 in its schematic, and the extracted second integrator 114 devices (84 MOS) and 340 capacitors
 against 53. doc/design_notes.rst, "Simulation cost", gives the CPU time of every bench.
@@ -239,8 +238,8 @@ against 53. doc/design_notes.rst, "Simulation cost", gives the CPU time of every
 | sdm_summer | 1 | 72 |
 | sdm_comparator | 2 | 84 |
 | sdm_bias | 1 | 30 |
-| sdm_phases | 1 | 352 |
-| total | | 666 |
+| sdm_phases | 1 | 164 |
+| total | | 478 |
 
 ## Tools
 
