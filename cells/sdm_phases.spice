@@ -156,7 +156,7 @@ xp2drvn p2 p2_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xp2bdrvp p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.2 pF of transmission-gate PMOS
 xp2bdrvn p2b p2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* delay p2 by about 1.5 ns on both edges
+* delay p2 by about 1 ns on both edges
 xp2dlyp p2_late p2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long devices set the delay
 xp2dlyn p2_late p2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
