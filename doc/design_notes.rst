@@ -346,7 +346,11 @@ Reset window that followed the time step
    window ends on a latch armed two periods before the edge that releases the loop, so no two
    paths race at that edge. The same 24-run sweep of the new block (four integration settings,
    three steps, two stop times) released the loop at 1.7510 to 1.7512 us in every run, eight
-   periods after the first rising edge.
+   periods after the first rising edge. The forced-code schedule no longer assumes the window
+   either: tools/model_blocks.py first runs the phase generator alone with the forced-code run's
+   clock and pd (benches/loop_release.sp), starts the four common-mode cycles at the release
+   that it reads there, and stops with an error when the run's own first phase 2 comes after a
+   different number of decisions.
 
 Charge sharing in the ripple counter
    The first ripple stage read its own slave node through the master's pass gate. Both nodes

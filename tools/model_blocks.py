@@ -480,10 +480,10 @@ def loop_figures(cycles, times, columns, supply, reset=RESET_CYCLES):
     """Every model parameter that the forced-code run sets; reset is the number of decisions
     that its schedule waited for."""
     edges, _ = timing(cycles)
-    start = forced_start(times, columns["p2"], supply, edges, reset)
+    first_forced = forced_start(times, columns["p2"], supply, edges, reset)
     values = cycle_values(times, columns, edges)
     codes = np.array([v for _, v, _ in cycles], dtype=float)
-    forced = slice(start, len(cycles) - 2)
+    forced = slice(first_forced, len(cycles) - 2)
     found = fit_coefficients(values["input"][forced], codes[forced], values["x1"][forced], values["x2"][forced],
                              values["upper"][forced], values["lower"][forced])
 
@@ -495,7 +495,7 @@ def loop_figures(cycles, times, columns, supply, reset=RESET_CYCLES):
     found["vcm"] = float(np.mean(values["vcm"][settled]))
 
     found["reset_cycles"] = reset
-    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[reset:start])
+    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[reset:first_forced])
     small_edge, large_edge = edges[-3], edges[-2]
     transfers = {
         "small": (transfer_settling(times, columns["x1"], columns["p2d"], supply, small_edge), small_edge, "x1"),
