@@ -226,3 +226,55 @@ def test_forced_start_follows_the_measured_release():
         blocks.forced_start(times, phase_2_after(8, edges, times), 1.8, edges, 10)
     with pytest.raises(measure.MeasurementError):
         blocks.forced_start(times, np.zeros_like(times), 1.8, edges, 8)
+
+
+def synthetic_run(reset):
+    """Waveform columns of a forced-code run with the TRUE loop, released after reset decisions.
+
+    Each transfer starts at p2d, 5 ns after the decision edge, and settles exponentially with a
+    3 ns time constant. Phase 2 ends 48 ns after the edge, or after the long phase.
+    """
+    cycles = blocks.schedule(reset)
+    edges, stop = blocks.timing(cycles)
+    times = np.arange(0, stop, 0.25e-9)
+    inputs = np.array([u * FS for u, _, _ in cycles])
+    codes = np.array([v for _, v, _ in cycles], dtype=float)
+    columns = {name: np.zeros_like(times) for name in ("clock", "p2d", "p2", "input", "x1", "x2", "upper", "lower")}
+    columns["vcm"] = np.full_like(times, 0.9)
+    columns["cm1"] = np.full_like(times, 0.9)
+    columns["cm2"] = np.full_like(times, 0.9)
+    x1 = x2 = 0.0
+    for k, edge in enumerate(edges):
+        end = edge + (blocks.LONG_PHASE if cycles[k][2] else 48e-9)
+        cycle = (times > edge - 52e-9) & (times <= end + 2e-9)
+        columns["input"][cycle] = inputs[k]
+        columns["cm1"][cycle] = 0.9 + 0.01 * 0.7 ** k
+        columns["cm2"][cycle] = 0.9 - 0.008 * 0.8 ** k
+        new1, new2 = x1, x2
+        if k >= reset:
+            columns["p2"][(times > edge + 3e-9) & (times < end)] = 1.8
+            columns["p2d"][(times > edge + 5e-9) & (times < end - 1e-9)] = 1.8
+            new1 = ((1 - TRUE["leak1"]) * x1 + TRUE["a1"] * inputs[k] - TRUE["a1dac"] * FS * codes[k]
+                    - TRUE["g"] * x2 + 1e-4)
+            new2 = (1 - TRUE["leak2"]) * x2 + TRUE["a2"] * x1
+        settle = np.exp(-np.clip(times[cycle] - edge - 5e-9, 0, None) / 3e-9)
+        columns["x1"][cycle] = new1 + (x1 - new1) * settle
+        columns["x2"][cycle] = new2 + (x2 - new2) * settle
+        x1, x2 = new1, new2
+    columns["upper"] = 0.2 * (columns["input"] + 4 * columns["x1"] + 2 * columns["x2"] - 0.4)
+    columns["lower"] = 0.2 * (columns["input"] + 4 * columns["x1"] + 2 * columns["x2"] + 0.4)
+    return cycles, times, columns
+
+
+def test_loop_figures_follow_the_release():
+    for reset in (8, 10):
+        print(f"figures of a synthetic forced-code run released after {reset} decisions")
+        cycles, times, columns = synthetic_run(reset)
+        found = blocks.loop_figures(cycles, times, columns, 1.8, reset)
+        assert found["reset_cycles"] == reset
+        assert found["transfer_ns"] == pytest.approx(43.0, abs=0.5)
+        for name in ("a1", "a1dac", "a2"):
+            assert found[name] == pytest.approx(TRUE[name], rel=2e-3)
+        assert found["g"] == pytest.approx(TRUE["g"], rel=0.05)
+    with pytest.raises(measure.MeasurementError):
+        blocks.loop_figures(cycles, times, columns, 1.8, 8)
