@@ -350,7 +350,10 @@ Reset window that followed the time step
    either: tools/model_blocks.py first runs the phase generator alone with the forced-code run's
    clock and pd (benches/loop_release.sp), starts the four common-mode cycles at the release
    that it reads there, and stops with an error when the run's own first phase 2 comes after a
-   different number of decisions.
+   different number of decisions. ``signoff sim signoff/sdm.toml modulator --schematic --corner
+   tt`` now runs to its figures: the release after 8 decisions, a transfer window of 47.19 ns,
+   a fit residual of 0.028 mV, dc_mean 0.0182% FS, model_agreement 0.0061% FS,
+   resonator_osr128 2.5e-6 and 2.096 mW, with 304 CPU s for the transistor run.
 
 Charge sharing in the ripple counter
    The first ripple stage read its own slave node through the master's pass gate. Both nodes
