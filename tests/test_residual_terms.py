@@ -56,4 +56,4 @@ def test_running_fit_rejects_garbled_records():
     with pytest.raises(measure.MeasurementError):
         terms.running_fit(codes, broken, x2)
     with pytest.raises(measure.MeasurementError):
-        terms.forced_fit(Path(__file__).parent / "cases" / "nothing_here", "previous_step")
+        terms.forced_fit(Path(__file__).parent / "cases" / "nothing_here", "previous_step", 1.8)

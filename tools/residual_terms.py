@@ -74,15 +74,17 @@ def running_fit(codes, x1, x2, term=None, first=32):
     return fit_with(steps[1:], columns, CANDIDATES[term](now, previous, state, steps[:-1]), "running")
 
 
-def forced_fit(folder, term):
+def forced_fit(folder, term, supply):
     """g and the candidate's size from a forced-code run of the OSR 128 mode."""
     cycles = blocks.schedule()
     times, columns = measure.read_columns(Path(folder) / "loop.txt", 11)
     names = ("clock", "p2d", "p2", "input", "x1", "x2", "cm1", "cm2", "upper", "lower", "vcm")
+    columns = dict(zip(names, columns))
     edges, _ = blocks.timing(cycles)
-    values = blocks.cycle_values(times, dict(zip(names, columns)), edges)
+    values = blocks.cycle_values(times, columns, edges)
     codes = np.array([v for _, v, _ in cycles], dtype=float)
-    start, end = blocks.COMMON_MODE_CYCLES, len(cycles) - 2
+    start = blocks.forced_start(times, columns["p2"], supply, edges, blocks.RESET_CYCLES)
+    end = len(cycles) - 2
     u, v, s1, s2 = values["input"][start:end], codes[start:end], values["x1"][start:end], values["x2"][start:end]
     previous = codes[start - 1:end - 1]
     last_step = values["x1"][start:end] - values["x1"][start - 1:end - 1]
@@ -115,7 +117,7 @@ def main():
     print(f"{'candidate':26s} {'size':>11s} {'loop g':>11s} {'transistor g':>13s}")
     for term in CANDIDATES:
         # size the term from the forced-code run, then fit the ideal loop that carries it
-        _, size = forced_fit(Path(args.run) / "blocks" / "loop128", term)
+        _, size = forced_fit(Path(args.run) / "blocks" / "loop128", term, args.supply)
         _, codes, x1, x2, _, _ = dc_loop(term, size)
         loop_g, _ = running_fit(codes, x1, x2)
         transistor_g, _ = running_fit(*record[1:], term)
