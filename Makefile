@@ -15,10 +15,19 @@ test:
 sim: layout
 	signoff sim signoff/sdm.toml modulator sine --corner tt
 
-# integrator layouts, drawn from their scripts
+# integrator layouts, drawn from their scripts, then extracted with parallel fingers merged
+DRAWN := sdm_integ1 sdm_integ2
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	$(PYTHON) layout/sdm_integ1.py build/gds/sdm_integ1.gds
 	$(PYTHON) layout/sdm_integ2.py build/gds/sdm_integ2.gds
+	@mkdir -p build/extracted/merged
+	@for cell in $(DRAWN); do \
+	  rm -f build/extracted/merged/$$cell.*; \
+	  echo "extracting $$cell"; \
+	  (cd build/extracted/merged && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > $$cell.log 2>&1); \
+	  $(PYTHON) tools/merge_netlist.py $$cell || exit 1; \
+	done
 
 # decimator place and route with the stock flow, two cores
 flow:

@@ -2,18 +2,21 @@
 
 * folded-cascode core
 .subckt sdm_ota2 vip vin vop von cmc nbias pbias ncas pcas awake vdd vss
+* Junctions of the matched pairs are the drawn core's, each device's total in Magic's extraction
+* (perimeters include the gate edge). The rows end on foldn and sinkn, so those halves keep the
+* extra end diffusion that the layout gives them.
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=70 l=4 nf=7 ad=11.6 as=11.6 pd=22.32 ps=22.32 $ 7 units, 70 uA: with the drawn core's 110 fF of output wiring, 50 uA settled in 42 ns at ss
 xenable common awake tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xinp foldn vip common vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=31.16 ps=1.16 $ gm 0.5 mS for 0.5 pF, two fingers a side for the common centroid
-xinn foldp vin common vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=0.58 ps=1.16
-xsourcen foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=8 ad=23.2 as=23.2 pd=42.32 ps=2.32 $ 8 units, above the tail
-xsourcep foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=8 ad=23.2 as=23.2 pd=1.74 ps=2.32
-xpcascn von pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=2 ad=17.4 as=17.4 pd=61.16 ps=61.16 $ two fingers, the sources set the current
-xpcascp vop pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=2 ad=17.4 as=8.7 pd=61.16 ps=0.58
-xncascn von ncas sinkn vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=31.16 ps=31.16 $ two fingers, 45 uA
-xncascp vop ncas sinkp vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=4.35 pd=31.16 ps=0.58
-xsinkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=11.16 ps=1.16 $ 4 units, common-mode control; the preset leaves 5 uA of excess, as at 50 uA
-xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=1.16 ps=1.16
+xinp foldn vip common vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=2 ad=8.7 as=4.35 pd=61.16 ps=30.58 $ gm 0.5 mS for 0.5 pF, two fingers a side for the common centroid
+xinn foldp vin common vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsourcen foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=8 ad=29 as=23.2 pd=202.9 ps=162.32 $ 8 units, above the tail
+xsourcep foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xpcascn von pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=2 ad=17.4 as=17.4 pd=121.16 ps=121.16 $ two fingers, the sources set the current
+xpcascp vop pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=2 ad=17.4 as=8.7 pd=121.16 ps=60.58
+xncascn von ncas sinkn vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 $ two fingers, 45 uA
+xncascp vop ncas sinkp vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=8.7 as=4.35 pd=61.16 ps=30.58
+xsinkn sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=8.7 as=5.8 pd=61.74 ps=41.16 $ 4 units, common-mode control; the preset leaves 5 uA of excess, as at 50 uA
+xsinkp sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 .ends
 
 * switched-capacitor common-mode feedback

@@ -1,0 +1,6 @@
+* Magic's merge of the four fingers: the first finger's junctions with M=4
+.subckt pair_flat
+X0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.145 ps=1.29 w=1 l=0.15 M=4
+X4 a_100_200# b vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+C0 a_100_200# a 1.5f
+.ends
