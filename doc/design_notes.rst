@@ -281,6 +281,82 @@ Output wiring over its estimate
    CI on 07a0d8e the extracted transfer settled in 21.79, 36.13, 34.83 and 17.49 ns at tt,
    ss_cold, ss_hot and ff_cold with no overshoot, and the modulator drew 2.107 mW at tt.
 
+Junction perimeters without the gate edge
+   The second OTA's schematic gave its pairs perimeters without the gate edge (input pair pd
+   31.16 and 0.58 um, sinks 11.16 and 1.16 um), while the kit's model cards leave BSIM4 in its
+   default perimeter mode, which takes pd and ps with the gate edge and subtracts it. A perimeter
+   below the device's width, as on most of those halves, leaves no sidewall. Each device of the
+   matched pairs now carries its total from Magic's extraction of the drawn core.
+   The halves still differ because the drawn rows end on foldn and sinkn, whose nets keep more
+   diffusion than their partners (55.1 against 36.3 um2 on the folding nodes, 17.4 against 10.2
+   um2 on the sinks).
+
+Merged extraction
+-----------------
+
+Magic lists every finger of a drawn transistor as its own device, and a transient's cost follows
+the device count. `make layout` therefore extracts each drawn block once more after drawing it:
+layout/extract.tcl runs Magic on build/gds/CELL.gds (capacitance only, every capacitor kept) and
+writes the netlist twice, with every finger a device and with `ext2spice merge conservative`,
+which merges parallel fingers of equal width into one device with m. tools/merge_netlist.py then
+writes build/extracted/merged/CELL.spice with the schematic's port order, and the `extracted`
+key of each drawn cell in signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml makes
+signoff simulate that netlist. It matches the schematic in the lvs check and holds all of Magic's
+capacitance. Ports carry the schematic's names, while internal nets keep Magic's names
+(a_X_Y#).
+
+========== ======================= =======================
+Block      Every finger a device   Fingers merged
+========== ======================= =======================
+sdm_integ1 317 (249 MOS), 610 C    144 (76 MOS), 610 C
+sdm_integ2 116 (87 MOS), 339 C     83 (54 MOS), 339 C
+========== ======================= =======================
+
+The counts are devices (MOS, MIM capacitors and resistors) and wiring capacitors. Magic also
+writes some wiring capacitors with a value of 0 (66 in sdm_integ1, 28 in sdm_integ2), which are
+left out, as signoff's own extraction leaves them out.
+
+You can compare the junctions of the merged netlist with signoff's extraction (`signoff extract
+signoff/integ1.toml sdm_integ1` writes build/extracted/sdm_integ1.spice) net by net with
+`python3 tools/junction_sums.py build/extracted/merged/sdm_integ1.spice
+build/extracted/sdm_integ1.spice`. It pairs the nets of the two netlists by their devices and
+prints the summed drain and source area and perimeter (times m) of every net. Both blocks agree
+on every net: the largest difference is 2e-12 um2 in sdm_integ1 (xota_foldn) and 1e-9 um2 in
+sdm_integ2 (vss).
+
+The settle benches of signoff/integ1.toml and signoff/integ2.toml were run at ss_cold and
+ff_cold on the merged netlists and, in a copy of commit 59bbefa, on signoff's extraction (both
+with the second OTA's schematic of this commit, which the first integrator's bench includes as
+its load). CPU seconds are user and system time of the whole `signoff sim` call, on a machine
+that other runs shared.
+
+=========== ========= ===================== ===================== ====================
+Bench       Corner    settle_ns             settle_overshoot_pct  CPU s
+                      fingers / merged      fingers / merged      fingers / merged
+=========== ========= ===================== ===================== ====================
+integ1      ss_cold   27.592 / 27.586       0 / 0                 318.7 / 215.6
+integ1      ff_cold   12.014 / 12.006       0.014 / 0.015         381.9 / 228.8
+integ2      ss_cold   36.129 / 36.128       0 / 0                 254.1 / 228.0
+integ2      ff_cold   17.488 / 17.497       0 / 0                 202.9 / 209.5
+=========== ========= ===================== ===================== ====================
+
+The first integrator's bench runs 32 to 40% faster. The second integrator's merge removes only
+33 of the bench's devices, and its CPU time moved by -10 and +3%, which is within the spread
+of a loaded machine.
+
+Every wiring capacitor is kept. Dropping those under 0.1 fF in sdm_integ1 (185 of 610, 0.115%
+of its 5.931 pF) was tried on the first integrator's settle bench at ss_cold: 212.1 CPU s
+against 212.5 s and 27.565 against 27.586 ns, so no threshold is used.
+
+Merged fingers kept the first finger's junctions
+   Magic's merge writes the ad, as, pd and ps of the first finger of each group with M, so a
+   row whose end fingers own a whole diffusion, or whose shared diffusion is split between two
+   devices, changed its nets' junctions. In sdm_integ1 vss gained 104 um2 (313.2 against 208.8
+   um2, from dummy fingers), topp and topn 17.4 um2 each (87.0 against 69.6), while xota_common
+   and xota_tail lost 11.6 um2. tools/merge_netlist.py now gives each merged device the mean
+   junction of the fingers that it stands for, read from the netlist with every finger a
+   device, and refuses to write a netlist in which any net's sums change.
+
 Bias generator
 --------------
 

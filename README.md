@@ -28,8 +28,10 @@ On a fresh clone, with the tools of the Tools section below installed, two comma
 set-up:
 
 - `make sim` draws both integrators (layout/sdm_integ1.py and layout/sdm_integ2.py write
-  build/gds/) and runs the transistor modulator at the typical corner in one `signoff sim` call,
-  which extracts both drawn integrators and runs its two benches side by side: quarter-scale DC
+  build/gds/), extracts them with Magic with parallel fingers merged into one device with m
+  (layout/extract.tcl and tools/merge_netlist.py write build/extracted/merged/), and runs the
+  transistor modulator at the typical corner in one `signoff sim` call, which simulates both
+  drawn integrators from those netlists and runs its two benches side by side: quarter-scale DC
   in the OSR 128 mode (`modulator`) and a -6 dBFS sine in the OSR 32 mode (`sine`), each with
   its model block runs. It prints every figure and row verdict of the two benches; it is not a
   sign-off. It needs ngspice, Magic, Netgen, the klayout Python module, the kit under $PDK_ROOT
@@ -153,7 +155,8 @@ on each summing node.
 
 ## Use
 
-`make layout` draws both integrators into build/gds/, and `python3 layout/plot.py` redraws
+`make layout` draws both integrators into build/gds/ and writes their merged extractions into
+build/extracted/merged/, and `python3 layout/plot.py` redraws
 doc/sdm_integ1_layout.png and doc/sdm_integ2_layout.png from them. `make flow` runs the
 decimator through the stock OpenROAD flow into build/flow. `make datasheet` redraws the
 datasheet's curves from the model bench's folders of the last `signoff run` (it needs
@@ -227,10 +230,14 @@ high, up and dn are held low (code 0).
 
 The modulator has 666 MOS devices in its schematics, counted by tools/count_transistors.py with
 each kit standard cell expanded from the kit's netlist, against a budget of 500. The phase
-generator's kit cells account for most of it. Magic lists every finger of a drawn device, so the
-extracted first integrator has 318 devices (249 MOS) and 611 capacitors against 75 MOS devices
-in its schematic, and the extracted second integrator 114 devices (84 MOS) and 340 capacitors
-against 53. doc/design_notes.rst, "Simulation cost", gives the CPU time of every bench.
+generator's kit cells account for most of it. Magic lists every finger of a drawn device, so
+signoff's extraction of the first integrator has 317 devices (249 MOS) and 610 capacitors
+against 75 MOS devices in its schematic, and that of the second integrator 116 devices (87 MOS)
+and 339 capacitors against 53. Benches on the drawn integrators simulate the project's own
+extraction (`make layout`), in which parallel fingers are merged into one device with m: 144
+devices (76 MOS) in the first integrator and 83 (54 MOS) in the second, with the same capacitors
+(doc/design_notes.rst, "Merged extraction"). doc/design_notes.rst, "Simulation cost", gives the
+CPU time of every bench.
 
 | Block | Instances | MOS devices |
 |---|---|---|
