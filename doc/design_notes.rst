@@ -302,8 +302,8 @@ which merges parallel fingers of equal width into one device with m. tools/merge
 writes build/extracted/merged/CELL.spice with the schematic's port order, and the `extracted`
 key of each drawn cell in signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml makes
 signoff simulate that netlist. It matches the schematic in the lvs check and holds all of Magic's
-capacitance. Ports carry the schematic's names, while internal nets keep Magic's names
-(a_X_Y#).
+capacitance. Its nets carry the schematic's names, flattened as signoff names them (net tail of
+instance xota becomes xota_tail).
 
 ========== ======================= =======================
 Block      Every finger a device   Fingers merged
@@ -356,6 +356,15 @@ Merged fingers kept the first finger's junctions
    and xota_tail lost 11.6 um2. tools/merge_netlist.py now gives each merged device the mean
    junction of the fingers that it stands for, read from the netlist with every finger a
    device, and refuses to write a netlist in which any net's sums change.
+
+Inner nets with Magic's names
+   The first merged netlists named only the ports, and the inner nets kept Magic's names
+   (a_17781_58358#). The modulator bench's block runs take Cs1 from the MIM units between topp
+   and botp, so the run at ff_cold stopped with "no sampling capacitor between topp and botp".
+   tools/merge_netlist.py now pairs the extracted nets with the flattened schematic by their
+   devices, sizes aside, and names every net that the structure tells apart. Both blocks come
+   out with no net left unnamed, and every net with a junction has the name that signoff's
+   extraction gives it.
 
 Bias generator
 --------------

@@ -105,6 +105,8 @@ def test_merged_netlist_keeps_ports_and_sums(tmp_path):
     text = (tmp_path / "pair.spice").read_text()
     assert ".subckt pair a b g vss" in text
     assert " m=4" in text
+    assert "X4 xl_mid b vss vss " in text
+    assert "C0 xl_mid a 1.5e-15" in text
     assert sums_of(tmp_path / "pair.spice")["a"] == pytest.approx([0.87, 7.74])
 
 

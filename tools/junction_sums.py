@@ -82,36 +82,44 @@ def junction_sums(devices):
     return sums
 
 
-def signature(model, nets, values, colour):
-    """A device as its kind, size and terminal colours; drain and source are interchangeable."""
+def signature(model, nets, values, colour, sized):
+    """A device as its kind, size and terminal colours; drain and source are interchangeable, and
+    so are a resistor's ends. Without sizes, a schematic and its layout look alike."""
     terminals = [colour[net] for net in nets]
     if MOS.match(model):
         terminals = [tuple(sorted((terminals[0], terminals[2]))), terminals[1], terminals[3]]
+    elif "res" in model:
+        terminals = [tuple(sorted(terminals[:2]))] + terminals[2:]
+    if not sized:
+        kind = "cap_mim" if "cap_mim" in model else "res" if "res" in model else model
+        return (kind, tuple(terminals))
     size = tuple(sorted((key, round(value, 6)) for key, value in values.items() if key in ("w", "l")))
     return (model, size, tuple(terminals))
 
 
-def pair_nets(first, second):
+def pair_nets(first, second, sized=True):
     """Groups of nets that the two netlists' structure cannot tell apart, as (nets of the first,
     nets of the second). Ports keep their names. Parallel copies of a device count once, so a
-    merged device and its fingers look alike, and parasitic capacitors are left out."""
-    netlists = [first, second]
+    merged device and its fingers look alike, and parasitic capacitors and dummies with every
+    terminal on one net are left out."""
     colours = []
-    for ports, devices, _ in netlists:
+    for ports, devices, *_ in (first, second):
         nets = {net for _, _, terminals, _ in devices for net in terminals} | set(ports)
         colours.append({net: ("port", net) if net in ports else ("net",) for net in nets})
+    netlists = [(ports, [device for device in devices if len(set(device[2])) > 1]) for ports, devices, *_ in (first, second)]
 
     # refine both colourings together until the classes stop splitting
     codes = {}
     classes = None
     while True:
         touching = []
-        for (_, devices, _), colour in zip(netlists, colours):
+        for (_, devices), colour in zip(netlists, colours):
             seen = defaultdict(set)
             for _, model, nets, values in devices:
-                mark = signature(model, nets, values, colour)
+                mark = signature(model, nets, values, colour, sized)
                 for place, net in enumerate(nets):
-                    seen[net].add((place if not MOS.match(model) or place in (1, 3) else "ds", mark))
+                    role = "ds" if MOS.match(model) and place in (0, 2) else "ends" if "res" in model and place < 2 else place
+                    seen[net].add((role, mark))
             touching.append(seen)
         for colour, seen in zip(colours, touching):
             for net in colour:

@@ -9,19 +9,37 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from junction_sums import MOS, NetlistError, junction_sums, parse
+from junction_sums import MOS, NetlistError, junction_sums, pair_nets, parse
 
 
-def schematic_ports(path, cell):
-    """Port order of CELL's subcircuit in the schematic."""
+def schematic(path, cell):
+    """Ports of CELL in the schematic and its devices, flattened as signoff names them: net n of
+    instance x1 becomes x1_n. Device sizes are left out."""
     try:
         text = re.sub(r"\n\+", " ", open(path).read())
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error.strerror}") from None
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)", text)
-    if not match:
+    text = re.sub(r"\s\$[^\n]*", "", text)
+    circuits = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+        lines = [line.split() for line in match.group(3).split("\n")]
+        circuits[match.group(1).lower()] = ([word for word in match.group(2).split() if "=" not in word],
+                                            [words for words in lines if words and words[0][0] in "xX"])
+    if cell not in circuits:
         raise NetlistError(f"{path} does not define {cell}")
-    return [word for word in match.group(1).split() if "=" not in word]
+
+    def expand(name, nets, prefix):
+        for words in circuits[name][1]:
+            names = [word for word in words[1:] if "=" not in word]
+            model = names[-1].lower()
+            terminals = [nets.get(net, prefix + net) for net in names[:-1]]
+            if model in circuits:
+                yield from expand(model, dict(zip(circuits[model][0], terminals)), f"{prefix}{words[0].lower()}_")
+            else:
+                yield (prefix + words[0], model, terminals, {})
+
+    ports = circuits[cell][0]
+    return ports, list(expand(cell, {port: port for port in ports}, ""))
 
 
 def finger_key(model, nets, values):
@@ -75,16 +93,25 @@ def main():
     args = parser.parse_args()
     folder = Path(args.folder)
     try:
-        ports = schematic_ports(args.schematic or f"cells/{args.cell}.spice", args.cell)
+        ports, reference = schematic(args.schematic or f"cells/{args.cell}.spice", args.cell)
         _, fingers, capacitors = parse(folder / f"{args.cell}.fingers.spice")
         _, merged, merged_capacitors = parse(folder / f"{args.cell}.magic.spice")
         devices = spread_junctions(fingers, merged)
     except NetlistError as error:
         sys.exit(f"error: {error}")
 
+    # name the inner nets as the schematic does, where its structure tells them apart
+    names = {}
+    for ours, theirs in pair_nets((ports, devices), (ports, reference), sized=False):
+        if len(ours) == 1 and len(theirs) == 1:
+            names[ours[0]] = theirs[0]
+    devices = [(name, model, [names.get(net, net) for net in nets], values) for name, model, nets, values in devices]
+    merged_capacitors = [(name, names.get(a, a), names.get(b, b), value) for name, a, b, value in merged_capacitors]
+    fingers = [(name, model, [names.get(net, net) for net in nets], values) for name, model, nets, values in fingers]
+
     # check the ports and that every net keeps its junctions
     nets = {net for _, _, terminals, _ in devices for net in terminals}
-    nets |= {net for capacitor in capacitors for net in capacitor[1:3]}
+    nets |= {net for capacitor in merged_capacitors for net in capacitor[1:3]}
     absent = [port for port in ports if port not in nets]
     if absent:
         sys.exit(f"error: {args.cell} has no label for {' '.join(absent)}")
@@ -106,7 +133,9 @@ def main():
     count = sum(1 for device in fingers if MOS.match(device[1]))
     merged_count = sum(1 for device in devices if MOS.match(device[1]))
     total = sum(capacitor[3] for capacitor in kept)
-    print(f"{args.cell}: {count} MOS merged into {merged_count}, {len(kept)} capacitors of {total * 1e12:.3f} pF, wrote {output}")
+    unnamed = sorted(net for net in nets if net not in names.values() and net not in ports)
+    print(f"{args.cell}: {count} MOS merged into {merged_count}, {len(kept)} capacitors of {total * 1e12:.3f} pF, "
+          f"{len(unnamed)} nets without a schematic name, wrote {output}")
 
 
 if __name__ == "__main__":
