@@ -344,6 +344,31 @@ The first integrator's bench runs 32 to 40% faster. The second integrator's merg
 33 of the bench's devices, and its CPU time moved by -10 and +3%, which is within the spread
 of a loaded machine.
 
+The modulator bench at ff_cold (`signoff sim signoff/sdm.toml modulator --corner ff_cold`), run
+the same way on both sides, gave:
+
+====================== ================ ================
+Figure                 Fingers          Merged
+====================== ================ ================
+modulator_cpu_s        923.5            615.6
+modulator_bench_cpu_s  1119.0           775.7
+dc_error_pct           0.0061           0.0061
+model_gap_pct          0.0182           0.0242
+power_mw               2.2948           2.2946
+osr128_g               -1.2717e-4       -1.5419e-4
+osr128_leak1           4.4536e-4        4.494e-4
+osr128_leak2           1.3292e-3        1.3269e-3
+osr128_a1_dac          0.4987           0.49869
+osr128_a2              0.99693          0.99693
+====================== ================ ================
+
+The fingers column equals CI on 07a0d8e where both print a figure. The two netlists carry the
+same junctions and capacitors, and no finger has a perimeter below its width, yet the closed-loop
+resonator fit moved by 2.7e-5, half the bound of resonator_osr128. The block runs' fit of the
+same figure moved by 1e-6 (-8.4e-6 against -9.4e-6). This suggests that the running modulator's
+fit of g is sensitive to the simulator's step sequence, which bears on the open question of its
+cause ("Resonator residual in the OSR 128 mode").
+
 Every wiring capacitor is kept. Dropping those under 0.1 fF in sdm_integ1 (185 of 610, 0.115%
 of its 5.931 pF) was tried on the first integrator's settle bench at ss_cold: 212.1 CPU s
 against 212.5 s and 27.565 against 27.586 ns, so no threshold is used.
