@@ -215,6 +215,21 @@ Previous DAC level read as a resonator
    explains it. So a 256-cycle DC record cannot pin g to +-5e-5 at ss_hot and ff_cold, and the
    modulator bench prints the running fit's standard error beside it (osr128_g_error).
 
+   The merged extraction alone, on the same phase generator at ff_cold, moved the running figure
+   from -1.27e-4 to -1.54e-4 on netlists with the same devices, junctions and capacitors. With
+   the phase generator of own gates at ss_cold (`make compare`, 8f9d958) the loop settles into
+   a period-8 limit cycle with -1 codes, the plain fit reads -4.27e-4 and the fit with the
+   previous DAC level -1.65e-4 +- 1.8e-5 (residual 9.4 uV rms). Adding the code of two cycles
+   back moves it to -5.4e-5 and adding three cycles back to -1.7e-4, while the forced-code run of
+   the same netlists fits -8.5e-6. Within one period the states take about eight distinct
+   values, so the fit's g follows whichever code-pattern term it lacks, and its standard error,
+   which assumes independent residuals, understates that.
+
+   Three attempts are recorded on the row: the free plate of Cg held at vcm (above), the search
+   in the extracted core with parts swapped for schematics and coupling removed (above), and the
+   previous DAC level as a regressor (this entry). The row stays on the pending list with the
+   figures of the last CI run.
+
 First-integrator layout
 -----------------------
 
@@ -997,6 +1012,34 @@ Old settings against new
    rather than on the fingers (-1.2e-5 to 0.0 with the old settings). The running modulator's
    resonator_osr128 figure had no margin to share: it was outside its row on both sides
    (-7.8e-5 and -9.2e-5).
+
+Merged extraction, lean phase generator and short settle runs against the old design
+   ``make compare`` then ran the modulator, sine, wake, model and settle benches at ss_cold on
+   59bbefa (signoff's extraction, the phase generator of kit cells, the settle transfer at
+   4.55 us) and on 8f9d958 (the merged extraction, the phase generator of own gates, the transfer
+   at 3.55 us, and the running and forced-code fits with the previous DAC level as a regressor).
+   The before side ran two benches at a time beside other work, the after side five at a time.
+   The bench CPU fell from 1235 to 459 s (modulator), 1253 to 454 s (sine), 389 to 189 s
+   (wake), 370 to 210 s (model) and 312 to 114 s (settle), and the modulator's transistor run
+   from 954.7 to 349.0 CPU s. Five figures moved by a tenth of their margin or more:
+
+   - sine osr32_g, 2.752e-3 to 2.812e-3 (0.11 of its margin), and model osr128_g, -2.82e-5 to
+     -8.5e-6 (0.90): both fits now carry the previous DAC level (6.8e-5 in the forced-code run,
+     5.7e-5 in the sine run), which the old fits had put on g. The model's g at OSR 128 moved
+     towards zero.
+   - sine track_error_pct, 0.0295 to 0.0325% FS: the table measures it against the 0.05% FS of
+     sine_track_tt, a row of the typical corner. Against the 0.1% FS of sine_track at ss_cold
+     the move is 0.04 of the margin.
+   - model sndr128_db, 87.92 to 89.25 dB, and sndr32_db, 65.47 to 65.15 dB (0.69 and 0.22 of
+     their margins). The model's SNDR of one seed moves with any change of its parameters. Over
+     seeds 1 to 8 the OSR 128 figure spanned 87.92 to 90.00 dB with the earlier parameters (entry
+     above), and the long record's 20 seeds span 63.0 to 70.7 dB at OSR 32, so both moves are
+     inside the figures' own seed spread.
+
+   The running modulator's resonator_osr128 figure moved from -9.20e-5 to -1.65e-4 (+-1.8e-5).
+   The new phase generator puts the loop into another limit cycle at quarter scale (period 8,
+   with -1 codes), and the fit on it is no better conditioned (entry "Previous DAC level read as
+   a resonator"). Every other figure moved by less than a tenth of its margin, or has no limit.
 
    .. include:: compare_ss_cold.rst
 

@@ -287,8 +287,9 @@ here.
        cycle's DAC level that Cs1 still holds when it samples u, 1.2e-4 at ss_cold. Both fits take
        it as a regressor of its own, and the running fit prints its standard error.
      - tests/test_residual_terms.py; own row ``resonator_osr128`` at every corner, which stays
-       on the pending list at ss_hot and ff_cold, where the running fit's standard error is
-       3.8e-5 and 1.0e-4 (design notes, "Previous DAC level read as a resonator").
+       on the pending list: the running fit on a quarter-scale DC record follows code-pattern
+       terms of the limit cycle and cannot pin g to +-5e-5, while the forced-code fits stay
+       within 1e-5 (design notes, "Previous DAC level read as a resonator").
    * - DR31
      - Each settle run simulated 5.15 us at a 0.2 ns step for one 45 ns transfer, twelve runs
        in CI.
@@ -299,9 +300,12 @@ here.
        their margins (design notes, "Transfer start of the settle benches").
    * - DR32
      - The halves of the matched pairs in the second OTA's schematic carried different junction
-       areas, an asymmetry that the layout does not have.
+       areas, an asymmetry that the layout was thought not to have.
      - minor
-     - Both halves of every matched pair carry the drawn geometry.
+     - Every device of the five matched pairs carries the junction totals of its drawn device,
+       read from the extraction. The drawn rows end on the n side, so the layout itself gives
+       the folding and sink nodes of that side more diffusion (55.1 against 36.25 um2 and 17.4
+       against 10.15 um2), and the schematic now carries that too.
      - ``stability`` bench at every corner.
    * - DR33
      - A machine here may have 2 cores. The landed CI took 288.6 CPU minutes, about 145 minutes
@@ -382,5 +386,9 @@ here.
      - The reset window followed the simulator's time steps: on the schematics at tt the
        forced-code run held the loop in reset two cycles longer than with the extractions.
      - serious
-     - PHASES_FIX_PENDING
+     - The counter's latches were enabled by the toggle and its NOR copy, which overlap for one
+       gate delay at each edge, so one edge could set two latches. The phase generator of own
+       gates counts with a ripple counter whose end-of-window latch is armed two periods before
+       the releasing edge, and the forced-code schedule waits for the release that a short run
+       of the phase generator alone reads at each corner.
      - ``modulator`` bench at tt with ``--schematic``; own row ``boost_periods`` at every corner.
