@@ -518,16 +518,18 @@ Reset window that followed the time step
    and pd at tt, gave 8 periods with the damped trapezoidal rule (xmu = 0.4) or Gear at 0.5, 2
    and 5 ns of maximum step, but 6 periods with the plain trapezoidal rule at 2 ns and 4 at 5 ns,
    where one edge set count1, count2 and count3 within 0.4 ns. The sweep reproduces the race but
-   not the longer window of the forced-code run. The counter is now a ripple divider whose
-   window ends on a latch armed two periods before the edge that releases the loop, so no two
-   paths race at that edge. The same 24-run sweep of the new block (four integration settings,
-   three steps, two stop times) released the loop at 1.7510 to 1.7512 us in every run, eight
-   periods after the first rising edge. The forced-code schedule no longer assumes the window
-   either: tools/model_blocks.py first runs the phase generator alone with the forced-code run's
+   not the longer window of the forced-code run. In the generator of its own gates (below) the
+   counter was a ripple divider whose window ends on a latch armed two periods before the edge
+   that releases the loop, so no two paths race at that edge. The same 24-run sweep of that
+   block (four integration settings, three steps, two stop times) released the loop at 1.7510
+   to 1.7512 us in every run. That generator was taken back, so the kit-cell counter and its
+   race stay in the block; the damped integration of the long runs gives it 8 periods, and the
+   row phase_boost_periods holds it at exactly 8 at every corner. The forced-code schedule no
+   longer assumes the window: tools/model_blocks.py first runs the phase generator alone with the forced-code run's
    clock and pd (benches/loop_release.sp), starts the four common-mode cycles at the release
    that it reads there, and stops with an error when the run's own first phase 2 comes after a
-   different number of decisions. ``signoff sim signoff/sdm.toml modulator --schematic --corner
-   tt`` now runs to its figures: the release after 8 decisions, a transfer window of 47.19 ns,
+   different number of decisions. With the generator of its own gates, ``signoff sim
+   signoff/sdm.toml modulator --schematic --corner tt`` ran to its figures: the release after 8 decisions, a transfer window of 47.19 ns,
    a fit residual of 0.028 mV, dc_mean 0.0182% FS, model_agreement 0.0061% FS,
    resonator_osr128 2.5e-6 and 2.096 mW, with 304 CPU s for the transistor run.
 
@@ -579,6 +581,24 @@ Generator of its own gates
    ff_hot_rchigh and 1.23 to 1.28 ns at ff_cold_rchigh, and p2d came 3.53 ns after p1 at the
    least. The long devices spread more than the kit's delay cells did, so p2d comes 0.8 ns later
    at ss_cold than before, and the transfer window is shorter by as much there.
+
+   The generator was taken back after the CI run of a clean clone of d4e22e8. Every phase row
+   was met there, and CI took 25.2 minutes and 154.1 CPU minutes, but two rows at ff_cold that
+   the generator of kit cells meets were missed. The sine run's replay had one decision that
+   the model takes otherwise (replay_decisions 1, and 4 in a rerun of the same bench), where the
+   transistor comparators decided against 3 to 17 mV at the summer outputs 3 ns before the
+   edge. The forced-code fit's residual rose to 0.062 mV (0.031 mV with the generator of kit
+   cells on the same merged netlists) and its g at OSR 128 to -5.64e-5 against +-5e-5
+   (model_resonator_osr128), which cost sndr_osr128 2.3 dB (86.88 dB). A probe run of the sine
+   deck at ff_cold showed the lower summer output jumping by up to 33 mV within 0.5 ns of the
+   fall of p1, while the latch clock was already high. The likely cause is the complement lines,
+   which this generator drives from their own phase lines, so the PMOS halves of the
+   transmission gates open a driver delay after the NMOS halves and inject a state-dependent
+   charge just as the latch decides. With the generator of kit cells and everything else the
+   same, the model and sine benches at ff_cold gave replay_decisions 0, g = -1.01e-5 and
+   89.15 dB (`signoff sim`, a scratch worktree). The netlist of the generator of own gates is
+   in commit bbcbbac and its successors on the history; it needs complement lines that switch
+   with their phase lines, shown at ff_cold in the sine and model benches, before it returns.
 
 Summer
 ------
@@ -880,7 +900,30 @@ Forced-code schedule
 Simulation cost
 ---------------
 
-Figures in this section are from the CI run of a clean clone of commit 07a0d8e (`.ci/run` with an
+After the merged extraction, the phase generator of own gates and the short settle benches, the
+CI run of a clean clone of d4e22e8 (`.ci/run` with an empty HOME, alone on the 8 cores) took
+25.2 minutes and 154.1 CPU minutes, where 59bbefa took 43.9 minutes and 288.6 CPU minutes. The
+288-cycle modulator run took 401.3, 383.6, 380.9 and 563.5 CPU s at tt, ss_cold, ss_hot and
+ff_cold (modulator_cpu_s), within the 600 s budget at its costliest corner. tools/run_times.py
+gave this table from that run's folders: wall seconds of each run, with the CPU seconds that a
+command bench prints (the 30 offset samples at tt summed).
+
+=================== ============= ============= ============= =============
+Bench (sdm)         tt            ss_cold       ss_hot        ff_cold
+=================== ============= ============= ============= =============
+modulator           523 (506 CPU) 502 (494 CPU) 495 (477 CPU) 737 (707 CPU)
+sine                590 (545 CPU) 533 (514 CPU) 517 (498 CPU) 738 (741 CPU)
+model               160 (201 CPU) 160 (208 CPU) 155 (193 CPU) 163 (262 CPU)
+wake                168           170           157           200
+settle              113           95            94            93
+phases              37            33            29            32
+offset (samples)    750
+cic_flow            233
+settle (integ1)     78            76            81            84
+settle (integ2)     94            88            92            96
+=================== ============= ============= ============= =============
+
+The rest of this section is the earlier state, from the CI run of a clean clone of commit 07a0d8e (`.ci/run` with an
 empty HOME, alone on the 8 cores), from its run folders under build/signoff/ and its logs;
 tools/run_times.py wrote the table. Each cell is the wall time of one run in seconds, from its
 command line to the last file it wrote, with the CPU time that a command bench prints. Up to

@@ -143,15 +143,16 @@ below the input gain"), and the row integrator1_dac_ratio bounds it.
 The drawn first integrator is 244 by 551 um. Cs1 and Ci1 are one common-centroid array of 24
 units of 1.25 pF inside a ring of dummy units, the input pair is interdigitated in its own guard
 ring, and the sources and sinks are interleaved rows of fingers twice as wide as in the first
-drawing, so that it extracts as 318 devices instead of 526.
+drawing, so that Magic extracts it as 317 devices instead of 526, and the merged extraction
+as 144.
 
 ![Second integrator layout](doc/sdm_integ2_layout.png)
 
 The drawn second integrator is 133 by 274 um. Cs2 and Ci2 are one common-centroid array of 8
 units of 0.25 pF inside a ring of dummy units, with the OTA above its switches, the input pair
 drawn A B B A between dummy fingers in its own guard ring, and interleaved sink, cascode and
-source rows. It extracts as 114 devices, with 110 and 115 fF of wiring on its outputs and 48 fF
-on each summing node.
+source rows. Magic extracts it as 116 devices (83 merged), with 110 and 115 fF of wiring on its
+outputs and 48 fF on each summing node.
 
 ## Use
 
@@ -162,9 +163,10 @@ decimator through the stock OpenROAD flow into build/flow. `make datasheet` redr
 datasheet's curves from the model bench's folders of the last `signoff run` (it needs
 matplotlib, which CI does not install). doc/datasheet.rst is the user guide of the IP.
 
-`make compare` runs outside CI. It runs the modulator, sine, wake and model benches at ss_cold
-(COMPARE_CORNER) in a worktree of an older commit (BASE, by default the design before the cuts of
-the simulation cost) and in the work tree, each bench as its own `signoff sim` with one ngspice
+`make compare` runs outside CI. It runs the modulator, sine, wake, model and settle benches at
+ss_cold (COMPARE_CORNER) in a worktree of an older commit (BASE, by default 59bbefa, the design
+before the merged extraction, the phase generator of own gates and the short settle runs) and in
+the work tree, each bench as its own `signoff sim` with one ngspice
 thread a run, and writes every printed figure of both sides with its move against the margin to
 its row's limit into build/compare/table.rst. It exits non-zero when a figure moves by a tenth
 of its margin or more. doc/design_notes.rst records the last table.
@@ -223,13 +225,14 @@ high, up and dn are held low (code 0).
 | sdm_summer | two charge-sharing arrays with weights 1 : 4 : 2 : 1/2 (input, x1, x2, threshold), 15 separate 50 fF units a side (2, 8, 4 and 1) |
 | sdm_comparator | resistor-loaded preamp with clamps, StrongARM latch, SR latch cleared in power-down, decision flag |
 | sdm_bias | mirrors of the bench current, cascode lines, boost copies at unit density |
-| sdm_phases | non-overlapping phases from long-channel delays, latch clock, DAC decode, power-down, and a ripple counter for the eight-period reset window, all of its own gates |
+| sdm_phases | non-overlapping phases, latch clock, DAC decode, power-down and reset timing |
 | sdm_modulator | wiring only |
 | sdm_model | real-number model of the loop in SystemVerilog (model/sdm_model.sv), parameters from the block runs of tools/model_blocks.py |
 | sdm_cic | third-order CIC decimator in SystemVerilog (rtl/sdm_cic.sv), ratios 128 and 32, 23-bit words; flow scripts in flow/ |
 
-The modulator has 478 MOS devices in its schematics, counted by tools/count_transistors.py with
-each kit standard cell expanded from the kit's netlist, against a budget of 500. Magic lists
+The modulator has 666 MOS devices in its schematics, counted by tools/count_transistors.py with
+each kit standard cell expanded from the kit's netlist, against a budget of 500. The phase
+generator's kit cells account for most of it. Magic lists
 every finger of a drawn device, so signoff's extraction of the first integrator has 317 devices
 (249 MOS) and 610 capacitors against 75 MOS devices in its schematic, and that of the second
 integrator 116 devices (87 MOS) and 339 capacitors against 53. Benches on the drawn integrators
@@ -245,8 +248,8 @@ with the same capacitors (doc/design_notes.rst, "Merged extraction"). doc/design
 | sdm_summer | 1 | 72 |
 | sdm_comparator | 2 | 84 |
 | sdm_bias | 1 | 30 |
-| sdm_phases | 1 | 164 |
-| total | | 478 |
+| sdm_phases | 1 | 352 |
+| total | | 666 |
 
 ## Tools
 
