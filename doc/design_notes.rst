@@ -1083,6 +1083,9 @@ Merged extraction, lean phase generator and short settle runs against the old de
    The new phase generator puts the loop into another limit cycle at quarter scale (period 8,
    with -1 codes), and the fit on it is no better conditioned (entry "Previous DAC level read as
    a resonator"). Every other figure moved by less than a tenth of its margin, or has no limit.
+   The phase generator of own gates on the after side was taken back later (entry "Generator of
+   its own gates"), so the design as it stands has the kit-cell generator of the before side with
+   the merged extraction and the short settle runs of the after side.
 
    .. include:: compare_ss_cold.rst
 

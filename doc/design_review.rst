@@ -272,8 +272,10 @@ here.
        sdm_phases held 356 of the 670.
      - serious
      - The project's own extraction of both drawn integrators with parallel fingers merged,
-       named by the ``extracted`` key of each drawn cell, and a phase generator with far fewer
-       devices.
+       named by the ``extracted`` key of each drawn cell. A phase generator of its own gates (164
+       MOS) met every phase row at every corner and at the crossings, but moved two rows of the
+       model and the sine replay past their limits at ff_cold and was taken back, so the kit-cell
+       generator stays (design notes, "Generator of its own gates").
      - ``modulator_cpu_s`` of the ``modulator`` bench at every corner; the phase rows at every
        corner and ``make crossings`` on the ``phases`` bench; LVS of both drawn cores on the
        merged netlists.
@@ -387,8 +389,8 @@ here.
        forced-code run held the loop in reset two cycles longer than with the extractions.
      - serious
      - The counter's latches were enabled by the toggle and its NOR copy, which overlap for one
-       gate delay at each edge, so one edge could set two latches. The phase generator of own
-       gates counts with a ripple counter whose end-of-window latch is armed two periods before
-       the releasing edge, and the forced-code schedule waits for the release that a short run
-       of the phase generator alone reads at each corner.
+       gate delay at each edge, so one edge could set two latches. The forced-code schedule now
+       waits for the release that a short run of the phase generator alone reads at each corner,
+       and stops when the run's own release differs. The race itself stays in the kit-cell
+       counter: the generator of own gates that removed it was taken back (DR29).
      - ``modulator`` bench at tt with ``--schematic``; own row ``boost_periods`` at every corner.
