@@ -220,12 +220,12 @@ def test_forced_start_follows_the_measured_release():
     print("forced start from a synthetic p2, planned and measured release in both orders")
     times = np.arange(0, 4.0e-6, 0.5e-9)
     edges, _ = blocks.timing(blocks.schedule(10))
-    assert blocks.forced_start(times, phase_2_after(8, edges, times), 1.8, edges, 8) == 12
-    assert blocks.forced_start(times, phase_2_after(10, edges, times), 1.8, edges, 10) == 14
+    assert blocks.forced_start(times, phase_2_after(8, edges, times), 1.8, edges, 8) == (8, 12)
+    assert blocks.forced_start(times, phase_2_after(10, edges, times), 1.8, edges, 10) == (10, 14)
+    assert blocks.forced_start(times, phase_2_after(10, edges, times), 1.8, edges, 8) == (10, 14)
+    assert blocks.forced_start(times, phase_2_after(6, edges, times), 1.8, edges, 8) == (6, 12)
     with pytest.raises(measure.MeasurementError):
-        blocks.forced_start(times, phase_2_after(10, edges, times), 1.8, edges, 8)
-    with pytest.raises(measure.MeasurementError):
-        blocks.forced_start(times, phase_2_after(8, edges, times), 1.8, edges, 10)
+        blocks.forced_start(times, phase_2_after(12, edges, times), 1.8, edges, 8)
     with pytest.raises(measure.MeasurementError):
         blocks.forced_start(times, np.zeros_like(times), 1.8, edges, 8)
 
@@ -278,5 +278,7 @@ def test_loop_figures_follow_the_release():
         for name in ("a1", "a1dac", "a2"):
             assert found[name] == pytest.approx(TRUE[name], rel=2e-3)
         assert found["g"] == pytest.approx(TRUE["g"], rel=0.05)
+    # released two cycles after the planned count, then after the forced codes began
+    assert blocks.loop_figures(cycles, times, columns, 1.8, 8)["reset_cycles"] == 10
     with pytest.raises(measure.MeasurementError):
-        blocks.loop_figures(cycles, times, columns, 1.8, 8)
+        blocks.loop_figures(cycles, times, columns, 1.8, 6)

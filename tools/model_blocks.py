@@ -224,9 +224,12 @@ def release_run(folder, header, netlist, supply):
 def loop_run(folder, header, netlist, supply, osr32):
     """Forced-code run of both integrators and the summer; returns the schedule, the waveform
     columns and the reset decisions that the schedule waits for."""
-    # the forced codes wait for the release that the phase generator gives at this corner
-    reset = release_run(folder / "release", header, netlist, supply)
-    print(f"the phase generator releases the loop after {reset} decisions", flush=True)
+    # Wait for the later of the designed window and the release that the phase generator alone
+    # gives at this corner, because its counter can release a toggle period early or late.
+    released = release_run(folder / "release", header, netlist, supply)
+    reset = max(released, RESET_CYCLES)
+    print(f"the phase generator alone releases the loop after {released} decisions; "
+          f"the forced codes wait for {reset}", flush=True)
     cycles = schedule(reset)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop_sources.spice").write_text(sources(cycles, supply, osr32))
@@ -468,23 +471,25 @@ def transfer_window(times, p2d, p2, supply, edges):
 
 
 def forced_start(times, p2, supply, edges, planned):
-    """First forced cycle of a run whose schedule waited for planned reset decisions.
+    """Release read from the run's own p2 and the first cycle that the fit takes.
 
-    The reset read from the run's own p2 must be the planned one, or the forced codes would meet
-    a loop still held in reset (or leave it idle longer than the fit assumes).
+    The schedule forces codes from planned + CYCLES_AFTER_RESET on. The kit-cell counter of the
+    phase generator can release the loop a toggle period earlier or later than the short run of
+    the generator alone (its latches race at an edge), so the fit starts CYCLES_AFTER_RESET
+    after the later of the two. A loop still held in reset when the forced codes begin raises.
     """
     measured = reset_cycles(times, p2, supply, edges)
-    if measured != planned:
-        raise measure.MeasurementError(f"the loop left reset after {measured} decisions, "
-                                       f"the schedule waited for {planned}")
-    return measured + CYCLES_AFTER_RESET
+    if measured >= planned + CYCLES_AFTER_RESET:
+        raise measure.MeasurementError(f"the loop left reset after {measured} decisions, after the forced codes "
+                                       f"had begun at {planned + CYCLES_AFTER_RESET}")
+    return measured, max(measured, planned) + CYCLES_AFTER_RESET
 
 
 def loop_figures(cycles, times, columns, supply, reset=RESET_CYCLES):
     """Every model parameter that the forced-code run sets; reset is the number of decisions
     that its schedule waited for."""
     edges, _ = timing(cycles)
-    first_forced = forced_start(times, columns["p2"], supply, edges, reset)
+    released, first_forced = forced_start(times, columns["p2"], supply, edges, reset)
     values = cycle_values(times, columns, edges)
     codes = np.array([v for _, v, _ in cycles], dtype=float)
     forced = slice(first_forced, len(cycles) - 2)
@@ -498,8 +503,8 @@ def loop_figures(cycles, times, columns, supply, reset=RESET_CYCLES):
         found[f"cm{side}_settled"] = float(np.median(values[f"cm{side}"][settled][-10:]) - np.median(values["vcm"][settled][-10:]))
     found["vcm"] = float(np.mean(values["vcm"][settled]))
 
-    found["reset_cycles"] = reset
-    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[reset:first_forced])
+    found["reset_cycles"] = released
+    window = transfer_window(times, columns["p2d"], columns["p2"], supply, edges[released:first_forced])
     small_edge, large_edge = edges[-3], edges[-2]
     transfers = {
         "small": (transfer_settling(times, columns["x1"], columns["p2d"], supply, small_edge), small_edge, "x1"),

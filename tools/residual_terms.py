@@ -83,7 +83,7 @@ def forced_fit(folder, term, supply):
     edges, _ = blocks.timing(cycles)
     values = blocks.cycle_values(times, columns, edges)
     codes = np.array([v for _, v, _ in cycles], dtype=float)
-    start = blocks.forced_start(times, columns["p2"], supply, edges, blocks.RESET_CYCLES)
+    _, start = blocks.forced_start(times, columns["p2"], supply, edges, blocks.RESET_CYCLES)
     end = len(cycles) - 2
     u, v, s1, s2 = values["input"][start:end], codes[start:end], values["x1"][start:end], values["x2"][start:end]
     previous = codes[start - 1:end - 1]
