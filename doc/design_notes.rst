@@ -533,6 +533,15 @@ Reset window that followed the time step
    a fit residual of 0.028 mV, dc_mean 0.0182% FS, model_agreement 0.0061% FS,
    resonator_osr128 2.5e-6 and 2.096 mW, with 304 CPU s for the transistor run.
 
+Release of the kit-cell counter in the schedule
+   With the kit-cell generator back, the CI run of a clean clone of ecf9acc stopped every long
+   bench at ss_hot: the generator alone released the loop after 4 decisions and the forced-code
+   run after 6, so the check that the run's release equals the planned one failed. The schedule
+   now waits for the later of the designed 8 decisions and the generator's own release, and the
+   fit starts four cycles after the later of the planned and the measured release. It raises
+   only when the loop is still held in reset as the forced codes begin. In the CI run of 45c28ba
+   every long bench ran at every corner with it.
+
 Charge sharing in the ripple counter
    The first ripple stage read its own slave node through the master's pass gate. Both nodes
    float while the master is open, so they shared their charge and sat at 1.4 V and 0.6 V at
