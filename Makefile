@@ -25,7 +25,7 @@ layout:
 	@for cell in $(DRAWN); do \
 	  rm -f build/extracted/merged/$$cell.*; \
 	  echo "extracting $$cell"; \
-	  (cd build/extracted/merged && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > $$cell.log 2>&1); \
+	  (cd build/extracted/merged && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > $$cell.log 2>&1); \
 	  $(PYTHON) tools/merge_netlist.py $$cell || exit 1; \
 	done
 
