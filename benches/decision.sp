@@ -50,6 +50,8 @@ cpinq q 0 25f $ pin and routing
 cpinqb qb 0 25f $ pin and routing
 
 .control
+* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+set num_threads=1
 tran 20p 900n
 let differential = v(inp) - v(inn)
 

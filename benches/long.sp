@@ -29,6 +29,8 @@ cdn dn 0 20f
 .options klu
 .tran 0.5n 205.9u 0 0.5n
 .control
+* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+set num_threads=1
 run
 let input = v(inp) - v(inn)
 wrdata long.txt v(clk) v(up) v(dn) input

@@ -34,6 +34,8 @@ cdn dn 0 20f
 .options klu xmu=0.4
 .tran 2n 29.9u 0 2n
 .control
+* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+set num_threads=1
 run
 let input = v(inp) - v(inn)
 let x1 = v(xdut.x1p) - v(xdut.x1n)

@@ -19,6 +19,8 @@ rrn vrefn0 vrefn 50 noisy=0
 xtransfer vcm vrefp vrefn vdd topp topn network1 ph=2
 
 .control
+* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+set num_threads=1
 noise v(topp,topn) vcm dec 20 100 10g 1
 setplot noise1
 set filetype=ascii

@@ -51,6 +51,8 @@ cpinqb qb 0 25f $ pin and routing
 .options reltol=1e-4
 
 .control
+* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+set num_threads=1
 let stop = tstart + cycles*period
 tran 0.5n $&stop
 let differential = v(inp) - v(inn)

@@ -24,6 +24,8 @@ eshift cmcdc 0 value={v(average)-v(vcm)+v(cmref)}
 rcmc cmcdc cmc 1g
 
 .control
+* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+set num_threads=1
 op
 let offset = 1000*(v(outp) - v(outn))
 let common = v(outp) + v(outn) - 2*v(vcm)

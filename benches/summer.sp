@@ -60,6 +60,8 @@ cheldlon heldlon 0 20f
 .save v(hip) v(hin) v(lop) v(lon) v(heldhip) v(heldhin) v(heldlop) v(heldlon)
 .tran 0.05n 1u 0 0.05n
 .control
+* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+set num_threads=1
 run
 let upper = v(hip) - v(hin)
 let lower = v(lop) - v(lon)

@@ -608,6 +608,10 @@ Generator of its own gates
    89.15 dB (`signoff sim`, a scratch worktree). The netlist of the generator of own gates is
    in commit bbcbbac and its successors on the history; it needs complement lines that switch
    with their phase lines, shown at ff_cold in the sine and model benches, before it returns.
+   Those sine runs had two ngspice threads, which do not repeat a run (entry "Two ngspice
+   threads, and runs that did not repeat"), so the replay counts of 1 and 4 are two draws and
+   the 0 of the generator of kit cells a third; the forced-code residual and g, from
+   single-thread runs, are the figures that tell the two generators apart.
 
 Summer
 ------
@@ -898,6 +902,33 @@ Power-down window of the wake bench
    window was tried together with the 2 ns step. It was taken back with the step (entry
    "Simulation cost"), since the probe had left out ss_hot.
 
+Two ngspice threads, and runs that did not repeat
+   ngspice here is built with OpenMP and starts two threads unless a deck says otherwise; only
+   the settle decks and the forced-code block runs said so. A 4 us cut of the sine deck at
+   ff_cold took 58.9 s wall and 110.6 CPU s on two threads, 65.5 s and 65.5 CPU s on one, with
+   the same output, so every CPU figure of the other transistor benches in the entry "Simulation
+   cost" up to 45c28ba counted a second thread that bought about 10% of wall time. The two
+   threads also made a long run unrepeatable: the sine deck of the CI run of a clean clone of
+   45c28ba at ff_cold, rerun unchanged with two threads alone on the machine, took other
+   decisions from decision 54 on, while two runs on one thread (one with more nodes saved) gave
+   byte-identical waveforms, and so did the rerun on two threads. The loop turns any rounding
+   difference into other decisions some tens of cycles later, so a figure read off the decisions
+   (replay_decisions, the running fit's g) changed from run to run: the landing CI of the same
+   design read replay_decisions 2 at ff_cold and resonator_osr128 within its row at every
+   corner, where the CI run of 45c28ba had read 1 and -1.51e-4. A second cause of the same kind:
+   Magic lists the extracted capacitors of a block in a different order on each extraction (610
+   of sdm_integ1 and 339 of sdm_integ2, the same values), and ngspice sums them in netlist order.
+   Every deck now sets one thread, and tools/merge_netlist.py sorts the capacitors by their nets
+   and value and numbers them afresh; two extractions of the same GDS now give byte-identical
+   netlists, and a unit test feeds it the same capacitors in two orders.
+
+   A figure read off the decisions still depends on the exact rounding of the run, so a change
+   anywhere in the circuit or the deck (the run's stop time alone moved the time points from
+   51 ns on and the decisions from decision 54 on) draws another trajectory. Such a figure is
+   one draw: replay_decisions counted 1 and 2 at ff_cold in two CI runs of one design and 0 in
+   the single-thread run of the same netlists, and the running fit's g at ff_cold carries a
+   standard error of about 1.1e-4 (osr128_g_error).
+
 Forced-code schedule
    The forced-code run spent 16 cycles with zero input and code 0 before its forced cycles and
    held each input step for four cycles, 67 cycles in all. The common-mode wait is now 12 cycles
@@ -936,7 +967,7 @@ The rest of this section is the earlier state, from the CI run of a clean clone 
 empty HOME, alone on the 8 cores), from its run folders under build/signoff/ and its logs;
 tools/run_times.py wrote the table. Each cell is the wall time of one run in seconds, from its
 command line to the last file it wrote, with the CPU time that a command bench prints. Up to
-eight runs shared the cores, one ngspice thread each. The 30 offset samples at tt are summed.
+eight runs shared the cores; every transistor deck but the settle decks and the forced-code runs ran two ngspice threads (entry "Two ngspice threads, and runs that did not repeat"). The 30 offset samples at tt are summed.
 The wake runs in this table had the 2 ns step and the 1.95 us window, which were taken back
 (cut 3 below); the old wake bench took 635 CPU s at ss_cold in the comparison below.
 

@@ -106,8 +106,28 @@ def test_merged_netlist_keeps_ports_and_sums(tmp_path):
     assert ".subckt pair a b g vss" in text
     assert " m=4" in text
     assert "X4 xl_mid b vss vss " in text
-    assert "C0 xl_mid a 1.5e-15" in text
+    assert "C0 a xl_mid 1.5e-15" in text
     assert sums_of(tmp_path / "pair.spice")["a"] == pytest.approx([0.87, 7.74])
+
+
+def merged_with_capacitors(folder, extra):
+    """The merged netlist of the pair case with more capacitors written at the end of both of Magic's netlists."""
+    folder.mkdir()
+    for name in ("fingers", "magic"):
+        text = (CASES / f"junctions_{name}.spice").read_text().replace(".ends", extra + ".ends")
+        (folder / f"pair.{name}.spice").write_text(text)
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_netlist.py"), "pair", "--folder", str(folder),
+                             "--schematic", str(CASES / "junctions_schematic.spice")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return (folder / "pair.spice").read_text()
+
+
+def test_merged_netlist_is_the_same_whatever_magic_order(tmp_path):
+    one = merged_with_capacitors(tmp_path / "one", "C1 g b 0.2f\nC2 a vss 0.7f\nC3 b a 0\n")
+    other = merged_with_capacitors(tmp_path / "other", "C7 a vss 0.7f\nC5 b a 0\nC9 b g 0.2f\n")
+    assert one == other
+    capacitors = [line for line in one.splitlines() if line.startswith("C")]
+    assert capacitors == ["C0 a vss 7e-16", "C1 a xl_mid 1.5e-15", "C2 b g 2e-16"]
 
 
 def test_merged_netlist_needs_every_port(tmp_path):

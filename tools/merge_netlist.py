@@ -125,14 +125,16 @@ def main():
     # write the subcircuit with the schematic's port order; Magic writes some capacitors as 0
     lines = [f"* {args.cell}, extracted by Magic with parallel fingers merged", f".subckt {args.cell} {' '.join(ports)}"]
     lines += [device_line(*device) for device in devices]
-    kept = [capacitor for capacitor in merged_capacitors if capacitor[3] != 0.0]
-    lines += [f"{name} {a} {b} {value:.6g}" for name, a, b, value in kept]
+    # Magic lists the capacitors in an order that changes from run to run, and the order of the
+    # matrix sums follows it, so the loop's decisions near a threshold did too: sort and renumber
+    kept = sorted((min(a, b), max(a, b), value) for _, a, b, value in merged_capacitors if value != 0.0)
+    lines += [f"C{index} {a} {b} {value:.6g}" for index, (a, b, value) in enumerate(kept)]
     lines.append(f".ends {args.cell}")
     output = folder / f"{args.cell}.spice"
     output.write_text("\n".join(lines) + "\n")
     count = sum(1 for device in fingers if MOS.match(device[1]))
     merged_count = sum(1 for device in devices if MOS.match(device[1]))
-    total = sum(capacitor[3] for capacitor in kept)
+    total = sum(capacitor[2] for capacitor in kept)
     unnamed = sorted(net for net in nets if net not in names.values() and net not in ports)
     print(f"{args.cell}: {count} MOS merged into {merged_count}, {len(kept)} capacitors of {total * 1e12:.3f} pF, "
           f"{len(unnamed)} nets without a schematic name, wrote {output}")
