@@ -178,11 +178,12 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold
 (1.98 V, 0 C). Min and max are taken over the corners where a row runs at every corner, and Typ is
-tt. Every figure is from the CI run of a clean clone of commit 03a5a48 (`signoff run
-signoff/sdm.toml` and `signoff run signoff/integ1.toml`, both SIGNOFF PASS), which the README's
-results table gives in full. In the From column, "extracted integ1" means the whole modulator in
-ngspice with the first integrator from its extracted layout and the other blocks from their
-schematics, and "model" means the real-number model with parameters from block runs of the same
+tt. Every figure is from the CI run of a clean clone of commit 4dbcd87 (`signoff run` of
+signoff/sdm.toml, SIGNOFF OPEN with resonator_osr128 its one failed row, and of
+signoff/integ1.toml and signoff/integ2.toml, both SIGNOFF PASS), which the README's results
+table gives in full. In the From column, "extracted integ1" means the whole modulator in
+ngspice with both integrators from their merged extracted layouts and the other blocks from
+their schematics, and "model" means the real-number model with parameters from block runs of the same
 netlists at the same corner. The noise figures are estimates from .noise and kT/C, because
 ngspice has no periodic noise analysis.
 
@@ -198,58 +199,58 @@ ngspice has no periodic noise analysis.
      - From
    * - SNDR, OSR 128 (sndr_osr128)
      - -6 dBFS sine, 65536 cycles
-     - 88.63
-     - 88.63
-     - 90.31
+     - 88.15
+     - 88.15
+     - 88.89
      - >= 86 dB
      - model
    * - SNDR, OSR 32 (sndr_osr32)
      - -6 dBFS sine, 65536 cycles
-     - 64.87
-     - 64.87
-     - 66.15
+     - 65.88
+     - 66.29
+     - 66.29
      - >= 64 dB
      - model
    * - DC error (dc_mean)
      - quarter scale, 256 cycles after 32
+     - 0
+     - 0
      - 0.0061
-     - 0.0061
-     - 0.0242
      - <= 1 % FS
      - extracted integ1
    * - Sine tracking error (sine_track)
      - OSR 32, 288 cycles
-     - 0.01982
-     - 0.01982
-     - 0.06051
+     - 0.01239
+     - 0.01239
+     - 0.03899
      - <= 0.1 % FS
      - extracted integ1
    * - Supply power (power)
      - tt, 1.8 V, 27 C
      -
-     - 2.035
+     - 2.101
      -
      - <= 2.8 mW
      - extracted integ1
    * - First OTA settling to 0.1 % (ota1_settle)
      - 200 mV step
-     - 12.44
-     - 16.73
-     - 27.58
+     - 12.09
+     - 16.5
+     - 27.55
      - <= 40 ns
      - extracted integ1
    * - OTA1 common mode 2 us after pd falls (ota1_cm_wake)
      - worse of two releases
-     - 1.991
-     - 2.908
-     - 9.072
+     - 1.18
+     - 1.18
+     - 10.39
      - <= 20 mV
      - extracted integ1
    * - OTA2 common mode 2 us after pd falls (ota2_cm_wake)
      - worse of two releases
-     - 10.5
-     - 10.5
-     - 12.78
+     - 4.824
+     - 7.72
+     - 9.873
      - <= 20 mV
      - extracted integ1
    * - Comparator offset, sigma (comparator_offset)
@@ -262,49 +263,49 @@ ngspice has no periodic noise analysis.
    * - First OTA offset, sigma (ota1_offset)
      - 30 mismatch samples, tt
      -
-     - 0.441
+     - 0.4408
      -
      - <= 2 mV
      - schematic OTA1 core
    * - First OTA noise, OSR 128 (ota1_noise_osr128)
      - estimate from .noise and kT/C
-     - 94.6
-     - 101.1
-     - 106.8
+     - 94.42
+     - 101
+     - 106.7
      - <= 120 % of 4kT/Cs1
      - schematic OTA1 core
    * - First OTA noise, OSR 32 (ota1_noise_osr32)
      - estimate from .noise and kT/C
-     - 90.06
-     - 96.43
+     - 89.91
+     - 96.36
      - 101.7
      - <= 120 % of 4kT/Cs1
      - schematic OTA1 core
    * - First integrator gain (integrator1_gain)
      -
-     - 0.4989
+     - 0.4988
      - 0.4991
      - 0.4993
      - 0.475 to 0.525
      - extracted integ1
    * - DAC to input gain ratio (integrator1_dac_ratio)
      -
-     - 0.9982
+     - 0.999
      - 0.9995
-     - 0.9997
+     - 0.9998
      - 0.996 to 1.004
      - extracted integ1
    * - Resonator g, OSR 32 (resonator_osr32)
      -
-     - 0.002641
-     - 0.002739
-     - 0.002943
+     - 0.002336
+     - 0.002647
+     - 0.003007
      - 0.0022 to 0.0034
      - extracted integ1
    * - Model against transistors, DC (model_agreement)
      - quarter scale
-     - 0.0061
-     - 0.0242
+     - 0
+     - 0.0121
      - 0.0242
      - <= 0.5 % FS
      - model against extracted integ1
@@ -326,7 +327,7 @@ ngspice has no periodic noise analysis.
 With kT/C and without quantization noise, the noise estimate puts the thermal floor 91.9 dB below
 a -6 dBFS tone at OSR 128 and 86.0 dB at OSR 32 at tt (91.1 and 85.1 dB at ss_hot), from the
 schematic OTA core. This floor is why the stretch SNDR of 92 dB at OSR 128 is missed: the model
-reaches 88.6 to 90.3 dB over the corners.
+reaches 88.2 to 88.9 dB over the corners.
 
 Curves
 ------
@@ -442,22 +443,22 @@ overshoot rows on the extracted netlist.
 Open items
 ----------
 
-The electrical characteristics above are from the CI run of 03a5a48, before the second
-integrator was drawn; the README's results table gives the CI run of 07a0d8e with both drawn.
-In that run ota1_cm_wake read 21.04 mV at ss_hot against 20 mV with a wake bench at a 2 ns
-step, which does not hold the common mode right after a release; the bench is back at 0.5 ns,
-which gave 10.4 mV on the same netlists. The planted faults in a circuit, in the model's
-parameters, in the layout and in the logic are caught. These items stay open:
+The electrical characteristics above are from the CI run of 4dbcd87. The planted faults in a
+circuit, in the model's parameters, in the layout and in the logic are caught. These items stay
+open:
 
-- The stretch SNDR of 92 dB at OSR 128 is missed (87.9 to 89.0 dB from the model in CI on
-  07a0d8e), because the first integrator's thermal noise floor is 91.9 dB below the tone at tt.
-- The OSR 32 SNDR has 0.8 dB of margin at ff_cold (64.82 dB against 64 dB, CI on 07a0d8e).
+- The stretch SNDR of 92 dB at OSR 128 is missed (88.2 to 88.9 dB from the model in CI on
+  4dbcd87), because the first integrator's thermal noise floor is 91.9 dB below the tone at tt.
+- The OSR 32 SNDR has 1.9 dB of margin at its worst corner (65.88 dB at ss_hot against 64 dB,
+  CI on 4dbcd87).
 - The schematics hold 666 MOS devices against the plan's budget of 500, most of them in the kit
   cells of the phase generator.
-- The OSR 128 resonator residual on the extracted first integrator (-9.2e-5 to -1.27e-4 at
-  ss_cold, ss_hot and ff_cold in CI on 07a0d8e) is outside the project's +-5e-5, with its cause
-  not found yet.
+- The running fit of the OSR 128 resonator on the quarter-scale DC record reads -5.10e-5 at
+  ff_cold (-3.7e-6 to +1.1e-5 at tt and ss_cold, -4.5e-5 at ss_hot) against the project's
+  +-5e-5, with a standard error of 1.1e-4 at ff_cold; the forced-code fit of the same netlists
+  reads within 1e-5 at every corner. A share of the previous DAC level left on Cs1 is the
+  term found (doc/design_notes.rst, "Previous DAC level read as a resonator").
 - The long transistor record runs on schematics only.
-- A clean CI run took 53.7 minutes on 8 cores and 347 CPU minutes on 07a0d8e, against the 30
-  minutes and 200 CPU minutes that CI aims at, and the 288-cycle modulator run 1098 CPU s at
-  ss_cold against 600 s.
+- A clean CI run took 41.9 minutes on 8 cores and 258.5 CPU minutes on 4dbcd87, against the 30
+  minutes and 200 CPU minutes that CI aims at, and the 288-cycle modulator run 629.9 to
+  785.6 CPU s (ff_cold the costliest) against 600 s, with up to nine runs sharing the cores.

@@ -858,6 +858,14 @@ The crossings are ss at 1.62 V with resistors and capacitors low, at 0 C (ss_col
 the thresholds within 0.2 mV of 0.4 V. The sine runs took 1,169 to 1,348 s each, with eight runs
 sharing eight cores. The noise figures are estimates from .noise and kT/C.
 
+The phase generator of kit cells, which is the product's again, had its phase bench run at the
+four crossings on commit 4dbcd87 (`python3 tools/crossings.py --bench phases`, schematic). Every
+phase row was met at each: the gaps were 2.07 to 2.18 ns at ss_cold_rclow, 2.08 to 2.22 ns at
+ss_hot_rclow, 1.82 to 2.00 ns at ff_hot_rchigh and 1.23 to 1.33 ns at ff_cold_rchigh; p2d came
+3.61 ns after p1 at the least (ff_cold_rchigh, row 3 ns) and the time-out was 4.37 ns there;
+no phase overlapped, every release was a whole phase 1, the boost window was 8 periods and
+every line was held in power-down.
+
 The bias bench has no row. At ff_hot_rchigh its lines are still 30.7% off 0.75 us after release
 and within 1% only after 1.58 us (16.9% and 1.15 us at ss_hot_rclow), well past the plan's 0.5 us.
 The wake rows are met there because the integrators stay in reset for eight clock periods and the
@@ -939,6 +947,35 @@ Forced-code schedule
 
 Simulation cost
 ---------------
+
+The CI run of a clean clone of 4dbcd87 (`.ci/run` with an empty HOME, alone on the 8 cores),
+with the phase generator of kit cells and one ngspice thread in every deck, took 41.9 minutes
+and 258.5 CPU minutes (256.5 user, 1.9 system). One thread a run did not lower the sum: with
+eight or nine runs on the eight cores each run's CPU time rose about as much as the second
+thread had cost (the 4 us cut of the sine deck, alone, took 110.6 CPU s on two threads and
+65.5 on one). The 288-cycle modulator run took 779.6, 709.7, 629.9 and 785.6 CPU s at tt,
+ss_cold, ss_hot and ff_cold (modulator_cpu_s), where the same runs side by side with five
+others through `signoff sim` took 656.3, 681.6, 622.2 and 638.7 s. tools/run_times.py on that
+run's folders (wall seconds, with the CPU seconds that a command bench prints):
+
+=================== ============== ============== ============= ===============
+Bench (sdm)         tt             ss_cold        ss_hot        ff_cold
+=================== ============== ============== ============= ===============
+modulator           1041 (964 CPU) 924 (900 CPU)  835 (810 CPU) 1053 (1038 CPU)
+sine                1046 (985 CPU) 1032 (985 CPU) 873 (870 CPU) 1131 (1103 CPU)
+model               230 (322 CPU)  249 (346 CPU)  240 (339 CPU) 210 (353 CPU)
+wake                295            298            313           307
+settle              154            172            148           160
+phases              113            94             86            89
+offset (samples)    755
+cic_flow            239
+settle (integ1)     164            164            165           193
+settle (integ2)     126            138            130           159
+=================== ============== ============== ============= ===============
+
+Against the d4e22e8 table below, every bench that simulates the phase generator costs 1.4
+(settle) to 3 (phases) times as much with the kit cells, which keeps both budgets and
+modulator_cpu_s on the pending list.
 
 After the merged extraction, the phase generator of own gates and the short settle benches, the
 CI run of a clean clone of d4e22e8 (`.ci/run` with an empty HOME, alone on the 8 cores) took

@@ -35,30 +35,30 @@ set-up:
   in the OSR 128 mode (`modulator`) and a -6 dBFS sine in the OSR 32 mode (`sine`), each with
   its model block runs. It prints every figure and row verdict of the two benches; it is not a
   sign-off. It needs ngspice, Magic, Netgen, the klayout Python module, the kit under $PDK_ROOT
-  and `signoff`, and two free cores; the two runs take about 26 minutes side by side (1478 and
-  1536 s each at tt in CI on 07a0d8e, with six other runs beside them).
+  and `signoff`, and two free cores; the two runs take about 18 minutes side by side (1041 and
+  1046 s each at tt in CI on 4dbcd87, with other runs beside them).
 - `make check` runs the unit tests of the measurements, draws both layouts, and runs `signoff
   run` on signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, failing on SIGNOFF
   FAIL or ERROR. It also needs pytest, NumPy, Icarus Verilog, Yosys and OpenROAD with
-  OpenROAD-flow-scripts in $FLOW_HOME; it took 54 minutes on 8 cores and 347 CPU minutes on
-  07a0d8e. CI runs it through `.ci/run`, which installs
+  OpenROAD-flow-scripts in $FLOW_HOME; it took 42 minutes on 8 cores and 258.5 CPU minutes
+  on 4dbcd87. CI runs it through `.ci/run`, which installs
   what is missing and prints the run's wall time and summed CPU time at its end.
 
 ## Results
 
 The table below gives each row's figure at each corner from the CI run of a clean clone of
-commit 07a0d8e (2026-12-24, `.ci/run` with an empty HOME), which ran `signoff run` on
+commit 4dbcd87 (2026-12-24, `.ci/run` with an empty HOME), which ran `signoff run` on
 signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml; tools/results_table.py generated
-it from the three runs' spec/values.csv. The two integrator configurations ended in SIGNOFF PASS.
-The modulator's ended in SIGNOFF FAIL on two rows: resonator_osr128, the project's own row,
-which stands on signoff/pending (the cause of the residual on the extracted first integrator is
-not found), and ota1_cm_wake at ss_hot (21.04 mV against 20 mV). That run's wake bench had a
-2 ns step, which does not hold the common mode right after a release; the bench is back at its
-0.5 ns step, which gave 10.4 mV at ss_hot on the same netlists (doc/design_notes.rst,
-"Simulation cost"), so the ota1_cm_wake column below is from the 2 ns bench. The stretch row
-sndr_osr128_stretch is printed and missed, and gates nothing. The run took 53.7 minutes on 8
-cores and 347.1 CPU minutes, against CI's aim of 30 minutes and 200 CPU minutes; both budgets
-stand on signoff/pending.
+it from the three runs' spec/values.csv. The two integrator configurations ended in SIGNOFF PASS
+and the modulator's in SIGNOFF OPEN: its one failed row is resonator_osr128, the project's own
+row, which stands on signoff/pending (-5.104e-5 at ff_cold against +-5e-5; the running fit on the
+DC record cannot pin g that closely, while the forced-code fit of the same netlists reads within
+1e-5). The planted faults were caught. The stretch row sndr_osr128_stretch is printed and
+missed, and gates nothing. Every transistor deck runs one ngspice thread and the merged
+extractions list their capacitors in a fixed order, so a rerun repeats every figure
+(doc/design_notes.rst, "Two ngspice threads, and runs that did not repeat"). The run took 41.9
+minutes on 8 cores and 258.5 CPU minutes, against CI's aim of 30 minutes and 200 CPU minutes;
+both budgets stand on signoff/pending.
 
 The From column says which netlists made each figure. In the modulator configuration both
 integrators are simulated from their extracted layouts and every other block from its
@@ -70,41 +70,41 @@ stock OpenROAD flow at the slow and fast Liberty corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
-| ota1_settle | <= 40 ns | 16.5 | 27.53 | 26.69 | 12.09 | extracted integ1 and integ2, other blocks schematic |
-| ota1_cm_wake | <= 20 mV | 2.406 | 4.853 | 21.04 | 4.345 | extracted integ1 and integ2, other blocks schematic |
-| ota2_cm_wake | <= 20 mV | 12.34 | 9.689 | 7.35 | 9.918 | extracted integ1 and integ2, other blocks schematic |
+| ota1_settle | <= 40 ns | 16.5 | 27.55 | 26.72 | 12.09 | extracted integ1 and integ2, other blocks schematic |
+| ota1_cm_wake | <= 20 mV | 1.18 | 4.738 | 10.39 | 3.911 | extracted integ1 and integ2, other blocks schematic |
+| ota2_cm_wake | <= 20 mV | 7.72 | 9.873 | 9.543 | 4.824 | extracted integ1 and integ2, other blocks schematic |
 | ota1_pm | >= 60 deg | 71.98 | 66.71 | 70.92 | 65.69 | schematic OTA1 core |
 | ota1_cm_pm | >= 45 deg | 97.4 | 101.7 | 102.7 | 97.02 | schematic OTA1 core |
-| ota2_pm | >= 60 deg | 82.51 | 93.63 | 90.33 | 76.64 | schematic OTA2, extracted integ1 as its load |
-| ota2_cm_pm | >= 45 deg | 83.67 | 84.75 | 84.82 | 83.49 | schematic OTA2, extracted integ1 as its load |
+| ota2_pm | >= 60 deg | 82.22 | 93.22 | 89.95 | 76.43 | schematic OTA2, extracted integ1 as its load |
+| ota2_cm_pm | >= 45 deg | 83.66 | 84.72 | 84.79 | 83.49 | schematic OTA2, extracted integ1 as its load |
 | comparator_offset | <= 8 mV | 2.943 |  |  |  | schematic |
 | dc_mean | <= 1 % FS | 0 | 0.0061 | 0 | 0.0061 | extracted integ1 and integ2, other blocks schematic |
-| power | <= 2.8 mW | 2.107 |  |  |  | extracted integ1 and integ2, other blocks schematic |
-| sine_track | <= 0.1 % FS | 0.0216 | 0.02952 | 0.02753 | 0.0191 | extracted integ1 and integ2, other blocks schematic |
-| sine_track_tt | <= 0.05 % FS | 0.0216 |  |  |  | extracted integ1 and integ2, other blocks schematic |
-| sndr_osr128 | >= 86 dB | 88.98 | 87.92 | 87.87 | 88.28 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| sndr_osr32 | >= 64 dB | 66.21 | 65.47 | 65.16 | 64.82 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| sndr_osr128_stretch (stretch) | >= 92 dB | 88.98 | 87.92 | 87.87 | 88.28 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_agreement | <= 0.5 % FS | 0.0182 | 0 | 0.0061 | 0.0182 | model against extracted integ1 and integ2, other blocks schematic |
+| power | <= 2.8 mW | 2.101 |  |  |  | extracted integ1 and integ2, other blocks schematic |
+| sine_track | <= 0.1 % FS | 0.01239 | 0.02505 | 0.02753 | 0.03899 | extracted integ1 and integ2, other blocks schematic |
+| sine_track_tt | <= 0.05 % FS | 0.01239 |  |  |  | extracted integ1 and integ2, other blocks schematic |
+| sndr_osr128 | >= 86 dB | 88.15 | 88.89 | 88.38 | 88.6 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| sndr_osr32 | >= 64 dB | 66.29 | 66.21 | 65.88 | 65.89 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| sndr_osr128_stretch (stretch) | >= 92 dB | 88.15 | 88.89 | 88.38 | 88.6 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_agreement | <= 0.5 % FS | 0.0121 | 0.0061 | 0 | 0.0242 | model against extracted integ1 and integ2, other blocks schematic |
 | cic_bench | <= 0 | 0 |  |  |  | RTL in Icarus |
 | cic_reset | <= 0 | 0 |  |  |  | RTL in Icarus |
 | cic_setup_slack | >= 0 ns | 20.5 |  |  |  | placed and routed netlist, slow and fast Liberty |
 | cic_hold_slack | >= 0 ns | 0.1471 |  |  |  | placed and routed netlist, slow and fast Liberty |
 | cic_route | <= 0 | 0 |  |  |  | placed and routed netlist, slow and fast Liberty |
-| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002693 | 0.002752 | 0.002901 | 0.002571 | extracted integ1 and integ2, other blocks schematic |
-| resonator_osr128 | >= -5e-05 and <= 5e-05 | 1.49e-05 | -9.202e-05 | -0.0001153 | -0.0001272 | extracted integ1 and integ2, other blocks schematic |
-| integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4989 | 0.4991 | extracted integ1 and integ2, other blocks schematic |
-| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.4989 | 0.4991 | 0.4987 | 0.4987 | extracted integ1 and integ2, other blocks schematic |
-| integrator1_dac_ratio | >= 0.996 and <= 1.004 | 0.9995 | 0.9997 | 0.9997 | 0.999 | extracted integ1 and integ2, other blocks schematic |
-| integrator2_gain | >= 0.95 and <= 1.05 | 0.9971 | 0.9979 | 0.9964 | 0.9969 | extracted integ1 and integ2, other blocks schematic |
-| summer_x1_weight | >= 3.8 and <= 4.2 | 3.999 | 4 | 3.998 | 3.998 | extracted integ1 and integ2, other blocks schematic |
-| summer_x2_weight | >= 1.9 and <= 2.1 | 1.999 | 1.999 | 1.999 | 1.998 | extracted integ1 and integ2, other blocks schematic |
-| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 4 | 3.998 | 3.999 | 3.999 | extracted integ1 and integ2, other blocks schematic |
-| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 2 | 1.998 | 1.999 | 1.999 | extracted integ1 and integ2, other blocks schematic |
-| threshold_upper | >= 0.34 and <= 0.46 V | 0.3999 | 0.4001 | 0.3998 | 0.3999 | extracted integ1 and integ2, other blocks schematic |
-| threshold_lower | >= -0.46 and <= -0.34 V | -0.3999 | -0.3999 | -0.3999 | -0.3999 | extracted integ1 and integ2, other blocks schematic |
-| replay_x1_error | <= 0.05 % FS | 0.0066 | 0.0171 | 0.014 | 0.0188 | model against extracted integ1 and integ2, other blocks schematic |
-| replay_x2_error | <= 0.05 % FS | 0.0024 | 0.0059 | 0.0083 | 0.0043 | model against extracted integ1 and integ2, other blocks schematic |
+| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002647 | 0.00259 | 0.003007 | 0.002336 | extracted integ1 and integ2, other blocks schematic |
+| resonator_osr128 | >= -5e-05 and <= 5e-05 | -3.712e-06 | 1.108e-05 | -4.547e-05 | -5.104e-05 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4988 | 0.4992 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.4989 | 0.4992 | 0.4987 | 0.4987 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_dac_ratio | >= 0.996 and <= 1.004 | 0.9995 | 0.9997 | 0.9998 | 0.999 | extracted integ1 and integ2, other blocks schematic |
+| integrator2_gain | >= 0.95 and <= 1.05 | 0.9971 | 0.998 | 0.9964 | 0.9969 | extracted integ1 and integ2, other blocks schematic |
+| summer_x1_weight | >= 3.8 and <= 4.2 | 3.999 | 4.001 | 3.998 | 4 | extracted integ1 and integ2, other blocks schematic |
+| summer_x2_weight | >= 1.9 and <= 2.1 | 1.999 | 2 | 1.999 | 1.999 | extracted integ1 and integ2, other blocks schematic |
+| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 4 | 4 | 3.999 | 3.999 | extracted integ1 and integ2, other blocks schematic |
+| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 2 | 2 | 1.999 | 1.999 | extracted integ1 and integ2, other blocks schematic |
+| threshold_upper | >= 0.34 and <= 0.46 V | 0.3998 | 0.4001 | 0.3998 | 0.4 | extracted integ1 and integ2, other blocks schematic |
+| threshold_lower | >= -0.46 and <= -0.34 V | -0.4 | -0.4 | -0.3999 | -0.3998 | extracted integ1 and integ2, other blocks schematic |
+| replay_x1_error | <= 0.05 % FS | 0.0067 | 0.0172 | 0.0138 | 0.0204 | model against extracted integ1 and integ2, other blocks schematic |
+| replay_x2_error | <= 0.05 % FS | 0.0024 | 0.006 | 0.0083 | 0.0041 | model against extracted integ1 and integ2, other blocks schematic |
 | replay_decisions | <= 0 | 0 | 0 | 0 | 0 | model against extracted integ1 and integ2, other blocks schematic |
 | ota1_noise_osr128 | <= 120 % | 101 | 94.42 | 102.2 | 106.7 | schematic OTA1 core |
 | ota1_noise_osr32 | <= 120 % | 96.36 | 89.91 | 97.62 | 101.7 | schematic OTA1 core |
@@ -113,17 +113,21 @@ stock OpenROAD flow at the slow and fast Liberty corners.
 | phase_gap_max | <= 3 ns | 1.878 | 2.176 | 2.224 | 1.331 | schematic |
 | phase_overlap | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | phase_release | >= 1 | 1 | 1 | 1 | 1 | schematic |
+| phase_timeout | >= 3 ns | 6.277 | 8.279 | 8.039 | 4.368 | schematic |
+| phase_p2d_delay | >= 3 ns | 5.143 | 6.189 | 6.198 | 3.612 | schematic |
+| phase_boost_periods | >= 8 and <= 8 | 8 | 8 | 8 | 8 | schematic |
+| phase_powerdown_state | >= 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator_decision | <= 3 ns | 0.7202 | 1.272 | 1.253 | 0.4943 | schematic |
-| pd_outputs_low | <= 0.18 V | 3.855e-06 | 2.24e-07 | 6.831e-06 | 3.81e-06 | extracted integ1 and integ2, other blocks schematic |
-| model_fit_residual_osr128 | <= 0.5 mV | 0.0064 | 0.024 | 0.0429 | 0.0132 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_fit_residual_osr32 | <= 0.5 mV | 0.0058 | 0.0246 | 0.0445 | 0.0118 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| pd_outputs_low | <= 0.18 V | 3.302e-05 | 5.761e-05 | 2.379e-05 | 2.285e-05 | extracted integ1 and integ2, other blocks schematic |
+| model_fit_residual_osr128 | <= 0.5 mV | 0.005 | 0.019 | 0.0403 | 0.0307 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_fit_residual_osr32 | <= 0.5 mV | 0.0058 | 0.02 | 0.042 | 0.0121 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
 | model_fit_cycles | >= 24 | 42 | 42 | 42 | 42 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002711 | 0.002812 | 0.002819 | 0.00258 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_resonator_osr128 | >= -5e-05 and <= 5e-05 | -2.081e-06 | -2.822e-05 | -1.996e-05 | -8.432e-06 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_noise_added | <= 0.5 dB | 0.27 | 0.24 | 0.24 | 0.28 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| ota1_settle_extracted | <= 40 ns | 16.52 | 27.59 | 26.74 | 12.01 | extracted core |
+| model_resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002711 | 0.002834 | 0.002836 | 0.002579 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_resonator_osr128 | >= -5e-05 and <= 5e-05 | -2.999e-06 | -5.027e-06 | -9.555e-07 | -9.927e-06 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_noise_added | <= 0.5 dB | 0.27 | 0.28 | 0.25 | 0.25 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| ota1_settle_extracted | <= 40 ns | 16.53 | 27.61 | 26.76 | 12.01 | extracted core |
 | ota1_overshoot_extracted | <= 8.8 % | 0 | 0 | 0 | 0.014 | extracted core |
-| integ2_settle_extracted | <= 40 ns | 21.79 | 36.13 | 34.83 | 17.49 | extracted core |
+| integ2_settle_extracted | <= 40 ns | 21.8 | 36.11 | 34.86 | 17.39 | extracted core |
 | integ2_overshoot_extracted | <= 8.8 % | 0 | 0 | 0 | 0 | extracted core |
 
 The first OTA's noise is an estimate from .noise and kT/C (benches/noise.sp and tools/noise.py):
