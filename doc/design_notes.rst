@@ -613,6 +613,33 @@ Generator of its own gates
    the 0 of the generator of kit cells a third; the forced-code residual and g, from
    single-thread runs, are the figures that tell the two generators apart.
 
+Generator of own gates with its complement lines in step (an attempt, not kept)
+   The generator of own gates came back in a scratch worktree of 46ba5fc with each complement
+   line and the latch clock driven from a small inverter on its phase line's driver input, as
+   the generator of kit cells does, instead of from the loaded phase line: four inverters more
+   (p1b and lat, p1db, p2b, p2db), 172 MOS, 486 in the modulator. Lines in step shortened both
+   gaps by about 0.25 ns and the p2d delay by 0.7 ns at ff_cold (0.974 ns and 2.823 ns against
+   1 ns and 3 ns), so the two gap delays went from L = 4.8 and 5.6 um to 6.2 and 7.3 um and the
+   p2 delay from 2 to 2.6 um. Every phase row was then met at the four corners and the four
+   crossings (`signoff sim` of the phases bench, schematic): gaps 1.127 to 2.551 ns, p2d
+   3.218 to 6.639 ns after p2, time-out 3.683 to 8.089 ns, boost window 8 periods. At ff_cold
+   (`signoff sim` of the model, sine and modulator benches, three runs side by side) the
+   modulator run took 456.7 CPU s against 638.7 s for the generator of kit cells, and
+   resonator_osr128 read -9.7e-6, but the sine run's replay counted 41 decisions that the model
+   takes otherwise, and the forced-code fit's residual rose to 0.085 and 0.124 mV (OSR 128 and
+   32) against 0.031 and 0.012 mV. A probe of the same deck to 14 us showed how: the latch
+   clock now rose to 1.66 V within 0.23 ns while p1 was still at 0.98 V, and the latch resolved
+   inside a single time step of the simulator (from 0.04 to 0.27 ns after the clock edge),
+   against +37 mV at its input and 358 mV at its preamplifier's output. Over the first 129
+   decisions (cycles 9 on) the two comparators decided against more than 2 mV at their inputs
+   14 times with the 2 ns maximum step and 4 times (20 to 39 mV) with a 0.5 ns step, while the
+   generator of kit cells, in its sine deck cut the same way, made none at either step.
+   So part of the fault is the 2 ns step, which does not resolve a latch fired by so sharp a
+   clock, and part is the circuit: the latch now fires while p1 is still falling and the
+   sampling switches are still opening. The attempt was not kept: it needs a latch clock that
+   rises after p1 has fallen, with a defined edge, and a check that the decisions do not move
+   with the maximum step, which this session did not reach.
+
 Summer
 ------
 
