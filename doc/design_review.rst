@@ -1,15 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand. A second review of the plan later added cases R1 to R3. A review of the plan for
-the model, the decimator and the layout added DR11 to DR15, and a review of the landed transistor
-modulator, rerun on a clean clone, added DR16 to DR20, a review of the plan beyond the
-specification (simulation cost, the second-integrator layout and a fourth-order mode) added DR21
-to DR28, and a review of the landed second-integrator layout and cost cuts, with a hand check of
-the next two work items, added DR29 to DR44. Each finding below gives
-the failing case, its severity, the fix taken in this design and the test or run that covers it
-here.
+The findings below come from the design review, held in rounds: of the plan before design work
+(cases R1 to R3 added later), of the plan for the model, the decimator and the layout (DR11 to
+DR15), of the landed transistor modulator rerun on a clean clone (DR16 to DR20), of the plan
+beyond the specification, that is simulation cost, the second-integrator layout and a
+fourth-order mode (DR21 to DR28), and of the landed second-integrator layout and cost cuts with
+the next two work items (DR29 to DR44). Each finding gives the failing case, its severity, the
+fix taken in this design and the test or run that covers it here.
 
 .. list-table::
    :header-rows: 1
