@@ -35,7 +35,7 @@ set-up:
   in the OSR 128 mode (`modulator`) and a -6 dBFS sine in the OSR 32 mode (`sine`), each with
   its model block runs. It prints every figure and row verdict of the two benches; it is not a
   sign-off. It needs ngspice, Magic, Netgen, the klayout Python module, the kit under $PDK_ROOT
-  and `signoff`, and two free cores. On a fresh clone of 5275656 with an empty HOME the whole of `make sim`
+  and `signoff`, and two free cores. On a fresh clone of 89ed9fd with an empty HOME the whole of `make sim`
   took 9 minutes 53 s on an otherwise idle machine (modulator_cpu_s 561.3 and sine_cpu_s 569.6);
   in CI on 4dbcd87, with other runs beside them, the two took 1041 and 1046 s.
 - `make check` runs the unit tests of the measurements, draws both layouts, and runs `signoff
