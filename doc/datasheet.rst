@@ -459,6 +459,7 @@ open:
   reads within 1e-5 at every corner. A share of the previous DAC level left on Cs1 is the
   term found (doc/design_notes.rst, "Previous DAC level read as a resonator").
 - The long transistor record runs on schematics only.
-- A clean CI run took 41.9 minutes on 8 cores and 258.5 CPU minutes on 4dbcd87, against the 30
-  minutes and 200 CPU minutes that CI aims at, and the 288-cycle modulator run 629.9 to
-  785.6 CPU s (ff_cold the costliest) against 600 s, with up to nine runs sharing the cores.
+- A clean CI run took 41.9 minutes on 8 cores and 258.5 CPU minutes on 4dbcd87 (37.6 and 243.0
+  on 5ade609, the same design), against the 30 minutes and 200 CPU minutes that CI aims at, and
+  the 288-cycle modulator run 629.9 to 785.6 CPU s (ff_cold the costliest) against 600 s, with
+  up to nine runs sharing the cores.

@@ -1000,6 +1000,10 @@ settle (integ1)     164            164            165           193
 settle (integ2)     126            138            130           159
 =================== ============== ============== ============= ===============
 
+The CI run of a clean clone of 5ade609, the same design with only documents changed, printed
+the same figures (every row of the README's results table equal at its four digits) in 37.6 minutes and 243.0 CPU minutes, with modulator_cpu_s
+705.6, 698.3, 653.0 and 753.7 CPU s at tt, ss_cold, ss_hot and ff_cold.
+
 Against the d4e22e8 table below, every bench that simulates the phase generator costs 1.4
 (settle) to 3 (phases) times as much with the kit cells, which keeps both budgets and
 modulator_cpu_s on the pending list.

@@ -42,7 +42,7 @@ set-up:
   run` on signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, failing on SIGNOFF
   FAIL or ERROR. It also needs pytest, NumPy, Icarus Verilog, Yosys and OpenROAD with
   OpenROAD-flow-scripts in $FLOW_HOME; it took 42 minutes on 8 cores and 258.5 CPU minutes
-  on 4dbcd87. CI runs it through `.ci/run`, which installs
+  on 4dbcd87, and 37.6 minutes and 243.0 CPU minutes on 5ade609, the same design. CI runs it through `.ci/run`, which installs
   what is missing and prints the run's wall time and summed CPU time at its end.
 
 ## Results
@@ -59,7 +59,9 @@ missed, and gates nothing. Every transistor deck runs one ngspice thread and the
 extractions list their capacitors in a fixed order, so a rerun repeats every figure
 (doc/design_notes.rst, "Two ngspice threads, and runs that did not repeat"). The run took 41.9
 minutes on 8 cores and 258.5 CPU minutes, against CI's aim of 30 minutes and 200 CPU minutes;
-both budgets stand on signoff/pending.
+both budgets stand on signoff/pending. The CI run of a clean clone of 5ade609, the same design
+with only documents changed, printed the same figures (every row of this table equal at its
+four digits) in 37.6 minutes and 243.0 CPU minutes.
 
 The From column says which netlists made each figure. In the modulator configuration both
 integrators are simulated from their extracted layouts and every other block from its
