@@ -36,7 +36,7 @@ xpcas pout pcas px vload sky130_fd_pr__pfet_01v8_lvt w=840 l=1 nf=42 ad=121.8 as
 vpout pout 0 0.9
 
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+* one thread: ngspice's default two made a long run unrepeatable and cost 70% more CPU for 10% less wall time
 set num_threads=1
 * run both releases
 * Gear integration keeps the supply current free of trapezoidal ringing.

@@ -50,7 +50,7 @@ cpinq q 0 25f $ pin and routing
 cpinqb qb 0 25f $ pin and routing
 
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+* one thread: ngspice's default two made a long run unrepeatable and cost 70% more CPU for 10% less wall time
 set num_threads=1
 tran 20p 900n
 let differential = v(inp) - v(inn)

@@ -46,8 +46,6 @@ cln ln 0 20f
 * 0.03 to 0.18 mV at ss_cold, so xmu = 0.4 damps it.
 .options klu xmu=0.4
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
-set num_threads=1
 run
 let input = v(inp) - v(inn)
 let x1 = v(x1p) - v(x1n)

@@ -28,8 +28,6 @@ cresetb resetb 0 0.45p
 .save v(p2)
 .options klu xmu=0.4
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
-set num_threads=1
 run
 wrdata release.txt v(p2)
 .endc

@@ -25,8 +25,6 @@ vcap ctop 0 dc 0 ac 1
 xsampling ctop 0 sampling
 
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
-set num_threads=1
 noise v(topp,topn) vcm dec 20 100 10g 1
 setplot noise1
 set filetype=ascii

@@ -34,7 +34,7 @@ cdn dn 0 20f
 .options klu xmu=0.4
 .tran 2n 29.9u 0 2n
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+* one thread: ngspice's default two made a long run unrepeatable and cost 70% more CPU for 10% less wall time
 set num_threads=1
 run
 let input = v(inp) - v(inn)

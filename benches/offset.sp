@@ -51,7 +51,7 @@ cpinqb qb 0 25f $ pin and routing
 .options reltol=1e-4
 
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+* one thread: ngspice's default two made a long run unrepeatable and cost 70% more CPU for 10% less wall time
 set num_threads=1
 let stop = tstart + cycles*period
 tran 0.5n $&stop

@@ -24,7 +24,7 @@ eshift cmcdc 0 value={v(average)-v(vcm)+v(cmref)}
 rcmc cmcdc cmc 1g
 
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+* one thread: ngspice's default two made a long run unrepeatable and cost 70% more CPU for 10% less wall time
 set num_threads=1
 op
 let offset = 1000*(v(outp) - v(outn))

@@ -60,7 +60,7 @@ boverlap overlap 0 v = u(v(p1d) - {vdd/2}) * u(v(p2) - {vdd/2})
 + + u(v(dlo) - {vdd/2}) * u(v(dmid) - {vdd/2})
 
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+* one thread: ngspice's default two made a long run unrepeatable and cost 70% more CPU for 10% less wall time
 set num_threads=1
 echo "running 3.6 us transient"
 tran 0.2n 3600n

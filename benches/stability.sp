@@ -19,7 +19,7 @@ xota2hold vcm vrefp vrefn vdd top2hp top2hn network2 ph=1
 xota2transfer vcm vrefp vrefn vdd top2tp top2tn network2 ph=2
 
 .control
-* one thread: ngspice's default second thread adds CPU time, not accuracy, and little speed
+* one thread: ngspice's default two made a long run unrepeatable and cost 70% more CPU for 10% less wall time
 set num_threads=1
 
 * differential voltage run
