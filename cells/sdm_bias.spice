@@ -46,15 +46,18 @@ xg nbias boost nb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 xgd nbias pwrdn nb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same, during power-down
 
 * invert boost
-xboostbp boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboostbn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xboostbp boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 pF of transfer-gate PMOS
+xboostbn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost pbias with 32 units
 * The copies use one finger per unit, because a single wide finger differs by up to 5 % in
 * current from the same number of unit devices.
+* The transfer gates must not leak once boost ends, because the idle diode node drifts up to
+* vdd over microseconds. A 0.35 um low-Vt PMOS passed 0.4 uA into pbias at ff and 85 C, so
+* the line crept for 2 us after the reset window. The PMOS is now 1 um long and the NMOS low-Vt.
 xp4 m4 m4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=4 nf=32 ad=92.8 as=98.6 pd=9.28 ps=49.86 $ 32 PMOS units, fingers match the unit
-xt4 m4 boost pbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the line's whole charging current passes here
-xt4p m4 boostb pbias vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 ohm near vdd - 0.8 V
+xt4 m4 boost pbias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 550 ohm at ss_cold, where pbias sits near 0.76 V
+xt4p m4 boostb pbias vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 370 ohm at ff and 85 C, 6 nA off
 xs4 m4 boost d4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 uA per um
 xn4 d4 nb2 vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 nf=32 ad=46.4 as=49.3 pd=9.28 ps=29.86 $ 32 NMOS units, 320 uA for the 50 pF line
 
@@ -64,8 +67,8 @@ xrb2 vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=36.2
 xrb3 vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=36.2
 xrb4 vdd sb vss sky130_fd_pr__res_high_po w=0.35 l=36.2
 xpb mb mb sb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ four PMOS cascode units
-xtb mb boost pcas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtbp mb boostb pcas vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ passes pcas near 0.5 V at ss
+xtb mb boost pcas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes pcas near 0.46 V at ss_cold
+xtbp mb boostb pcas vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same length as the pbias gate
 xsb mb boost db vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA per um
 xnb db nb2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ four NMOS units, 40 uA
 

@@ -477,6 +477,44 @@ Bias start-up slower than its budget
    and 11.7 mV against 20 mV), and conversions count from cycle 32, but the bias is the slowest
    part of the wake-up and the first place to look for a faster one.
 
+Boost transfer gates that leaked at fast and hot
+   At ff, 1.62 V and 85 C with low passives, the first OTA's common mode read 21.3 mV at the
+   wake bench's 2 us instant, against 20 mV. Once boost ends, the idle boost diodes float up
+   towards vdd over some microseconds, and the 0.35 um low-Vt PMOS of each transfer gate, gate at
+   vdd, then passed 0.42 uA into pbias and 0.25 uA into pcas (operating point of the bias bench
+   at that corner, 1.6% of the source current). Both lines crept for about 2 us after the reset
+   window ended, and the first OTA's cmc had to follow them. The sink gates on cmc (about 11 pF,
+   from their area) hang on 1 pF of control capacitors, so each millivolt that cmc moves after
+   the preset moves the output common mode by several until the refresh capacitors catch up,
+   at 29% a cycle. Each transfer gate now has a 1 um low-Vt PMOS (6 nA off at that corner) and a
+   low-Vt NMOS, which keeps the gate as strong at ss_cold, where pbias sits near 0.76 V and the
+   PMOS barely conducts. The bias bench at that corner now settles within 1% after 1.00 us
+   instead of 1.57 us, and the wake rows read 6.8 and 7.8 mV (``signoff sim signoff/sdm.toml
+   wake``, design of this entry).
+
+   Four other changes were tried on hand-edited copies of the wake deck that ran the first
+   release only, with both integrators extracted, and were not kept. The first OTA's common mode
+   2 us after release at tt, ss_cold, ss_hot and ff at 1.62 V and 85 C:
+
+   ===================================================  =========================================
+   Change                                               Common mode (mV)
+   ===================================================  =========================================
+   none                                                 +1.2, -4.7, -10.4, -21.3
+   regular-Vt PMOS in both transfer gates               -5.9, -8.3, -17.1, -15.2
+   the same with a 12-period reset and boost window     -2.3, -7.1, -11.7, +0.6
+   MOS capacitor on nbias, 1200 um2, switched by sleep  +8.4, +9.9, +12.3, +3.7
+   the kept gates, with the pbias diode at 40 uA        +3.8, +0.3, -4.3, -5.5
+   the kept gates                                       +2.0, -4.1, -10.3, -6.8
+   ===================================================  =========================================
+
+   The regular-Vt PMOS does not leak, but at ss it barely conducts, so the boost left pbias
+   further off. The MOS capacitor took up the channel charge that the mirror devices release onto
+   nbias as they leave triode at release (nbias jumps by 81 mV at ff and 85 C), but at ss_cold it
+   left cmc 16 mV below cmref when the reset window ended, and the first OTA's common mode went
+   up to 270 mV high in the next cycles. The longer window costs 40
+   devices in the counter and leaves less time after it. The 40 uA pbias diode gains margin at
+   ss_hot for 36 uW, which no row needs now.
+
 Kicks and steps found while the bias block was built
    Boost sinks on nbias kicked it when their drains moved, so they have their own gate line.
    Single wide boost fingers gave 4.6% more current than units and stepped the lines when boost
@@ -893,11 +931,23 @@ ss_hot_rclow, 1.82 to 2.00 ns at ff_hot_rchigh and 1.23 to 1.33 ns at ff_cold_rc
 no phase overlapped, every release was a whole phase 1, the boost window was 8 periods and
 every line was held in power-down.
 
-The bias bench has no row. At ff_hot_rchigh its lines are still 30.7% off 0.75 us after release
-and within 1% only after 1.58 us (16.9% and 1.15 us at ss_hot_rclow), well past the plan's 0.5 us.
-The wake rows are met there because the integrators stay in reset for eight clock periods and the
-common-mode feedback is preset, but ota1_cm_wake at ff_hot_rchigh (16.7 mV) is the closest figure
-to its limit, and a faster bias is the first place to gain margin.
+The bias bench has no row. With the transfer gates of the entry "Boost transfer gates that
+leaked at fast and hot", its lines at ff_hot_rchigh are 15.3% off 0.75 us after release and
+within 1% after 1.09 us (30.7% and 1.58 us before that change), and 16.7% and 1.14 us at
+ss_hot_rclow, still past the plan's 0.5 us. The wake rows are met because the integrators stay
+in reset for eight clock periods and the common-mode feedback is preset.
+
+The wake bench was then run at each pairing of 1.62 and 1.98 V with 0 and 85 C for tt, for ss with
+high and with low passives, and for ff with low and with high passives, 20 runs with both
+integrators extracted (``signoff sim build/crossings/crossings.toml wake --corner
+tt,ss_cold,ff_cold,ss_cold_rclow,ff_hot_rchigh --at vdd=1.62,1.98 --at temp=0,85``, the config
+that tools/crossings.py writes). Every run met both rows. The first OTA read at most 13.7 mV (ff,
+low passives, 0 C, 1.62 V) and the second at most 17.4 mV (ff, high passives, 85 C, 1.98 V). The
+same 12 runs for tt, ff with low passives and ff with high passives on the design before the
+change read at most 21.3 mV for the first OTA (ff, low passives, 85 C, 1.62 V) and 15.8 mV for the
+second. The change moved the second OTA at ff, high passives, 85 C and 1.98 V from 9.9 to 17.4 mV.
+Both releases read the same there, so this is a steady offset of the second OTA's common mode and
+not a wake transient.
 
 Benches
 -------

@@ -5,9 +5,10 @@ The findings below come from the design review, held in rounds: of the plan befo
 (cases R1 to R3 added later), of the plan for the model, the decimator and the layout (DR11 to
 DR15), of the landed transistor modulator rerun on a clean clone (DR16 to DR20), of the plan
 beyond the specification, that is simulation cost, the second-integrator layout and a
-fourth-order mode (DR21 to DR28), and of the landed second-integrator layout and cost cuts with
-the next two work items (DR29 to DR44). Each finding gives the failing case, its severity, the
-fix taken in this design and the test or run that covers it here.
+fourth-order mode (DR21 to DR28), of the landed second-integrator layout and cost cuts with the
+next two work items (DR29 to DR44), and of the landed design at the crossings of the ranges
+(DR45). Each finding gives the failing case, its severity, the fix taken in this design and the
+test or run that covers it here.
 
 .. list-table::
    :header-rows: 1
@@ -392,3 +393,9 @@ fix taken in this design and the test or run that covers it here.
        and stops when the run's own release differs. The race itself stays in the kit-cell
        counter: the generator of own gates that removed it was taken back (DR29).
      - ``modulator`` bench at tt with ``--schematic``; own row ``boost_periods`` at every corner.
+   * - DR45
+     - At ff, 1.62 V and 85 C the idle boost gates leaked 0.4 uA into pbias, and OTA1's common
+       mode read 21.3 mV at 2 us.
+     - serious
+     - 1 um low-Vt PMOS and low-Vt NMOS in each gate.
+     - Rows ``ota1_cm_wake_fast_hot``, ``ota2_cm_wake_fast_hot``.

@@ -98,3 +98,20 @@ def test_characteristics_refuse_a_row_without_figures(tmp_path):
     values.write_text("row,where,value,unit,netlist\nota1_settle,tt,16.7,ns,schematic\n")
     with pytest.raises(SystemExit):
         results_table.characteristics([("sdm", values)], {"power"})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_table_lists_the_points_of_a_row_run_at_other_supplies(tmp_path, order):
+    records = ["ota1_cm_wake_fast_hot,ff_cold temp=85 vdd=1.62,6.822,mV,schematic",
+               "ota1_cm_wake_fast_hot,ff_cold temp=85 vdd=1.98,3.798,mV,schematic"]
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + "\n".join(records[k] for k in order) + "\n")
+    line = next(line for line in results_table.table([("sdm", values)]) if "ota1_cm_wake_fast_hot" in line)
+    assert line.startswith("| ota1_cm_wake_fast_hot | <= 20 mV |  |  |  | 6.822 (1.62 V 85 C) / 3.798 (1.98 V 85 C) |")
+
+
+def test_table_refuses_an_unknown_point_setting(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nota1_cm_wake_fast_hot,ff_cold cload=1p,6.8,mV,schematic\n")
+    with pytest.raises(SystemExit):
+        results_table.table([("sdm", values)])

@@ -44,6 +44,24 @@ def read_values(values_csv):
     return values
 
 
+def point(where):
+    """Corner and the supply and temperature of a row run at other points, from 'ff_cold temp=85 vdd=1.62'."""
+    corner, *settings = where.split()
+    named = dict(setting.split("=") for setting in settings)
+    text = " ".join(f"{named.pop(key)} {unit}" for key, unit in (("vdd", "V"), ("temp", "C")) if key in named)
+    if named:
+        raise SystemExit(f"results_table.py: unknown setting in '{where}'")
+    return corner, text
+
+
+def cell(measured, corner):
+    """A corner's figure, or each of its points with its supply and temperature."""
+    found = sorted((point(where)[1], value) for where, (value, _) in measured.items() if point(where)[0] == corner)
+    if len(found) == 1 and not found[0][0]:
+        return f"{float(found[0][1]):.4g}"
+    return " / ".join(f"{float(value):.4g} ({text})" for text, value in found)
+
+
 def source(row, netlists):
     """Which netlists a row's figures come from."""
     if not netlists:
@@ -74,7 +92,7 @@ def table(sections):
         values = read_values(values_csv)
         for row in rows(config):
             measured = values.get(row["name"], {})
-            cells = [f"{float(measured[corner][0]):.4g}" if corner in measured else "" for corner in CORNERS]
+            cells = [cell(measured, corner) for corner in CORNERS]
             netlists = {netlist for _, netlist in measured.values()}
             if not any(cells):
                 cells = ["not measured"] + [""] * (len(CORNERS) - 1)
