@@ -52,7 +52,8 @@ Ports
      - 10 MHz, 50% duty
    * - pd
      - digital in
-     - high powers down and resets the loop
+     - high powers down and resets the loop; after power-up, hold it high for at least 1 us
+       after the supply and ibias reach their levels
    * - osr32
      - digital in
      - high selects the OSR 32 mode; change it only while pd is high
@@ -96,6 +97,12 @@ Drive pd low to convert. The bias starts at once, and the integrators stay in re
 phases frozen in phase 1 until the eighth rising clock edge, while the bias lines settle. The
 first decision after that is a valid code, and the loop has settled by cycle 32. Hold osr32 at its
 new value before you release pd, because the resonator and the decimation ratio both follow it.
+
+After power-up, hold pd high for at least 1 us after the supply and ibias reach their levels,
+because the bias lines are charged by the ibias current alone. A release 0.4 us after a 100 ns
+power-up fails the wake rows. The wake-up figures below hold for a release from a settled
+power-down, and the power-up figures for a release 1 us after a 100 ns ramp of the supply,
+the references and ibias.
 
 The decimator counts edge 1 as the first rising edge that samples pd low. It ignores the codes of
 edges 1 to 32, latches osr32 at edge 32, integrates from edge 33, and raises valid for the first
@@ -233,7 +240,7 @@ ngspice has no periodic noise analysis.
      - <= 2.8 mW
      - extracted integ1
    * - First OTA settling to 0.1 % (ota1_settle)
-     - 200 mV step
+     - 200 mV step up from zero at code 0 (no DAC charge)
      - 12.09
      - 16.5
      - 27.55

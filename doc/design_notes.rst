@@ -515,6 +515,38 @@ Boost transfer gates that leaked at fast and hot
    devices in the counter and leaves less time after it. The 40 uA pbias diode gains margin at
    ss_hot for 36 uW, which no row needs now.
 
+Wait after power-up
+   The wake bench releases pd from the operating point in power-down, so it never ramps the
+   supply. With the supply, the references, the inputs and ibias ramped together over 100 ns and
+   pd released 0.4 us after the ramp, the first OTA's common mode read 97 to 183 mV 2 us after the
+   release at the four corners, because nbias and the gates on it are charged by the 10 uA of
+   ibias alone. benches/powerup.sp holds pd high for a wait after that ramp. Copies of it with
+   other release instants were run with ``signoff sim`` at each corner on the design of commit
+   60dfee8, both integrators extracted. The worse of the two OTAs' common-mode errors (mV):
+
+   ====  ======  =======  ======  =======  ===============
+   Wait  tt      ss_cold  ss_hot  ff_cold  ff, 1.62 V, 85 C
+   ====  ======  =======  ======  =======  ===============
+   0.4   97.3    156.3    183.2   101.3
+   0.5   59.2    68.6     84.2    46.2
+   0.6   30.6    34.9     51.7    26.8
+   0.7   20.0    19.5     30.4    18.9
+   0.8   13.9    12.6     19.1    14.4     20.5
+   0.9   10.2    12.1     13.5    11.5
+   1.0   8.8     11.6     12.6    9.7      9.4
+   1.5   7.7     10.3     10.3    6.1
+   2.0   7.5     10.0     9.7     5.6
+   3.0   8.1     9.9      9.6     5.5
+   ====  ======  =======  ======  =======  ===============
+
+   The documents ask for 1 us. With that wait the four crossings of tools/crossings.py read 8.5
+   (ss_hot_rclow), 12.5 (ff_hot_rchigh), 5.4 (ss_cold_rclow) and 14.5 mV (ff_cold_rchigh). The
+   rows ota1_cm_powerup and ota2_cm_powerup hold the 1 us wait at ff, 1.62 V and 85 C, which
+   needs it most. The same copies on the design before commit 60dfee8 read 18.4 and 12.5 mV at
+   ss_hot and 10.0 and 12.2 mV at ff, 1.62 V and 85 C for waits of 0.8 and 1 us, so the new
+   transfer gates did not shorten the wait, and at ff, 1.62 V and 85 C a 0.8 us wait no longer
+   holds.
+
 Kicks and steps found while the bias block was built
    Boost sinks on nbias kicked it when their drains moved, so they have their own gate line.
    Single wide boost fingers gave 4.6% more current than units and stepped the lines when boost

@@ -6,9 +6,9 @@ The findings below come from the design review, held in rounds: of the plan befo
 DR15), of the landed transistor modulator rerun on a clean clone (DR16 to DR20), of the plan
 beyond the specification, that is simulation cost, the second-integrator layout and a
 fourth-order mode (DR21 to DR28), of the landed second-integrator layout and cost cuts with the
-next two work items (DR29 to DR44), and of the landed design at the crossings of the ranges
-(DR45). Each finding gives the failing case, its severity, the fix taken in this design and the
-test or run that covers it here.
+next two work items (DR29 to DR44), and of the landed design at the crossings of the ranges and
+after power-up (DR45 and DR46). Each finding gives the failing case, its severity, the fix taken
+in this design and the test or run that covers it here.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +399,9 @@ test or run that covers it here.
      - serious
      - 1 um low-Vt PMOS and low-Vt NMOS in each gate.
      - Rows ``ota1_cm_wake_fast_hot``, ``ota2_cm_wake_fast_hot``.
+   * - DR46
+     - No wait after power-up was given. A release 0.4 us after a 100 ns ramp of the supply and
+       ibias left OTA1's common mode 97 to 183 mV off.
+     - serious
+     - Hold pd high 1 us after power-up.
+     - Rows ``ota1_cm_powerup``, ``ota2_cm_powerup``.

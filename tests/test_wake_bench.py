@@ -1,14 +1,9 @@
 """The wake bench's measures, run on a stand-in modulator of known outputs."""
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+from deck_runner import run_deck
+
 
 # Hold the outputs high while converting and on the edge where pd rises, both outside the windows.
 BUSY = [(2.0e-6, 3.0e-6, 1.8), (4.0e-6, 4.005e-6, 1.8), (14.5e-6, 15e-6, 1.8)]
@@ -44,16 +39,7 @@ def stand_in(up, dn, cm1, cm2, x2_name="x2p"):
 
 
 def run_wake(folder, modulator, stop="16.1u"):
-    """Run benches/wake.sp around the stand-in; return the exit code and the printed figures."""
-    deck = (ROOT / "benches" / "wake.sp").read_text()
-    deck = deck.replace(".include cells/sdm_modulator.spice", ".param vdd=1.8\n" + modulator, 1)
-    deck = deck.replace(".tran 0.5n 16.1u", f".tran 0.5n {stop}", 1)
-    (folder / "wake.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(INIT)
-    done = subprocess.run(["ngspice", "-b", "wake.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    return done.returncode, figures, done.stdout[-2000:] + done.stderr[-2000:]
+    return run_deck(folder, "wake", modulator, stop, "16.1u")
 
 
 @pytest.mark.parametrize("up, dn, cm1, cm2, expected", [

@@ -139,6 +139,9 @@ part. With kT/C and without quantization noise, it puts the thermal floor 91.1 d
 tone at OSR 128 and 85.1 dB at OSR 32 at ss_hot (91.9 and 86.0 dB at tt), from the schematic OTA
 core.
 
+The first OTA's settling rows (ota1_settle and ota1_settle_extracted) come from one 200 mV step
+up from zero at code 0, so no DAC charge flows in that transfer.
+
 The first integrator's DAC gain is 0.05% (tt) to 0.18% (ff_cold) below its input gain. The charge
 that the top-plate switches release into the summing nodes at the end of phase 2 depends on the
 DAC code, so it acts as a gain error of the three-level DAC, which stays linear. It shows as a
@@ -214,14 +217,16 @@ lists the worst figure of each row.
 | vrefp, vrefn, vcm | reference in | 1.3 V, 0.5 V, 0.9 V from the bench |
 | ibias | current in | 10 uA into the pin from a bench current source |
 | clk | digital in | 10 MHz, 50% duty |
-| pd | digital in | high powers down and resets the loop |
+| pd | digital in | high powers down and resets the loop; after power-up, hold it high for at least 1 us after the supply and ibias reach their levels |
 | osr32 | digital in | high selects the OSR 32 mode (resonator on), changed only while pd is high |
 | up, dn | digital out | code +1 (up), -1 (dn) or 0 (neither, and both count as 0 too), stable from 5 ns after the falling clock edge to the next one |
 
 When pd falls, the bias starts at once, and the integrators stay in reset, with the phases frozen
 in phase 1, until the eighth rising clock edge while the bias lines settle. The first decision
 after that is the first valid code. Take conversions from cycle 32 after pd falls. While pd is
-high, up and dn are held low (code 0).
+high, up and dn are held low (code 0). After power-up, hold pd high for at least 1 us after the
+supply and ibias reach their levels, because the bias lines are charged by the ibias current
+alone. A release 0.4 us after a 100 ns power-up fails the wake rows.
 
 ## Blocks
 
