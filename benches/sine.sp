@@ -21,6 +21,18 @@ rclk clk0 clk 50
 vpd pd 0 pwl(0 {vdd} 0.95u {vdd} 0.951u 0)
 vosr osr32 0 {vdd}
 
+* Land a time point every 0.1 ns while the latch clock rises, 0.5 to 2 ns after each falling clock
+* edge at every corner, because the StrongARM regenerates within one step of the truncation-error
+* control and a step across it can resolve the latch against its input.
+vfine0 fine0 0 pulse(0 1 100.5n 0.1n 0.1n 0.1n 100n)
+rfine0 fine0 0 1meg
+vfine1 fine1 0 pulse(0 1 100.9n 0.1n 0.1n 0.1n 100n)
+rfine1 fine1 0 1meg
+vfine2 fine2 0 pulse(0 1 101.3n 0.1n 0.1n 0.1n 100n)
+rfine2 fine2 0 1meg
+vfine3 fine3 0 pulse(0 1 101.7n 0.1n 0.1n 0.1n 100n)
+rfine3 fine3 0 1meg
+
 xdut inp inn vrefp vrefn vcm ibias clk pd osr32 up dn vdd 0 sdm_modulator
 cup up 0 20f
 cdn dn 0 20f

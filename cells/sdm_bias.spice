@@ -53,8 +53,8 @@ xboostbn boostb boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * The copies use one finger per unit, because a single wide finger differs by up to 5 % in
 * current from the same number of unit devices.
 * The transfer gates must not leak once boost ends, because the idle diode node drifts up to
-* vdd over microseconds. A 0.35 um low-Vt PMOS passed 0.4 uA into pbias at ff and 85 C, so
-* the line crept for 2 us after the reset window. The PMOS is now 1 um long and the NMOS low-Vt.
+* vdd over microseconds and a leak into the line would move it after the reset window. Their
+* PMOS is 1 um long for that, and the low-Vt NMOS carries the line at ss_cold.
 xp4 m4 m4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=4 nf=32 ad=92.8 as=98.6 pd=9.28 ps=49.86 $ 32 PMOS units, fingers match the unit
 xt4 m4 boost pbias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 550 ohm at ss_cold, where pbias sits near 0.76 V
 xt4p m4 boostb pbias vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 370 ohm at ff and 85 C, 6 nA off

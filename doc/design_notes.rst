@@ -1046,6 +1046,19 @@ Two ngspice threads, and runs that did not repeat
    the single-thread run of the same netlists, and the running fit's g at ff_cold carries a
    standard error of about 1.1e-4 (osr128_g_error).
 
+Latch resolved against its input at a coarse step
+   In the CI run of a clean clone of 7cbb0df the sine bench at ff_cold counted one decision that
+   the model takes otherwise (replay_decisions 1). At 10.0 us the upper comparator had +16.5 mV
+   at its input, 0.17 FS above its threshold, and left up low. The run's time step across the
+   rise of the latch clock was 0.32 ns (10000.68 to 10001.00 ns), and the StrongARM regenerates
+   well within that. The same deck with a time point forced every 10 ps from 10000.5 to
+   10002 ns, and so the same waveforms up to then, decided up. The sine, modulator and long decks
+   now force a time point every 0.1 ns from 0.5 to 2 ns after each falling clock edge, where the
+   latch clock rises at every corner (its mid-point comes 0.73 ns after the clock's at ff_cold
+   and 1.46 ns after at ss_cold in a copy of the phases bench). At ff_cold the whole sine run took
+   735 CPU s against 673 s without, and no decision differed from the model's. A first cut that
+   started at 1.0 ns missed the latch at ff_cold and took a decision against -14 mV at 17.6 us.
+
 Forced-code schedule
    The forced-code run spent 16 cycles with zero input and code 0 before its forced cycles and
    held each input step for four cycles, 67 cycles in all. The common-mode wait is now 12 cycles
