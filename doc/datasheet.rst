@@ -185,12 +185,12 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold
 (1.98 V, 0 C). Min and max are taken over the corners where a row runs at every corner, and Typ is
-tt. Every figure is from the CI run of a clean clone of commit 4dbcd87 (`signoff run` of
-signoff/sdm.toml, SIGNOFF OPEN with resonator_osr128 its one failed row, and of
-signoff/integ1.toml and signoff/integ2.toml, both SIGNOFF PASS), which the README's results
-table gives in full. In the From column, "extracted integ1" means the whole modulator in
-ngspice with both integrators from their merged extracted layouts and the other blocks from
-their schematics, and "model" means the real-number model with parameters from block runs of the same
+tt. Every figure is from the CI run of a clean clone of commit 859ada3 (`signoff run` of
+signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, each SIGNOFF PASS), which the
+README's results table gives in full. The rows marked fast and hot and the power-up rows run at
+the points that their conditions give. In the From column, "extracted integ1" means the whole
+modulator in ngspice with both integrators from their merged extracted layouts and the other
+blocks from their schematics, and "model" means the real-number model with parameters from block runs of the same
 netlists at the same corner. The noise figures are estimates from .noise and kT/C, because
 ngspice has no periodic noise analysis.
 
@@ -206,16 +206,16 @@ ngspice has no periodic noise analysis.
      - From
    * - SNDR, OSR 128 (sndr_osr128)
      - -6 dBFS sine, 65536 cycles
-     - 88.15
-     - 88.15
-     - 88.89
+     - 88.54
+     - 88.71
+     - 89.54
      - >= 86 dB
      - model
    * - SNDR, OSR 32 (sndr_osr32)
      - -6 dBFS sine, 65536 cycles
-     - 65.88
-     - 66.29
-     - 66.29
+     - 64.46
+     - 64.46
+     - 66.39
      - >= 64 dB
      - model
    * - DC error (dc_mean)
@@ -227,15 +227,15 @@ ngspice has no periodic noise analysis.
      - extracted integ1
    * - Sine tracking error (sine_track)
      - OSR 32, 288 cycles
-     - 0.01239
-     - 0.01239
-     - 0.03899
+     - 0.02032
+     - 0.02257
+     - 0.02801
      - <= 0.1 % FS
      - extracted integ1
    * - Supply power (power)
      - tt, 1.8 V, 27 C
      -
-     - 2.101
+     - 2.108
      -
      - <= 2.8 mW
      - extracted integ1
@@ -248,16 +248,44 @@ ngspice has no periodic noise analysis.
      - extracted integ1
    * - OTA1 common mode 2 us after pd falls (ota1_cm_wake)
      - worse of two releases
-     - 1.18
-     - 1.18
-     - 10.39
+     - 1.955
+     - 1.955
+     - 10.29
      - <= 20 mV
      - extracted integ1
    * - OTA2 common mode 2 us after pd falls (ota2_cm_wake)
      - worse of two releases
-     - 4.824
-     - 7.72
-     - 9.873
+     - 5.435
+     - 7.538
+     - 9.996
+     - <= 20 mV
+     - extracted integ1
+   * - OTA1 common mode 2 us after pd falls, fast and hot (ota1_cm_wake_fast_hot)
+     - ff, 85 C, 1.62 and 1.98 V, worse of two releases
+     - 3.798
+     -
+     - 6.822
+     - <= 20 mV
+     - extracted integ1
+   * - OTA2 common mode 2 us after pd falls, fast and hot (ota2_cm_wake_fast_hot)
+     - ff, 85 C, 1.62 and 1.98 V, worse of two releases
+     - 5.245
+     -
+     - 7.808
+     - <= 20 mV
+     - extracted integ1
+   * - OTA1 common mode 2 us after the first release (ota1_cm_powerup)
+     - pd released 1 us after a 100 ns power-up, ff, 1.62 V, 85 C
+     -
+     -
+     - 9.355
+     - <= 20 mV
+     - extracted integ1
+   * - OTA2 common mode 2 us after the first release (ota2_cm_powerup)
+     - pd released 1 us after a 100 ns power-up, ff, 1.62 V, 85 C
+     -
+     -
+     - 3.595
      - <= 20 mV
      - extracted integ1
    * - Comparator offset, sigma (comparator_offset)
@@ -270,7 +298,7 @@ ngspice has no periodic noise analysis.
    * - First OTA offset, sigma (ota1_offset)
      - 30 mismatch samples, tt
      -
-     - 0.4408
+     - 0.5133
      -
      - <= 2 mV
      - schematic OTA1 core
@@ -284,35 +312,35 @@ ngspice has no periodic noise analysis.
    * - First OTA noise, OSR 32 (ota1_noise_osr32)
      - estimate from .noise and kT/C
      - 89.91
-     - 96.36
+     - 96.31
      - 101.7
      - <= 120 % of 4kT/Cs1
      - schematic OTA1 core
    * - First integrator gain (integrator1_gain)
      -
-     - 0.4988
+     - 0.4989
      - 0.4991
      - 0.4993
      - 0.475 to 0.525
      - extracted integ1
    * - DAC to input gain ratio (integrator1_dac_ratio)
      -
-     - 0.999
+     - 0.9993
      - 0.9995
      - 0.9998
      - 0.996 to 1.004
      - extracted integ1
    * - Resonator g, OSR 32 (resonator_osr32)
      -
-     - 0.002336
-     - 0.002647
-     - 0.003007
+     - 0.002655
+     - 0.002795
+     - 0.002795
      - 0.0022 to 0.0034
      - extracted integ1
    * - Model against transistors, DC (model_agreement)
      - quarter scale
      - 0
-     - 0.0121
+     - 0.0182
      - 0.0242
      - <= 0.5 % FS
      - model against extracted integ1
@@ -334,7 +362,7 @@ ngspice has no periodic noise analysis.
 With kT/C and without quantization noise, the noise estimate puts the thermal floor 91.9 dB below
 a -6 dBFS tone at OSR 128 and 86.0 dB at OSR 32 at tt (91.1 and 85.1 dB at ss_hot), from the
 schematic OTA core. This floor is why the stretch SNDR of 92 dB at OSR 128 is missed: the model
-reaches 88.2 to 88.9 dB over the corners.
+reaches 88.5 to 89.5 dB over the corners.
 
 Curves
 ------
@@ -450,23 +478,23 @@ overshoot rows on the extracted netlist.
 Open items
 ----------
 
-The electrical characteristics above are from the CI run of 4dbcd87. The planted faults in a
+The electrical characteristics above are from the CI run of 859ada3. The planted faults in a
 circuit, in the model's parameters, in the layout and in the logic are caught. These items stay
 open:
 
-- The stretch SNDR of 92 dB at OSR 128 is missed (88.2 to 88.9 dB from the model in CI on
-  4dbcd87), because the first integrator's thermal noise floor is 91.9 dB below the tone at tt.
-- The OSR 32 SNDR has 1.9 dB of margin at its worst corner (65.88 dB at ss_hot against 64 dB,
-  CI on 4dbcd87).
+- The stretch SNDR of 92 dB at OSR 128 is missed (88.5 to 89.5 dB from the model in CI on
+  859ada3), because the first integrator's thermal noise floor is 91.9 dB below the tone at tt.
+- The OSR 32 SNDR has 0.46 dB of margin at its worst corner (64.46 dB at tt against 64 dB, CI on
+  859ada3). It is one draw of the model's noise: the same tt parameters read 64.46 to 65.68 dB
+  over seeds 1 to 6, and those of 86cfc29 65.19 to 66.34 dB.
 - The schematics hold 666 MOS devices against the plan's budget of 500, most of them in the kit
   cells of the phase generator.
-- The running fit of the OSR 128 resonator on the quarter-scale DC record reads -5.10e-5 at
-  ff_cold (-3.7e-6 to +1.1e-5 at tt and ss_cold, -4.5e-5 at ss_hot) against the project's
-  +-5e-5, with a standard error of 1.1e-4 at ff_cold; the forced-code fit of the same netlists
-  reads within 1e-5 at every corner. A share of the previous DAC level left on Cs1 is the
-  term found (doc/design_notes.rst, "Previous DAC level read as a resonator").
+- The running fit of the OSR 128 resonator on the quarter-scale DC record meets the project's
+  +-5e-5 in CI on 859ada3 (-3.4e-5 at ss_hot the largest), but it is one draw with a standard
+  error of 1.6e-4 at ff_cold, where it read -5.10e-5 in CI on 4dbcd87. The forced-code fit of
+  the same netlists reads within 1e-5 at every corner (doc/design_notes.rst, "Previous DAC level
+  read as a resonator").
 - The long transistor record runs on schematics only.
-- A clean CI run took 41.9 minutes on 8 cores and 258.5 CPU minutes on 4dbcd87 (37.6 and 243.0
-  on 5ade609, the same design), against the 30 minutes and 200 CPU minutes that CI aims at, and
-  the 288-cycle modulator run 629.9 to 785.6 CPU s (ff_cold the costliest) against 600 s, with
-  up to nine runs sharing the cores.
+- A clean CI run took 34.8 minutes on 8 cores and 223.6 CPU minutes on 859ada3, against the 30
+  minutes and 200 CPU minutes that CI aims at, and the 288-cycle modulator run 638.5 to 721.3
+  CPU s (tt the costliest) against 600 s, with up to nine runs sharing the cores.

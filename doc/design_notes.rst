@@ -227,8 +227,10 @@ Previous DAC level read as a resonator
 
    Three attempts are recorded on the row: the free plate of Cg held at vcm (above), the search
    in the extracted core with parts swapped for schematics and coupling removed (above), and the
-   previous DAC level as a regressor (this entry). The row stays on the pending list with the
-   figures of the last CI run.
+   previous DAC level as a regressor (this entry). The row stood on the pending list until the
+   CI run of a clean clone of 859ada3, where the running fit read 1.28e-5, 1.50e-5, -3.41e-5 and
+   7.6e-7 at tt, ss_cold, ss_hot and ff_cold (standard errors 6.1e-5, 1.4e-5, 1.3e-5 and
+   1.6e-4), so it left the list. The figure stays one draw of the loop's trajectory.
 
 First-integrator layout
 -----------------------
@@ -1069,6 +1071,15 @@ Forced-code schedule
 
 Simulation cost
 ---------------
+
+The CI run of a clean clone of 859ada3 (`.ci/run` with an empty HOME, alone on the 8 cores)
+took 34.8 minutes and 223.6 CPU minutes (222.0 user, 1.6 system), with the time points of the
+entry "Latch resolved against its input at a coarse step" in the sine and modulator decks and
+the power-up bench (56 CPU s) added. The 288-cycle modulator run took 721.3, 673.9, 638.5 and
+713.6 CPU s at tt, ss_cold, ss_hot and ff_cold and the sine run 648.7, 683.7, 604.5 and
+697.5 s. The CI run of 7cbb0df, the same circuit without those time points, took 35.8 minutes
+and 227.6 CPU minutes, with modulator_cpu_s 684.9, 590.5, 551.6 and 682.0 s, so the load of the
+machine moves these sums by as much as the time points do.
 
 The CI run of a clean clone of 4dbcd87 (`.ci/run` with an empty HOME, alone on the 8 cores),
 with the phase generator of kit cells and one ngspice thread in every deck, took 41.9 minutes

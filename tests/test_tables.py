@@ -59,9 +59,11 @@ def test_table_marks_a_row_without_figures(tmp_path):
 
 def test_table_names_the_extracted_integrator_in_modulator_rows(tmp_path):
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\nsine_track,tt,0.02,% FS,schematic\nphase_gap_min,tt,1.7,ns,schematic\n")
+    values.write_text("row,where,value,unit,netlist\nsine_track,tt,0.02,% FS,schematic\nphase_gap_min,tt,1.7,ns,schematic\n"
+                      "ota1_cm_powerup,ff_cold temp=85 vdd=1.62,9.4,mV,schematic\n")
     lines = results_table.table([("sdm", values)])
     assert next(line for line in lines if line.startswith("| sine_track |")).endswith("| extracted integ1 and integ2, other blocks schematic |")
+    assert next(line for line in lines if line.startswith("| ota1_cm_powerup |")).endswith("| extracted integ1 and integ2, other blocks schematic |")
     assert next(line for line in lines if line.startswith("| phase_gap_min |")).endswith("| schematic |")
 
 

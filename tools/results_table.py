@@ -13,7 +13,7 @@ CONFIGS = {"sdm": ("sdm.limits.toml", "sdm.toml"), "integ1": ("integ1.limits.tom
 
 # Benches whose decks hold both drawn integrators. signoff's values.csv calls a modulator run
 # "schematic" while any listed block is, so the table says which parts were extracted.
-EXTRACTED_BENCHES = {"settle", "wake", "sine", "modulator"}
+EXTRACTED_BENCHES = {"settle", "wake", "powerup", "sine", "modulator"}
 CORE_COPY_BENCHES = {"stability", "noise", "ota_offset"}
 
 

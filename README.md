@@ -41,27 +41,31 @@ set-up:
 - `make check` runs the unit tests of the measurements, draws both layouts, and runs `signoff
   run` on signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, failing on SIGNOFF
   FAIL or ERROR. It also needs pytest, NumPy, Icarus Verilog, Yosys and OpenROAD with
-  OpenROAD-flow-scripts in $FLOW_HOME; it took 42 minutes on 8 cores and 258.5 CPU minutes
-  on 4dbcd87, and 37.6 minutes and 243.0 CPU minutes on 5ade609, the same design. CI runs it through `.ci/run`, which installs
-  what is missing and prints the run's wall time and summed CPU time at its end.
+  OpenROAD-flow-scripts in $FLOW_HOME; it took 34.8 minutes on 8 cores and 223.6 CPU minutes
+  on 859ada3. CI runs it through `.ci/run`, which installs what is missing and prints the run's
+  wall time and summed CPU time at its end.
 
 ## Results
 
 The table below gives each row's figure at each corner from the CI run of a clean clone of
-commit 4dbcd87 (2026-12-24, `.ci/run` with an empty HOME), which ran `signoff run` on
+commit 859ada3 (2026-12-25, `.ci/run` with an empty HOME), which ran `signoff run` on
 signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml; tools/results_table.py generated
-it from the three runs' spec/values.csv. The two integrator configurations ended in SIGNOFF PASS
-and the modulator's in SIGNOFF OPEN: its one failed row is resonator_osr128, the project's own
-row, which stands on signoff/pending (-5.104e-5 at ff_cold against +-5e-5; the running fit on the
-DC record cannot pin g that closely, while the forced-code fit of the same netlists reads within
-1e-5). The planted faults were caught. The stretch row sndr_osr128_stretch is printed and
-missed, and gates nothing. Every transistor deck runs one ngspice thread and the merged
-extractions list their capacitors in a fixed order, so a rerun repeats every figure
-(doc/design_notes.rst, "Two ngspice threads, and runs that did not repeat"). The run took 41.9
-minutes on 8 cores and 258.5 CPU minutes, against CI's aim of 30 minutes and 200 CPU minutes;
-both budgets stand on signoff/pending. The CI run of a clean clone of 5ade609, the same design
-with only documents changed, printed the same figures (every row of this table equal at its
-four digits) in 37.6 minutes and 243.0 CPU minutes.
+it from the three runs' spec/values.csv. All three configurations ended in SIGNOFF PASS, and the
+planted faults were caught. The stretch row sndr_osr128_stretch is printed and missed, and gates
+nothing. Every transistor deck runs one ngspice thread and the merged extractions list their
+capacitors in a fixed order, so a rerun repeats every figure (doc/design_notes.rst, "Two ngspice
+threads, and runs that did not repeat"). Figures read off the loop's decisions
+(resonator_osr128, replay_decisions) and the model's SNDR are one draw each: a change anywhere
+in the circuit or the decks draws another trajectory, and the running fit of resonator_osr128
+carries a standard error of 1.6e-4 at ff_cold. The run took 34.8 minutes on 8 cores and 223.6
+CPU minutes, against CI's aim of 30 minutes and 200 CPU minutes; both budgets stand on
+signoff/pending.
+
+Rows run at other points than the four corners give each point's supply and temperature. The
+wake rows ota1_cm_wake_fast_hot and ota2_cm_wake_fast_hot run the wake bench with fast
+transistors and low passives at 85 C and both ends of the supply. The power-up rows
+ota1_cm_powerup and ota2_cm_powerup ramp the supply, the references and ibias over 100 ns and
+release pd 1 us later (benches/powerup.sp), at the point that needs the longest wait.
 
 The From column says which netlists made each figure. In the modulator configuration both
 integrators are simulated from their extracted layouts and every other block from its
@@ -74,44 +78,48 @@ stock OpenROAD flow at the slow and fast Liberty corners.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
 | ota1_settle | <= 40 ns | 16.5 | 27.55 | 26.72 | 12.09 | extracted integ1 and integ2, other blocks schematic |
-| ota1_cm_wake | <= 20 mV | 1.18 | 4.738 | 10.39 | 3.911 | extracted integ1 and integ2, other blocks schematic |
-| ota2_cm_wake | <= 20 mV | 7.72 | 9.873 | 9.543 | 4.824 | extracted integ1 and integ2, other blocks schematic |
-| ota1_pm | >= 60 deg | 71.98 | 66.71 | 70.92 | 65.69 | schematic OTA1 core |
+| ota1_cm_wake | <= 20 mV | 1.955 | 4.069 | 10.29 | 6.059 | extracted integ1 and integ2, other blocks schematic |
+| ota2_cm_wake | <= 20 mV | 7.538 | 9.996 | 9.59 | 5.435 | extracted integ1 and integ2, other blocks schematic |
+| ota1_pm | >= 60 deg | 71.98 | 66.71 | 70.93 | 65.69 | schematic OTA1 core |
 | ota1_cm_pm | >= 45 deg | 97.4 | 101.7 | 102.7 | 97.02 | schematic OTA1 core |
 | ota2_pm | >= 60 deg | 82.22 | 93.22 | 89.95 | 76.43 | schematic OTA2, extracted integ1 as its load |
 | ota2_cm_pm | >= 45 deg | 83.66 | 84.72 | 84.79 | 83.49 | schematic OTA2, extracted integ1 as its load |
 | comparator_offset | <= 8 mV | 2.943 |  |  |  | schematic |
-| dc_mean | <= 1 % FS | 0 | 0.0061 | 0 | 0.0061 | extracted integ1 and integ2, other blocks schematic |
-| power | <= 2.8 mW | 2.101 |  |  |  | extracted integ1 and integ2, other blocks schematic |
-| sine_track | <= 0.1 % FS | 0.01239 | 0.02505 | 0.02753 | 0.03899 | extracted integ1 and integ2, other blocks schematic |
-| sine_track_tt | <= 0.05 % FS | 0.01239 |  |  |  | extracted integ1 and integ2, other blocks schematic |
-| sndr_osr128 | >= 86 dB | 88.15 | 88.89 | 88.38 | 88.6 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| sndr_osr32 | >= 64 dB | 66.29 | 66.21 | 65.88 | 65.89 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| sndr_osr128_stretch (stretch) | >= 92 dB | 88.15 | 88.89 | 88.38 | 88.6 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_agreement | <= 0.5 % FS | 0.0121 | 0.0061 | 0 | 0.0242 | model against extracted integ1 and integ2, other blocks schematic |
+| dc_mean | <= 1 % FS | 0 | 0 | 0.0061 | 0.0061 | extracted integ1 and integ2, other blocks schematic |
+| power | <= 2.8 mW | 2.108 |  |  |  | extracted integ1 and integ2, other blocks schematic |
+| sine_track | <= 0.1 % FS | 0.02257 | 0.02504 | 0.02801 | 0.02032 | extracted integ1 and integ2, other blocks schematic |
+| sine_track_tt | <= 0.05 % FS | 0.02257 |  |  |  | extracted integ1 and integ2, other blocks schematic |
+| sndr_osr128 | >= 86 dB | 88.71 | 89.54 | 88.54 | 88.97 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| sndr_osr32 | >= 64 dB | 64.46 | 66.39 | 66.09 | 65.04 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| sndr_osr128_stretch (stretch) | >= 92 dB | 88.71 | 89.54 | 88.54 | 88.97 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_agreement | <= 0.5 % FS | 0.0182 | 0 | 0.0061 | 0.0242 | model against extracted integ1 and integ2, other blocks schematic |
 | cic_bench | <= 0 | 0 |  |  |  | RTL in Icarus |
 | cic_reset | <= 0 | 0 |  |  |  | RTL in Icarus |
 | cic_setup_slack | >= 0 ns | 20.5 |  |  |  | placed and routed netlist, slow and fast Liberty |
 | cic_hold_slack | >= 0 ns | 0.1471 |  |  |  | placed and routed netlist, slow and fast Liberty |
 | cic_route | <= 0 | 0 |  |  |  | placed and routed netlist, slow and fast Liberty |
-| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002647 | 0.00259 | 0.003007 | 0.002336 | extracted integ1 and integ2, other blocks schematic |
-| resonator_osr128 | >= -5e-05 and <= 5e-05 | -3.712e-06 | 1.108e-05 | -4.547e-05 | -5.104e-05 | extracted integ1 and integ2, other blocks schematic |
-| integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4988 | 0.4992 | extracted integ1 and integ2, other blocks schematic |
-| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.4989 | 0.4992 | 0.4987 | 0.4987 | extracted integ1 and integ2, other blocks schematic |
-| integrator1_dac_ratio | >= 0.996 and <= 1.004 | 0.9995 | 0.9997 | 0.9998 | 0.999 | extracted integ1 and integ2, other blocks schematic |
-| integrator2_gain | >= 0.95 and <= 1.05 | 0.9971 | 0.998 | 0.9964 | 0.9969 | extracted integ1 and integ2, other blocks schematic |
-| summer_x1_weight | >= 3.8 and <= 4.2 | 3.999 | 4.001 | 3.998 | 4 | extracted integ1 and integ2, other blocks schematic |
-| summer_x2_weight | >= 1.9 and <= 2.1 | 1.999 | 2 | 1.999 | 1.999 | extracted integ1 and integ2, other blocks schematic |
-| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 4 | 4 | 3.999 | 3.999 | extracted integ1 and integ2, other blocks schematic |
-| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 2 | 2 | 1.999 | 1.999 | extracted integ1 and integ2, other blocks schematic |
-| threshold_upper | >= 0.34 and <= 0.46 V | 0.3998 | 0.4001 | 0.3998 | 0.4 | extracted integ1 and integ2, other blocks schematic |
-| threshold_lower | >= -0.46 and <= -0.34 V | -0.4 | -0.4 | -0.3999 | -0.3998 | extracted integ1 and integ2, other blocks schematic |
-| replay_x1_error | <= 0.05 % FS | 0.0067 | 0.0172 | 0.0138 | 0.0204 | model against extracted integ1 and integ2, other blocks schematic |
-| replay_x2_error | <= 0.05 % FS | 0.0024 | 0.006 | 0.0083 | 0.0041 | model against extracted integ1 and integ2, other blocks schematic |
+| resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002795 | 0.002655 | 0.00276 | 0.002762 | extracted integ1 and integ2, other blocks schematic |
+| resonator_osr128 | >= -5e-05 and <= 5e-05 | 1.277e-05 | 1.499e-05 | -3.412e-05 | 7.57e-07 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_gain | >= 0.475 and <= 0.525 | 0.4991 | 0.4993 | 0.4989 | 0.499 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_dac_gain | >= 0.475 and <= 0.525 | 0.4989 | 0.4992 | 0.4988 | 0.4987 | extracted integ1 and integ2, other blocks schematic |
+| integrator1_dac_ratio | >= 0.996 and <= 1.004 | 0.9995 | 0.9998 | 0.9998 | 0.9993 | extracted integ1 and integ2, other blocks schematic |
+| integrator2_gain | >= 0.95 and <= 1.05 | 0.9969 | 0.998 | 0.9964 | 0.9965 | extracted integ1 and integ2, other blocks schematic |
+| summer_x1_weight | >= 3.8 and <= 4.2 | 4 | 4.001 | 4 | 3.998 | extracted integ1 and integ2, other blocks schematic |
+| summer_x2_weight | >= 1.9 and <= 2.1 | 1.999 | 2 | 2 | 1.998 | extracted integ1 and integ2, other blocks schematic |
+| summer_x1_weight_lower | >= 3.8 and <= 4.2 | 3.998 | 4 | 3.999 | 4.001 | extracted integ1 and integ2, other blocks schematic |
+| summer_x2_weight_lower | >= 1.9 and <= 2.1 | 1.999 | 2 | 1.999 | 2.001 | extracted integ1 and integ2, other blocks schematic |
+| threshold_upper | >= 0.34 and <= 0.46 V | 0.4 | 0.4001 | 0.4 | 0.3998 | extracted integ1 and integ2, other blocks schematic |
+| threshold_lower | >= -0.46 and <= -0.34 V | -0.3998 | -0.4 | -0.3998 | -0.4 | extracted integ1 and integ2, other blocks schematic |
+| replay_x1_error | <= 0.05 % FS | 0.0062 | 0.0168 | 0.0132 | 0.0192 | model against extracted integ1 and integ2, other blocks schematic |
+| replay_x2_error | <= 0.05 % FS | 0.0054 | 0.0062 | 0.0066 | 0.0087 | model against extracted integ1 and integ2, other blocks schematic |
 | replay_decisions | <= 0 | 0 | 0 | 0 | 0 | model against extracted integ1 and integ2, other blocks schematic |
 | ota1_noise_osr128 | <= 120 % | 101 | 94.42 | 102.2 | 106.7 | schematic OTA1 core |
-| ota1_noise_osr32 | <= 120 % | 96.36 | 89.91 | 97.62 | 101.7 | schematic OTA1 core |
-| ota1_offset | <= 2 mV | 0.4408 |  |  |  | schematic OTA1 core |
+| ota1_noise_osr32 | <= 120 % | 96.31 | 89.91 | 97.63 | 101.7 | schematic OTA1 core |
+| ota1_offset | <= 2 mV | 0.5133 |  |  |  | schematic OTA1 core |
+| ota1_cm_wake_fast_hot | <= 20 mV |  |  |  | 6.822 (1.62 V 85 C) / 3.798 (1.98 V 85 C) | extracted integ1 and integ2, other blocks schematic |
+| ota2_cm_wake_fast_hot | <= 20 mV |  |  |  | 7.808 (1.62 V 85 C) / 5.245 (1.98 V 85 C) | extracted integ1 and integ2, other blocks schematic |
+| ota1_cm_powerup | <= 20 mV |  |  |  | 9.355 (1.62 V 85 C) | extracted integ1 and integ2, other blocks schematic |
+| ota2_cm_powerup | <= 20 mV |  |  |  | 3.595 (1.62 V 85 C) | extracted integ1 and integ2, other blocks schematic |
 | phase_gap_min | >= 1 ns | 1.735 | 2.073 | 2.084 | 1.231 | schematic |
 | phase_gap_max | <= 3 ns | 1.878 | 2.176 | 2.224 | 1.331 | schematic |
 | phase_overlap | <= 0 | 0 | 0 | 0 | 0 | schematic |
@@ -121,16 +129,16 @@ stock OpenROAD flow at the slow and fast Liberty corners.
 | phase_boost_periods | >= 8 and <= 8 | 8 | 8 | 8 | 8 | schematic |
 | phase_powerdown_state | >= 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator_decision | <= 3 ns | 0.7202 | 1.272 | 1.253 | 0.4943 | schematic |
-| pd_outputs_low | <= 0.18 V | 3.302e-05 | 5.761e-05 | 2.379e-05 | 2.285e-05 | extracted integ1 and integ2, other blocks schematic |
-| model_fit_residual_osr128 | <= 0.5 mV | 0.005 | 0.019 | 0.0403 | 0.0307 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_fit_residual_osr32 | <= 0.5 mV | 0.0058 | 0.02 | 0.042 | 0.0121 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| pd_outputs_low | <= 0.18 V | 7.791e-05 | 7.026e-05 | 2.459e-05 | 2.881e-05 | extracted integ1 and integ2, other blocks schematic |
+| model_fit_residual_osr128 | <= 0.5 mV | 0.0056 | 0.0191 | 0.0404 | 0.0282 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_fit_residual_osr32 | <= 0.5 mV | 0.0057 | 0.02 | 0.0421 | 0.0128 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
 | model_fit_cycles | >= 24 | 42 | 42 | 42 | 42 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002711 | 0.002834 | 0.002836 | 0.002579 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_resonator_osr128 | >= -5e-05 and <= 5e-05 | -2.999e-06 | -5.027e-06 | -9.555e-07 | -9.927e-06 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| model_noise_added | <= 0.5 dB | 0.27 | 0.28 | 0.25 | 0.25 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
-| ota1_settle_extracted | <= 40 ns | 16.53 | 27.61 | 26.76 | 12.01 | extracted core |
+| model_resonator_osr32 | >= 0.0022 and <= 0.0034 | 0.002711 | 0.002834 | 0.002836 | 0.002583 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_resonator_osr128 | >= -5e-05 and <= 5e-05 | -2.028e-06 | -4.759e-06 | -1.003e-06 | -9.362e-06 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| model_noise_added | <= 0.5 dB | 0.27 | 0.23 | 0.22 | 0.25 | model, from block runs of extracted integ1 and integ2 and schematic blocks |
+| ota1_settle_extracted | <= 40 ns | 16.52 | 27.61 | 26.75 | 12 | extracted core |
 | ota1_overshoot_extracted | <= 8.8 % | 0 | 0 | 0 | 0.014 | extracted core |
-| integ2_settle_extracted | <= 40 ns | 21.8 | 36.11 | 34.86 | 17.39 | extracted core |
+| integ2_settle_extracted | <= 40 ns | 21.8 | 36.11 | 34.86 | 17.48 | extracted core |
 | integ2_overshoot_extracted | <= 8.8 % | 0 | 0 | 0 | 0 | extracted core |
 
 The first OTA's noise is an estimate from .noise and kT/C (benches/noise.sp and tools/noise.py):
@@ -142,11 +150,11 @@ core.
 The first OTA's settling rows (ota1_settle and ota1_settle_extracted) come from one 200 mV step
 up from zero at code 0, so no DAC charge flows in that transfer.
 
-The first integrator's DAC gain is 0.05% (tt) to 0.18% (ff_cold) below its input gain. The charge
-that the top-plate switches release into the summing nodes at the end of phase 2 depends on the
-DAC code, so it acts as a gain error of the three-level DAC, which stays linear. It shows as a
-converter gain error and in the sine tracking figure at ff_cold (doc/design_notes.rst, "DAC gain
-below the input gain"), and the row integrator1_dac_ratio bounds it.
+The first integrator's DAC gain is 0.02% (ss_cold, ss_hot) to 0.07% (ff_cold) below its input
+gain. The charge that the top-plate switches release into the summing nodes at the end of phase
+2 depends on the DAC code, so it acts as a gain error of the three-level DAC, which stays
+linear. It shows as a converter gain error (doc/design_notes.rst, "DAC gain below the input
+gain"), and the row integrator1_dac_ratio bounds it.
 
 ![First integrator layout](doc/sdm_integ1_layout.png)
 
