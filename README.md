@@ -35,9 +35,10 @@ set-up:
   in the OSR 128 mode (`modulator`) and a -6 dBFS sine in the OSR 32 mode (`sine`), each with
   its model block runs. It prints every figure and row verdict of the two benches; it is not a
   sign-off. It needs ngspice, Magic, Netgen, the klayout Python module, the kit under $PDK_ROOT
-  and `signoff`, and two free cores. On a fresh clone of 89ed9fd with an empty HOME the whole of `make sim`
-  took 9 minutes 53 s on an otherwise idle machine (modulator_cpu_s 561.3 and sine_cpu_s 569.6);
-  in CI on 4dbcd87, with other runs beside them, the two took 1041 and 1046 s.
+  and `signoff`, and two free cores. On a fresh clone of 46b2fc2 with an empty HOME the whole
+  of `make sim` took 10 minutes 58 s on an otherwise idle machine (modulator_cpu_s 637.9 and
+  sine_cpu_s 633.1, every row met, each figure equal to CI's at tt); in CI on 859ada3, with
+  other runs beside them, the two read 721.3 and 648.7 CPU s.
 - `make check` runs the unit tests of the measurements, draws both layouts, and runs `signoff
   run` on signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, failing on SIGNOFF
   FAIL or ERROR. It also needs pytest, NumPy, Icarus Verilog, Yosys and OpenROAD with
