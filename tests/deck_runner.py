@@ -20,3 +20,18 @@ def run_deck(folder, bench, modulator, stop, planned_stop):
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done.returncode, figures, done.stdout[-2000:] + done.stderr[-2000:]
+
+
+def stand_in(up, dn, common1, common2, x2_name="x2p"):
+    """A modulator of source outputs: up and dn as given, each OTA 0.2 V apart around vcm plus the
+    PWL text that common1 or common2 gives for an offset of +0.1 or -0.1 V."""
+    return "\n".join([
+        ".subckt sdm_modulator inp inn vrefp vrefn vcm ibias clk pd osr32 up dn vdd vss",
+        f"vup up vss {up}",
+        f"vdn dn vss {dn}",
+        f"vx1p x1p vcm {common1(0.1)}",
+        f"vx1n x1n vcm {common1(-0.1)}",
+        f"vx2p {x2_name} vcm {common2(0.1)}",
+        f"vx2n x2n vcm {common2(-0.1)}",
+        ".ends sdm_modulator",
+    ])

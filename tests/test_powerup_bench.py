@@ -2,6 +2,7 @@
 
 import pytest
 
+import deck_runner
 from deck_runner import run_deck
 
 
@@ -14,16 +15,8 @@ def error(at_read, elsewhere, offset):
 
 def stand_in(cm1, cm2, x2_name="x2p"):
     """A modulator whose OTA outputs are sources 0.2 V apart around vcm plus a common-mode error."""
-    return "\n".join([
-        ".subckt sdm_modulator inp inn vrefp vrefn vcm ibias clk pd osr32 up dn vdd vss",
-        "vup up vss 0",
-        "vdn dn vss 0",
-        f"vx1p x1p vcm {error(*cm1, 0.1)}",
-        f"vx1n x1n vcm {error(*cm1, -0.1)}",
-        f"vx2p {x2_name} vcm {error(*cm2, 0.1)}",
-        f"vx2n x2n vcm {error(*cm2, -0.1)}",
-        ".ends sdm_modulator",
-    ])
+    return deck_runner.stand_in("0", "0", lambda offset: error(*cm1, offset),
+                                lambda offset: error(*cm2, offset), x2_name)
 
 
 def run_powerup(folder, modulator, stop="3.2u"):

@@ -2,6 +2,7 @@
 
 import pytest
 
+import deck_runner
 from deck_runner import run_deck
 
 
@@ -26,16 +27,8 @@ def steps(first, second, offset):
 
 def stand_in(up, dn, cm1, cm2, x2_name="x2p"):
     """A modulator whose outputs and OTA outputs are sources, 0.2 V apart around vcm plus cm error."""
-    return "\n".join([
-        ".subckt sdm_modulator inp inn vrefp vrefn vcm ibias clk pd osr32 up dn vdd vss",
-        f"vup up vss {pulses(up)}",
-        f"vdn dn vss {pulses(dn)}",
-        f"vx1p x1p vcm {steps(*cm1, 0.1)}",
-        f"vx1n x1n vcm {steps(*cm1, -0.1)}",
-        f"vx2p {x2_name} vcm {steps(*cm2, 0.1)}",
-        f"vx2n x2n vcm {steps(*cm2, -0.1)}",
-        ".ends sdm_modulator",
-    ])
+    return deck_runner.stand_in(pulses(up), pulses(dn), lambda offset: steps(*cm1, offset),
+                                lambda offset: steps(*cm2, offset), x2_name)
 
 
 def run_wake(folder, modulator, stop="16.1u"):
