@@ -9,9 +9,13 @@ ROOT = Path(__file__).resolve().parents[1]
 INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
-def run_deck(folder, bench, modulator, stop, planned_stop):
-    """Run benches/BENCH.sp with the stand-in and a stop time; return the exit code and the printed figures."""
+def run_deck(folder, bench, modulator, stop, planned_stop, edits=()):
+    """Run benches/BENCH.sp with the stand-in, a stop time and (old, new) line edits; return the exit code
+    and the printed figures."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    for old, new in edits:
+        assert old in deck, old
+        deck = deck.replace(old, new, 1)
     deck = deck.replace(".include cells/sdm_modulator.spice", ".param vdd=1.8\n" + modulator, 1)
     deck = deck.replace(f".tran 0.5n {planned_stop}", f".tran 0.5n {stop}", 1)
     (folder / f"{bench}.sp").write_text(deck)
@@ -24,9 +28,11 @@ def run_deck(folder, bench, modulator, stop, planned_stop):
 
 def stand_in(up, dn, common1, common2, x2_name="x2p"):
     """A modulator of source outputs: up and dn as given, each OTA 0.2 V apart around vcm plus the
-    PWL text that common1 or common2 gives for an offset of +0.1 or -0.1 V."""
+    PWL text that common1 or common2 gives for an offset of +0.1 or -0.1 V; a resistor stands for the
+    bias diode on ibias."""
     return "\n".join([
         ".subckt sdm_modulator inp inn vrefp vrefn vcm ibias clk pd osr32 up dn vdd vss",
+        "rib ibias vss 60k",
         f"vup up vss {up}",
         f"vdn dn vss {dn}",
         f"vx1p x1p vcm {common1(0.1)}",

@@ -1,26 +1,33 @@
 """The power-up bench's measures, run on a stand-in modulator of known outputs."""
 
+import re
+
 import pytest
 
 import deck_runner
-from deck_runner import run_deck
+from deck_runner import ROOT, run_deck
 
 
-def error(at_read, elsewhere, offset):
-    """PWL text of offset plus an error that reads at_read from 3.0 to 3.2 us and elsewhere before."""
-    times = ["0", "2.99u", "3u", "3.2u"]
+def error(at_read, elsewhere, offset, read_from):
+    """PWL text of offset plus an error that reads at_read for 0.2 us from read_from (us) and elsewhere
+    before."""
+    times = ["0", f"{read_from - 0.01:.3f}u", f"{read_from:.3f}u", f"{read_from + 0.2:.3f}u"]
     levels = [offset + elsewhere, offset + elsewhere, offset + at_read, offset + at_read]
     return "pwl(" + " ".join(f"{time} {level:.6g}" for time, level in zip(times, levels)) + ")"
 
 
-def stand_in(cm1, cm2, x2_name="x2p"):
+def stand_in(cm1, cm2, read_from=3.0, x2_name="x2p"):
     """A modulator whose OTA outputs are sources 0.2 V apart around vcm plus a common-mode error."""
-    return deck_runner.stand_in("0", "0", lambda offset: error(*cm1, offset),
-                                lambda offset: error(*cm2, offset), x2_name)
+    return deck_runner.stand_in("0", "0", lambda offset: error(*cm1, offset, read_from),
+                                lambda offset: error(*cm2, offset, read_from), x2_name)
 
 
-def run_powerup(folder, modulator, stop="3.2u"):
-    return run_deck(folder, "powerup", modulator, stop, "3.2u")
+def run_powerup(folder, modulator, wait="1u", stop="{release + 2.05u}"):
+    """Run the bench with the given wait; the read falls 2 us after the release, at wait + 2.149 us."""
+    planned = re.search(r"(?m)^\.param wait = (\S+)$", (ROOT / "benches" / "powerup.sp").read_text())
+    assert planned, "the bench has no wait parameter"
+    return run_deck(folder, "powerup", modulator, stop, "{release + 2.05u}",
+                    edits=[(planned.group(0), f".param wait = {wait}")])
 
 
 @pytest.mark.parametrize("cm1, cm2, expected", [
@@ -33,6 +40,15 @@ def test_known_outputs_read_back(tmp_path, cm1, cm2, expected):
     assert code == 0, log
     assert figures["cm1_error_mv"] == pytest.approx(expected[0], abs=0.05)
     assert figures["cm2_error_mv"] == pytest.approx(expected[1], abs=0.05)
+
+
+def test_read_follows_the_wait(tmp_path):
+    print("running the power-up measures with a 1.5 us wait: the read moves to 3.649 us", flush=True)
+    code, figures, log = run_powerup(tmp_path, stand_in((7e-3, 30e-3), (-2e-3, -30e-3), read_from=3.5),
+                                     wait="1.5u")
+    assert code == 0, log
+    assert figures["cm1_error_mv"] == pytest.approx(7, abs=0.05)
+    assert figures["cm2_error_mv"] == pytest.approx(2, abs=0.05)
 
 
 def test_short_run_fails(tmp_path):
