@@ -5,7 +5,7 @@ Common mode of both OTAs after power-up and the first release
 * The wait must be a whole number of 100 ns clock periods.
 .include cells/sdm_modulator.spice
 
-.param wait = 1u
+.param wait = 1.5u
 .param release = {150n + wait}
 .csparam tread = {release + 2u - 1n}
 .csparam tstop = {release + 2.05u}

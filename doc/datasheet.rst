@@ -52,8 +52,8 @@ Ports
      - 10 MHz, 50% duty
    * - pd
      - digital in
-     - high powers down and resets the loop; after power-up, hold it high for at least 1 us
-       after the supply and ibias reach their levels
+     - high powers down and resets the loop; after power-up, hold it high for at least 1.5 us
+       after the supply and ibias reach their levels (with up to 2 pF on the ibias pin)
    * - osr32
      - digital in
      - high selects the OSR 32 mode; change it only while pd is high
@@ -98,11 +98,11 @@ phases frozen in phase 1 until the eighth rising clock edge, while the bias line
 first decision after that is a valid code, and the loop has settled by cycle 32. Hold osr32 at its
 new value before you release pd, because the resonator and the decimation ratio both follow it.
 
-After power-up, hold pd high for at least 1 us after the supply and ibias reach their levels,
-because the bias lines are charged by the ibias current alone. A release 0.4 us after a 100 ns
-power-up fails the wake rows. The wake-up figures below hold for a release from a settled
-power-down, and the power-up figures for a release 1 us after a 100 ns ramp of the supply,
-the references and ibias.
+After power-up, hold pd high for at least 1.5 us after the supply and ibias reach their levels
+(with up to 2 pF on the ibias pin), because the bias lines are charged by the ibias current alone.
+A release 0.4 us after a 100 ns power-up fails the wake rows. The wake-up figures below hold for a
+release from a settled power-down, and the power-up figures for a release 1.5 us after a 100 ns
+ramp of the supply, the references and ibias, with 2 pF on the ibias pin.
 
 The decimator counts edge 1 as the first rising edge that samples pd low. It ignores the codes of
 edges 1 to 32, latches osr32 at edge 32, integrates from edge 33, and raises valid for the first
@@ -275,14 +275,14 @@ ngspice has no periodic noise analysis.
      - <= 20 mV
      - extracted integ1
    * - OTA1 common mode 2 us after the first release (ota1_cm_powerup)
-     - pd released 1 us after a 100 ns power-up, ff, 1.62 V, 85 C
+     - pd released 1.5 us after a 100 ns power-up, 2 pF on ibias, ff, 85 C, 1.62 and 1.98 V
      -
      -
      - 9.355
      - <= 20 mV
      - extracted integ1
    * - OTA2 common mode 2 us after the first release (ota2_cm_powerup)
-     - pd released 1 us after a 100 ns power-up, ff, 1.62 V, 85 C
+     - pd released 1.5 us after a 100 ns power-up, 2 pF on ibias, ff, 85 C, 1.62 and 1.98 V
      -
      -
      - 3.595

@@ -541,13 +541,35 @@ Wait after power-up
    3.0   8.1     9.9      9.6     5.5
    ====  ======  =======  ======  =======  ===============
 
-   The documents ask for 1 us. With that wait the four crossings of tools/crossings.py read 8.5
-   (ss_hot_rclow), 12.5 (ff_hot_rchigh), 5.4 (ss_cold_rclow) and 14.5 mV (ff_cold_rchigh). The
-   rows ota1_cm_powerup and ota2_cm_powerup hold the 1 us wait at ff, 1.62 V and 85 C, which
-   needs it most. The same copies on the design before commit 60dfee8 read 18.4 and 12.5 mV at
+   The documents then asked for 1 us. With that wait the four crossings of tools/crossings.py
+   read 8.5 (ss_hot_rclow), 12.5 (ff_hot_rchigh), 5.4 (ss_cold_rclow) and 14.5 mV
+   (ff_cold_rchigh). The same copies on the design before commit 60dfee8 read 18.4 and 12.5 mV at
    ss_hot and 10.0 and 12.2 mV at ff, 1.62 V and 85 C for waits of 0.8 and 1 us, so the new
    transfer gates did not shorten the wait, and at ff, 1.62 V and 85 C a 0.8 us wait no longer
    holds.
+
+   That table was taken with a bare current source on ibias and, for the fast-hot point, at
+   1.62 V only, and 1 us sat on its steep edge. The ibias pin is tied to nbias, so the pad and
+   wiring of a bench source slow that line too: with 2 pF on the pin and a release 1 us after
+   the ramp, nbias stood at 0.550 V at the release and 0.679 V 2 us later (ff, 1.98 V, 85 C, a
+   copy of the bench that saves ibias). benches/powerup.sp now puts 2 pF on the pin, and
+   its rows run at ff, 85 C, at 1.62 V and 1.98 V. Copies with other waits, run with
+   ``signoff sim`` on the design of commit 3c420fe, both integrators extracted, read as the
+   worse of the two OTAs (mV):
+
+   ====  ======  =======  ======  =======  ===============  ===============
+   Wait  tt      ss_cold  ss_hot  ff_cold  ff, 1.62 V, 85 C  ff, 1.98 V, 85 C
+   ====  ======  =======  ======  =======  ===============  ===============
+   1.0   12.4    12.5     17.7    13.3     17.7             22.2
+   1.2   8.7     11.4     12.2    8.7      7.3              12.5
+   1.5   7.6     10.4     10.4    5.7      5.9              5.8
+   2.0   7.1     9.7      9.3     5.5      7.0              4.8
+   ====  ======  =======  ======  =======  ===============  ===============
+
+   The documents ask for 1.5 us with up to 2 pF on the pin: every point there is within 1.1 mV
+   of its 2 us figure, so the wait sits on the flat part of the curve, where 1.2 us would leave
+   ff, 1.98 V and 85 C on the edge. The crossings of tools/crossings.py were not rerun with the
+   capacitor.
 
 Kicks and steps found while the bias block was built
    Boost sinks on nbias kicked it when their drains moved, so they have their own gate line.

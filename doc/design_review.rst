@@ -7,7 +7,7 @@ DR15), of the landed transistor modulator rerun on a clean clone (DR16 to DR20),
 beyond the specification, that is simulation cost, the second-integrator layout and a
 fourth-order mode (DR21 to DR28), of the landed second-integrator layout and cost cuts with the
 next two work items (DR29 to DR44), and of the landed design at the crossings of the ranges and
-after power-up (DR45 and DR46). Each finding gives the failing case, its severity, the fix taken
+after power-up (DR45 to DR47). Each finding gives the failing case, its severity, the fix taken
 in this design and the test or run that covers it here.
 
 .. list-table::
@@ -405,3 +405,8 @@ in this design and the test or run that covers it here.
      - serious
      - Hold pd high 1 us after power-up.
      - Rows ``ota1_cm_powerup``, ``ota2_cm_powerup``.
+   * - DR47
+     - The 1 us wait missed with 2 pF on ibias: OTA1 read 22.2 mV at ff, 1.98 V, 85 C.
+     - serious
+     - Hold pd high 1.5 us.
+     - Power-up rows at 1.62 and 1.98 V.

@@ -65,8 +65,9 @@ signoff/pending.
 Rows run at other points than the four corners give each point's supply and temperature. The
 wake rows ota1_cm_wake_fast_hot and ota2_cm_wake_fast_hot run the wake bench with fast
 transistors and low passives at 85 C and both ends of the supply. The power-up rows
-ota1_cm_powerup and ota2_cm_powerup ramp the supply, the references and ibias over 100 ns and
-release pd 1 us later (benches/powerup.sp), at the point that needs the longest wait.
+ota1_cm_powerup and ota2_cm_powerup ramp the supply, the references and ibias over 100 ns, with
+2 pF on the ibias pin, and release pd 1.5 us later (benches/powerup.sp), at fast transistors and low
+passives at 85 C and both ends of the supply, the points that need the longest wait.
 
 The From column says which netlists made each figure. In the modulator configuration both
 integrators are simulated from their extracted layouts and every other block from its
@@ -226,16 +227,16 @@ lists the worst figure of each row.
 | vrefp, vrefn, vcm | reference in | 1.3 V, 0.5 V, 0.9 V from the bench |
 | ibias | current in | 10 uA into the pin from a bench current source |
 | clk | digital in | 10 MHz, 50% duty |
-| pd | digital in | high powers down and resets the loop; after power-up, hold it high for at least 1 us after the supply and ibias reach their levels |
+| pd | digital in | high powers down and resets the loop; after power-up, hold it high for at least 1.5 us after the supply and ibias reach their levels (with up to 2 pF on the ibias pin) |
 | osr32 | digital in | high selects the OSR 32 mode (resonator on), changed only while pd is high |
 | up, dn | digital out | code +1 (up), -1 (dn) or 0 (neither, and both count as 0 too), stable from 5 ns after the falling clock edge to the next one |
 
 When pd falls, the bias starts at once, and the integrators stay in reset, with the phases frozen
 in phase 1, until the eighth rising clock edge while the bias lines settle. The first decision
 after that is the first valid code. Take conversions from cycle 32 after pd falls. While pd is
-high, up and dn are held low (code 0). After power-up, hold pd high for at least 1 us after the
-supply and ibias reach their levels, because the bias lines are charged by the ibias current
-alone. A release 0.4 us after a 100 ns power-up fails the wake rows.
+high, up and dn are held low (code 0). After power-up, hold pd high for at least 1.5 us after the
+supply and ibias reach their levels (with up to 2 pF on the ibias pin), because the bias lines are
+charged by the ibias current alone. A release 0.4 us after a 100 ns power-up fails the wake rows.
 
 ## Blocks
 
