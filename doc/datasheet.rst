@@ -185,7 +185,7 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_cold
 (1.98 V, 0 C). Min and max are taken over the corners where a row runs at every corner, and Typ is
-tt. Every figure is from the CI run of a clean clone of commit 859ada3 (`signoff run` of
+tt. Every figure is from the CI run of a clean clone of commit 7df08e9 (`signoff run` of
 signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, each SIGNOFF PASS), which the
 README's results table gives in full. The rows marked fast and hot and the power-up rows run at
 the points that their conditions give. In the From column, "extracted integ1" means the whole
@@ -276,16 +276,16 @@ ngspice has no periodic noise analysis.
      - extracted integ1
    * - OTA1 common mode 2 us after the first release (ota1_cm_powerup)
      - pd released 1.5 us after a 100 ns power-up, 2 pF on ibias, ff, 85 C, 1.62 and 1.98 V
+     - 0.2305
      -
-     -
-     - 9.355
+     - 5.784
      - <= 20 mV
      - extracted integ1
    * - OTA2 common mode 2 us after the first release (ota2_cm_powerup)
      - pd released 1.5 us after a 100 ns power-up, 2 pF on ibias, ff, 85 C, 1.62 and 1.98 V
+     - 5.674
      -
-     -
-     - 3.595
+     - 5.928
      - <= 20 mV
      - extracted integ1
    * - Comparator offset, sigma (comparator_offset)
@@ -478,23 +478,23 @@ overshoot rows on the extracted netlist.
 Open items
 ----------
 
-The electrical characteristics above are from the CI run of 859ada3. The planted faults in a
+The electrical characteristics above are from the CI run of 7df08e9. The planted faults in a
 circuit, in the model's parameters, in the layout and in the logic are caught. These items stay
 open:
 
 - The stretch SNDR of 92 dB at OSR 128 is missed (88.5 to 89.5 dB from the model in CI on
-  859ada3), because the first integrator's thermal noise floor is 91.9 dB below the tone at tt.
+  7df08e9), because the first integrator's thermal noise floor is 91.9 dB below the tone at tt.
 - The OSR 32 SNDR has 0.46 dB of margin at its worst corner (64.46 dB at tt against 64 dB, CI on
-  859ada3). It is one draw of the model's noise: the same tt parameters read 64.46 to 65.68 dB
+  7df08e9). It is one draw of the model's noise: the same tt parameters read 64.46 to 65.68 dB
   over seeds 1 to 6, and those of 86cfc29 65.19 to 66.34 dB.
 - The schematics hold 666 MOS devices against the plan's budget of 500, most of them in the kit
   cells of the phase generator.
 - The running fit of the OSR 128 resonator on the quarter-scale DC record meets the project's
-  +-5e-5 in CI on 859ada3 (-3.4e-5 at ss_hot the largest), but it is one draw with a standard
+  +-5e-5 in CI on 7df08e9 (-3.4e-5 at ss_hot the largest), but it is one draw with a standard
   error of 1.6e-4 at ff_cold, where it read -5.10e-5 in CI on 4dbcd87. The forced-code fit of
   the same netlists reads within 1e-5 at every corner (doc/design_notes.rst, "Previous DAC level
   read as a resonator").
 - The long transistor record runs on schematics only.
-- A clean CI run took 34.8 minutes on 8 cores and 223.6 CPU minutes on 859ada3, against the 30
-  minutes and 200 CPU minutes that CI aims at, and the 288-cycle modulator run 638.5 to 721.3
-  CPU s (tt the costliest) against 600 s, with up to nine runs sharing the cores.
+- A clean CI run took 41.6 minutes on 8 cores and 268.7 CPU minutes on 7df08e9, against the 30
+  minutes and 200 CPU minutes that CI aims at, and the 288-cycle modulator run 808.2 to 898.6
+  CPU s (ff_cold the costliest) against 600 s, with up to nine runs sharing the cores.

@@ -1094,6 +1094,14 @@ Forced-code schedule
 Simulation cost
 ---------------
 
+The CI run of a clean clone of 7df08e9 (`.ci/run` with an empty HOME, alone on the 8 cores) took
+41.6 minutes and 268.7 CPU minutes (266.7 user, 2.0 system). Since 859ada3 only the power-up
+bench changed: its two rows now run two points of about 70 CPU s each (70.5 s alone through
+``signoff sim``) in place of one of 56 s. The modulator run, the same deck, took 814.7, 808.2,
+848.5 and 898.6 CPU s at tt, ss_cold, ss_hot and ff_cold and the sine run 773.6, 908.9, 768.0
+and 855.2 s, 13 to 33% more than in the run below, so the machine's speed under that load, not
+the decks, made most of the 45 CPU minutes.
+
 The CI run of a clean clone of 859ada3 (`.ci/run` with an empty HOME, alone on the 8 cores)
 took 34.8 minutes and 223.6 CPU minutes (222.0 user, 1.6 system), with the time points of the
 entry "Latch resolved against its input at a coarse step" in the sine and modulator decks and

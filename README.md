@@ -37,19 +37,19 @@ set-up:
   sign-off. It needs ngspice, Magic, Netgen, the klayout Python module, the kit under $PDK_ROOT
   and `signoff`, and two free cores. On a fresh clone of 46b2fc2 with an empty HOME the whole
   of `make sim` took 10 minutes 58 s on an otherwise idle machine (modulator_cpu_s 637.9 and
-  sine_cpu_s 633.1, every row met, each figure equal to CI's at tt); in CI on 859ada3, with
-  other runs beside them, the two read 721.3 and 648.7 CPU s.
+  sine_cpu_s 633.1, every row met, each figure equal to CI's at tt); in CI on 7df08e9, with
+  other runs beside them, the two read 814.7 and 773.6 CPU s.
 - `make check` runs the unit tests of the measurements, draws both layouts, and runs `signoff
   run` on signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml, failing on SIGNOFF
   FAIL or ERROR. It also needs pytest, NumPy, Icarus Verilog, Yosys and OpenROAD with
-  OpenROAD-flow-scripts in $FLOW_HOME; it took 34.8 minutes on 8 cores and 223.6 CPU minutes
-  on 859ada3. CI runs it through `.ci/run`, which installs what is missing and prints the run's
+  OpenROAD-flow-scripts in $FLOW_HOME; it took 41.6 minutes on 8 cores and 268.7 CPU minutes
+  on 7df08e9. CI runs it through `.ci/run`, which installs what is missing and prints the run's
   wall time and summed CPU time at its end.
 
 ## Results
 
 The table below gives each row's figure at each corner from the CI run of a clean clone of
-commit 859ada3 (2026-12-25, `.ci/run` with an empty HOME), which ran `signoff run` on
+commit 7df08e9 (2026-12-25, `.ci/run` with an empty HOME), which ran `signoff run` on
 signoff/sdm.toml, signoff/integ1.toml and signoff/integ2.toml; tools/results_table.py generated
 it from the three runs' spec/values.csv. All three configurations ended in SIGNOFF PASS, and the
 planted faults were caught. The stretch row sndr_osr128_stretch is printed and missed, and gates
@@ -58,7 +58,7 @@ capacitors in a fixed order, so a rerun repeats every figure (doc/design_notes.r
 threads, and runs that did not repeat"). Figures read off the loop's decisions
 (resonator_osr128, replay_decisions) and the model's SNDR are one draw each: a change anywhere
 in the circuit or the decks draws another trajectory, and the running fit of resonator_osr128
-carries a standard error of 1.6e-4 at ff_cold. The run took 34.8 minutes on 8 cores and 223.6
+carries a standard error of 1.6e-4 at ff_cold. The run took 41.6 minutes on 8 cores and 268.7
 CPU minutes, against CI's aim of 30 minutes and 200 CPU minutes; both budgets stand on
 signoff/pending.
 
@@ -120,8 +120,8 @@ stock OpenROAD flow at the slow and fast Liberty corners.
 | ota1_offset | <= 2 mV | 0.5133 |  |  |  | schematic OTA1 core |
 | ota1_cm_wake_fast_hot | <= 20 mV |  |  |  | 6.822 (1.62 V 85 C) / 3.798 (1.98 V 85 C) | extracted integ1 and integ2, other blocks schematic |
 | ota2_cm_wake_fast_hot | <= 20 mV |  |  |  | 7.808 (1.62 V 85 C) / 5.245 (1.98 V 85 C) | extracted integ1 and integ2, other blocks schematic |
-| ota1_cm_powerup | <= 20 mV |  |  |  | 9.355 (1.62 V 85 C) | extracted integ1 and integ2, other blocks schematic |
-| ota2_cm_powerup | <= 20 mV |  |  |  | 3.595 (1.62 V 85 C) | extracted integ1 and integ2, other blocks schematic |
+| ota1_cm_powerup | <= 20 mV |  |  |  | 0.2305 (1.62 V 85 C) / 5.784 (1.98 V 85 C) | extracted integ1 and integ2, other blocks schematic |
+| ota2_cm_powerup | <= 20 mV |  |  |  | 5.928 (1.62 V 85 C) / 5.674 (1.98 V 85 C) | extracted integ1 and integ2, other blocks schematic |
 | phase_gap_min | >= 1 ns | 1.735 | 2.073 | 2.084 | 1.231 | schematic |
 | phase_gap_max | <= 3 ns | 1.878 | 2.176 | 2.224 | 1.331 | schematic |
 | phase_overlap | <= 0 | 0 | 0 | 0 | 0 | schematic |
